@@ -1,0 +1,45 @@
+# stackcap: make runs the converter at tt and plots it; make test is what CI runs.
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/stackcap.toml
+CORNER   ?= tt
+BUILD    := build
+export TMPDIR := /tmp
+
+RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
+
+.PHONY: all rtl synth unit logic converter wake powerdown quiescent comparator nonoverlap devices signoff test clean
+
+all: converter $(BUILD)/plots/converter_tt.png
+
+# controller
+rtl: $(BUILD)/ctrl/ctrl.vvp
+$(BUILD)/ctrl/ctrl.vvp: $(RTL)
+	mkdir -p $(BUILD)/ctrl
+	iverilog -g2012 -o $@ $(RTL)
+
+synth: $(BUILD)/ctrl/stackcap_ctrl.v
+$(BUILD)/ctrl/stackcap_ctrl.v: rtl/stackcap_ctrl.sv flow/synth.tcl
+	yosys -q -c flow/synth.tcl
+
+logic: rtl
+	bash tb/run.sh
+
+# benches, one corner at a time while designing
+converter wake powerdown quiescent comparator nonoverlap devices: rtl synth
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+$(BUILD)/plots/converter_tt.png: doc/plot_converter.py
+	mkdir -p $(BUILD)/plots
+	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: rtl synth
+	$(SIGNOFF) run $(CONFIG)
+
+test: rtl synth unit logic signoff
+
+clean:
+	rm -rf $(BUILD)

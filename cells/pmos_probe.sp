@@ -1,0 +1,4 @@
+* pmos_probe
+.subckt pmos_probe d g s b
+xm d g s b sg13_lv_pmos w=10u l=0.13u ng=2 ; two 5 um fingers with a shared drain, as in a switch
+.ends

@@ -1,0 +1,41 @@
+stackcap controller co-simulation smoke test
+
+* Stimulus
+* The clock and EN are bench sources with 1 ns edges. below stands in for the
+* comparator: high through the wake, then a fixed pattern of two fires in five.
+vclk clk 0 pulse(0 1.2 0 1n 1n 24n 50n)
+ven en 0 pulse(0 1.2 310n 1n 1n 6u 20u)
+vbelow below 0 pwl(0 1.2 2.0u 1.2 2.001u 0)
+vpattern pattern 0 pulse(0 1.2 2.01u 1n 1n 99n 250n)
+bbelow below_mix 0 v = v(below) + v(pattern) > 0.6 ? 1.2 : 0
+
+* Bridges with explicit delays
+* The input bridge has one threshold. With two, each edge passes through an
+* unknown level, and Verilog counts 1 to x and x to 0 as two falling edges.
+aclk_in [clk en below_mix] [clk_d en_d below_d] input_bridge
+.model input_bridge adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
+
+actrl [clk_d en_d below_d] [phase3_d phase2_d phase1_d phase0_d run_d stage12_d clamp_d clock_on_d ready_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["build/ctrl/ctrl.vvp"] delay=10p
+
+aout [phase3_d phase2_d phase1_d phase0_d run_d stage12_d clamp_d clock_on_d ready_d]
++ [phase3 phase2 phase1 phase0 run stage12 clamp clock_on ready] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=100p t_fall=100p
+
+.control
+set num_threads=1
+save clk en phase0 phase3 run stage12 clamp clock_on ready
+tran 0.5n 7u
+meas tran run_rise when v(run)=0.6 rise=1
+meas tran clamp_fall when v(clamp)=0.6 fall=1
+meas tran ready_rise when v(ready)=0.6 rise=1
+meas tran run_fall when v(run)=0.6 fall=last
+meas tran clock_on_fall when v(clock_on)=0.6 fall=last
+meas tran phase0_off find v(phase0) at=6.95u
+let enable_to_run_clocks = (run_rise - 310n) / 50n
+let startup_clocks = (clamp_fall - run_rise) / 50n
+let ready_us = ready_rise * 1e6
+let disable_to_off_clocks = (clock_on_fall - 6.31u) / 50n
+print enable_to_run_clocks startup_clocks ready_us disable_to_off_clocks phase0_off
+.endc
+.end

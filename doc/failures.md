@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure that a simulation showed, its cause and what we changed. The runs named are schematic runs.
+
+## Bootstrap capacitor emptied at every turn-off
+
+One segment at full rate into 6 kilohms (lead's segment bench, tt) drew 23.4 uA from the driver supply alone, about
+1.4 pJ a toggle where the gate charge accounts for 0.4 pJ. The waveform of one driver showed why. The bottom plate
+of the bootstrap capacitor was pulled to VSS by the same edge that started pulling the gate down, while the PMOS from
+the top plate to the gate was still on, so the top plate fell from 1.65 V to 0.7 V and the capacitor had to be
+refilled from VIN every cycle.
+
+We gave the bottom-plate pull-down its own late edge (ONBL, one inverter after ON) and made the top-plate PMOS
+smaller, so the gate is already low when the bottom plate lets go of its reference. The driver supply current fell to
+9.4 uA in the same run.
+
+## Converter runs far slower than planned
+
+The first whole-converter run at tt took about 40 CPU-minutes for 8 us. ngspice spends almost all of it in device
+evaluation (6.5 us for each device and iteration), and the first cut had 1,335 transistors where the plan assumed
+about 1,000. Two changes came first. The transient step was 0.1 ns, which ngspice also takes as the largest step,
+and gave 13,000 points a microsecond; a 2 ns step lets the truncation error set the step (2,500 points a microsecond,
+with less than 1% change in supply current). The phase buffers moved out of the cells into one `phase_buffer` for
+each phase of a stage pair, which took out 192 transistors.
+
+## Controller power far over its budget
+
+OpenSTA gives the first controller 21 uW at tt in regulation at 200 uA, against a budget of 4 uW. A lone kit
+flip-flop clocked at 20 MHz with its data still comes to 1.28 uW in this OpenSTA, twice the 32 fJ a clock that the
+budget assumed, because it adds a pin's default internal-power group on top of the conditional ones. The rest comes
+from the register groups that switch on every fire (phase and fire tally), the ripple decision counter, the
+synchroniser and the combinational logic that decides on every clock whether a gated group must change. The figure
+is used as OpenSTA gives it, so the efficiency and quiescent figures carry it.
+
+## Double clock edges through the input bridge
+
+With two thresholds, the adc_bridge passed the clock through an unknown level on every edge, and Icarus counted
+1 to x and x to 0 as two falling edges, so the 16-clock start-up lasted 8 clocks in the co-simulation. Every input
+bridge now has one threshold, at VIN/2.
+
+## Stale controller registers behind a closed clock gate
+
+With clock_on low after power-up, stale register values (for example run high in power-down) could sit behind the
+closed input clock gate, and two short EN pulses could leave synchroniser values that added up. clock_on now also
+stays high while the synchroniser holds anything or any register is about to change.
+
+## OpenSTA reads only ports from an RTL VCD
+
+read_vcd annotated only the ports of the synthesized netlist, since the VCD of the RTL run names registers and not
+cell pins, and OpenSTA then took the gated clocks as running on every cycle. flow/power.tcl reads the VCD itself and
+puts each bit's activity on the pin that drives the net of that name.
