@@ -8,9 +8,12 @@ xgate gate en_in clock_on VIN VSS sg13g2_or2_1
 xclock_gate gclk CLK gate VSS VIN VSS sg13g2_slgcp_1
 xclock_buf clk_core gclk VIN VSS sg13g2_buf_4
 
-* comparator and reference decoupling
+* comparator and reference decoupling, 38 pF so that kickback moves VREF by under 0.5 mV
 xcomparator VIN VSS clk_core VREF VOUT below comparator
-xvref_decap VREF VSS cap_cmim w=40u l=40u
+xvref_decap1 VREF VSS cap_cmim w=80u l=80u
+xvref_decap2 VREF VSS cap_cmim w=80u l=80u
+xvref_decap3 VREF VSS cap_cmim w=80u l=80u
+xvref_decap4 VREF VSS cap_cmim w=80u l=80u
 
 * into the controller
 xclk_out CLK_D clk_core VIN VSS sg13g2_buf_1

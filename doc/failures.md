@@ -32,6 +32,12 @@ from the register groups that switch on every fire (phase and fire tally), the r
 synchroniser and the combinational logic that decides on every clock whether a gated group must change. The figure
 is used as OpenSTA gives it, so the efficiency and quiescent figures carry it.
 
+We tried one rework, in which every state change waits for the end of a 4- or 16-clock window and the fire tally is
+a ripple counter read against a snapshot taken at the start of each window. It came out at 25.8 uW in the same
+testbench window (200 uA, tt), not lower, because the subtractor that compares the tally with its snapshot toggles on
+every fire and every decision (9.9 uW of combinational power). We kept the first controller. The controller row
+stays open on signoff/pending.
+
 ## Double clock edges through the input bridge
 
 With two thresholds, the adc_bridge passed the clock through an unknown level on every edge, and Icarus counted

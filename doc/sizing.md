@@ -1,0 +1,69 @@
+# Sizing of the power train
+
+## Conversion
+
+Each stage is a pair of 2:1 cells in antiphase that hold their middle node halfway between their top and bottom
+terminals. S1 sits between VIN and VSS (V1 = VIN/2), S2 between V1 and VSS (V2 = VIN/4) and S3 between VIN and V2,
+so VOUT = 5/8 VIN with no load: 0.675 V at 1.08 V, which leaves 75 mV over the 0.6 V target, and 0.825 V at 1.32 V,
+which caps the efficiency there at 72.7%.
+
+Each cell has four switches and one flying capacitor. Stage k carries b_k IOUT with b = (1/4, 1/2, 1). With f_sw
+the switching frequency (half the 20 MHz toggle rate at full firing), C_k the flying capacitance of stage k summed over
+both cells of all four segments, and R_k the on-resistance of each switch of stage k in one segment:
+
+    R_SSL = sum_k b_k^2 / (4 C_k f_sw)        = 0.766 / (C_total f_sw)  when C_k is proportional to b_k
+    R_FSL = sum_k b_k^2 R_k / 4               (four segments in parallel)
+    R_out ~ sqrt(R_SSL^2 + R_FSL^2)
+
+The sizing forms of "A Fully Integrated, Automatically Generated DC-DC Converter Maintaining >75% Efficiency From
+398 K Down to 23 K" (section II-B, the optimal drop dV_opt = N VIN sqrt(C_EFF/C_FLY), and section II-C, the optimal
+switch resistance R_SW,OPT = (VIN/I_LOAD) sqrt(k f_CLK)) are what we balanced against. With bottom-plate parasitics
+near 1% of the flying capacitance and N = 3, dV_opt is about 0.36 V at 1.2 V, far more than the 75 mV of headroom
+that 1.08 V leaves. The headroom, not the loss optimum, therefore sets the flying capacitance, and the switches are
+sized so that R_FSL stays well under R_SSL.
+
+## Device data
+
+From `signoff sim signoff/stackcap.toml devices --corner CORNER` (benches/devices.sp, schematic, L = 0.13 um).
+The floating switches see a bootstrapped drive of about 0.9 VIN with their source at 0.3 to 0.75 V and their body at
+VSS, so their figure is the raised-source one.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| NMOS on-resistance x width, VGS = VIN, source at VSS (ohm um) | 648 | 781 | 654 |
+| NMOS, VGS = 0.9 VIN, source at VSS (ohm um) | 767 | 1017 | 728 |
+| NMOS, VGS = 0.9 VIN, source at 0.6 V (ohm um) | 903 | 1307 | 799 |
+| NMOS, VGS = 0.9 VIN, source at 0.75 V (ohm um) | 938 | 1386 | 817 |
+| PMOS, VGS = -VIN (ohm um) | 2081 | 2716 | 1586 |
+| NMOS gate capacitance, 0 to VIN (fF/um) | 1.48 | 1.39 | 1.59 |
+| PMOS gate capacitance (fF/um) | 1.34 | 1.24 | 1.43 |
+| NMOS drain capacitance, 0 to VIN (fF/um) | 0.65 | 0.66 | 0.68 |
+| NMOS off-current, VDS = VIN (pA/um) | 45 | 0.2 | 2831 |
+| PMOS off-current (pA/um) | 37 | 0.2 | 3397 |
+
+## Chosen sizes
+
+| Stage | Flying capacitor a cell | Units of 5 pF | Total, 4 segments x 2 cells | Switches (W, L = 0.13 um) | R at ss_cold | Bootstrap capacitor |
+|---|---|---|---|---|---|---|
+| S1 | 10 pF | 2 | 80 pF | PMOS 5 um to VIN, NMOS 1.5 um to VSS, floating NMOS 2.2 um | 543, 521, 594 ohm | 55 fF (6.1 um square) |
+| S2 | 20 pF | 4 | 160 pF | NMOS 3 um to VSS, floating NMOS 4.5 um | 260, about 255 ohm | 110 fF (8.6 um square) |
+| S3 | 40 pF | 8 | 320 pF | PMOS 20 um to VIN, floating NMOS 9 um | 136, 145 to 154 ohm | 220 fF (12.1 um square) |
+
+The unit capacitor is a cap_cmim of 57.74 um square (5.0 pF at 1.5 fF/um^2, 4.5 pF at the cap_bcs corner).
+
+At ss_cold, with the flying capacitance at its low end (cap bcs, 0.9 of nominal) and all four segments firing at the
+full rate, R_SSL = 0.766 / (504 pF x 10 MHz) = 152 ohm and R_FSL = 9 + 16 + 37 = 62 ohm, so R_out is about 164 ohm.
+At 200 uA that is 33 mV of drop from the 675 mV no-load level, and the output can reach about 0.64 V. The budget is
+190 ohm, half of the 375 ohm that the headroom allows.
+
+A bootstrap capacitor shares its charge with the switch gate and with the parasitics of its top plate (the n-wells of
+three small PMOS devices and the wiring). We made it about 15 gate capacitances with the measured 1.48 fF/um, which
+leaves the gate at 0.88 to 0.92 VIN above its reference in the converter runs (switch_on_vgs_min).
+
+## Gate drive and dead time
+
+Each phase of a stage pair is driven by one `phase_buffer`, whose three outputs come one inverter apart: ONB first,
+then ON, then ONBL. A bootstrap driver pulls its gate down on ONB and lets go of the reference only on ONBL, so the
+gate is already low when the bottom plate of its capacitor is pulled to VSS. The non-overlap generator gives 1.6 to
+3.7 ns of dead time across the corners and crossings it was run at (benches/nonoverlap.sp), with current-starved
+inverters whose starving gates sit at the rails.
