@@ -70,7 +70,6 @@ def deck(name, setting, vdd, devices):
             levels[f"xtop.xseg{segment}.xs3a.p"] = 0.45 * vdd
             levels[f"xtop.xseg{segment}.xs3a.n"] = 0.45 * vdd - 3 * vdd / 8
     levels["vref"] = 0.6
-    levels["xtop.vref"] = 0.6
     levels["vout"] = setting["vout"]
     levels["vout_pin"] = setting["vout"]
     nodes = sorted({node for device in devices for node in device[2:6]} - {"0"})
