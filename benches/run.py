@@ -218,7 +218,7 @@ def report(name, setting, vdd, corner, devices, folder):
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
 
     if name in ("converter", "wake"):
-        start = setting["start"] if name == "converter" else 0.0
+        start = setting["start"] if name == "converter" else 100e-9
         worst = measure.device_stress(waves, devices, start)
         lowest = measure.lowest_n_node(waves, devices, start)
         off, on = measure.switch_drive(waves, devices, start)
