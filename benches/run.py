@@ -207,12 +207,12 @@ def report(name, setting, vdd, corner, devices, folder):
         ready = measure.crossings(t, measure.vector(waves, "ready"), vdd / 2, +1)
         print(f"ready_us = {(ready[0] - enable[0]) * 1e6 if ready.size else -1:.4f}")
     elif name == "powerdown":
-        t0, t1 = setting["start"], setting["stop"]
+        t0, t1 = setting["start"], t[-1]
         current = measure.mean(t, iin, t0, t1) + leakage / vdd
         print(f"controller_leakage_uw = {leakage * 1e6:.4f}")
         print(f"iin_ua = {current * 1e6:.4f}")
     elif name == "quiescent":
-        t0, t1 = setting["start"], setting["stop"]
+        t0, t1 = setting["start"], t[-1]
         current = measure.mean(t, iin, t0, t1) + power / vdd
         print(f"iq_ua = {current * 1e6:.4f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
