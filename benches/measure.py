@@ -271,7 +271,8 @@ def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
     """Largest off-state gate overdrive of any power switch, and smallest on-state VGS of a floating one.
 
     A power switch is one named xstop, xsmidn, xsmidp or xsbot in its cell; its state is the level of
-    the cell input that drives it, and guard seconds after each edge of that input are left out."""
+    the cell input that drives it, and guard seconds on either side of each edge of that input are left out,
+    since the gate drivers take their edges from neighbouring taps of the same buffer chain."""
     time = vector(vectors, "time")
     level = lambda node: np.zeros(time.size) if node == "0" else vector(vectors, node)
     off_worst, on_worst = (-np.inf, ""), (np.inf, "")
@@ -284,7 +285,7 @@ def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
         edges = crossings(time, control, control.max() / 2)
         settled = time >= t0
         for edge in edges:
-            settled &= ~((time >= edge) & (time < edge + guard))
+            settled &= ~((time > edge - guard) & (time < edge + guard))
         d, g, s = level(drain), level(gate), level(source)
         if kind.endswith("pmos"):
             overdrive = np.maximum(d, s) - g
