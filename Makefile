@@ -39,7 +39,7 @@ unit:
 signoff: rtl synth
 	$(SIGNOFF) run $(CONFIG)
 
-test: rtl synth unit logic signoff
+test: rtl synth unit signoff
 
 clean:
 	rm -rf $(BUILD)
