@@ -31,7 +31,29 @@ Each figure below comes from one `signoff sim` run of the named bench on the sch
 typical corner (tt, 1.2 V, 27 C) unless stated. The controller's power is OpenSTA's, on its synthesized netlist with
 the activity of the same run, and is included wherever the row names it.
 
-RESULTS_TABLE
+| Figure | Specification | Result | Run (bench, corner) | Source |
+|---|---|---|---|---|
+| Output mean at 200 uA into 1 nF | 0.6 V within 30 mV | 0.594 V | converter, tt | schematic |
+| Efficiency at 200 uA, controller included | at least 60% | 62.1% | converter, tt | schematic, controller from OpenSTA |
+| Output ripple at 200 uA into 1 nF | at most 40 mV | 15.7 mV | converter, tt | schematic |
+| Share of clocks that fire at 200 uA | at most 0.9 | 0.69, one segment active | converter, tt | schematic |
+| Wake-up to within 3% (16-clock mean) | at most 5 us | 1.43 us (READY at 2.93 us) | wake, tt | schematic |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | 1.49 uA | powerdown, ff_hot | schematic, controller leakage from the fast Liberty |
+| No-load quiescent current | at most 10 uA at tt | 15.2 uA, of which 12.8 uA is the controller | quiescent, tt | schematic, controller from OpenSTA |
+| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | 7.4 mV worst, 0.4 mV best | comparator, ss_cold, 20 samples | schematic |
+| Comparator decision at 1 mV | within 15 ns (own row) | 4.2 to 4.5 ns | comparator, ss_cold, 20 samples | schematic |
+| Non-overlap dead time | 1.5 to 4 ns (own rows) | 2.34 to 2.37 ns | nonoverlap, tt | schematic |
+| Controller power in regulation | 4 uW budget | 24.2 uW | converter, tt | OpenSTA, typical Liberty |
+| Largest off-state overdrive of a power switch | | 0.09 V | converter, tt | schematic |
+| Smallest on-state VGS of a floating switch | | 0.99 V | converter, tt | schematic |
+| Largest VGS, VGD or VDS of any power-train device | at most VIN | 1.55 V (a bootstrap device) | converter, tt | schematic |
+| Lowest n+ diffusion | | -0.36 V | converter, tt | schematic |
+
+The whole-converter runs at ss_cold and ff_hot stop with ngspice's "timestep too small" a few microseconds in, so
+the rows that they measure are open at those corners. The stress figures cover every transistor of segment 0's power
+train and phase buffers (the four segments are identical and segment 0 is always active). They show two faults that
+are still open: a bootstrap capacitor's bottom plate dips below VSS at turn-off, and the wake from a discharged output
+overstresses S3's bootstrap devices.
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed with their
 reasons in [signoff/pending](signoff/pending), which CI prints.
@@ -83,4 +105,7 @@ CPU time of every whole-converter run and the wall time, and fails on SIGNOFF FA
 
 ## Simulation time
 
-SIMULATION_TIME
+A whole-converter run has about 1,140 transistors and takes about 35 CPU-minutes for 8 us at tt (converter bench),
+well over the 15 minutes budgeted for it. A wake run takes about 29 CPU-minutes. ngspice spends almost all of that
+in evaluating the PSP transistor models. CI runs the benches in parallel, and .ci/run prints the CPU time of every
+whole-converter run and the total wall time.
