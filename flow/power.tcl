@@ -116,16 +116,16 @@ proc read_activity {vcd scope from_ns to_ns} {
   while {[gets $channel line] >= 0} {
     set line [string trim $line]
     if {$line eq ""} continue
-    set lead [string index $line 0]
-    if {$lead eq "#"} {
+    set first [string index $line 0]
+    if {$first eq "#"} {
       set now [expr {[string range $line 1 end] * $tick_ns}]
       if {$first_time < 0} { set first_time $now }
       continue
     }
-    if {$lead eq "b" || $lead eq "B"} {
+    if {$first eq "b" || $first eq "B"} {
       lassign [split [string range $line 1 end] " "] digits id
-    } elseif {[string first $lead "01xXzZ"] >= 0} {
-      set digits $lead
+    } elseif {[string first $first "01xXzZ"] >= 0} {
+      set digits $first
       set id [string range $line 1 end]
     } else {
       continue

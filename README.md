@@ -55,6 +55,12 @@ train and phase buffers (the four segments are identical and segment 0 is always
 are still open: a bootstrap capacitor's bottom plate dips below VSS at turn-off, and the wake from a discharged output
 overstresses S3's bootstrap devices.
 
+![VOUT, phases and READY at tt](doc/converter_tt.png)
+
+The plot is the converter bench at tt, schematic, with the controller co-simulated: the first 0.5 us are the wake
+sequence from the initial conditions (the load pulls VOUT down during precharge), then start-up, full firing and
+regulation on one segment from about 2 us.
+
 The rows that are not met yet, and every part of the specification that is not built yet, are listed with their
 reasons in [signoff/pending](signoff/pending), which CI prints.
 

@@ -4,7 +4,7 @@ Each entry is a failure that a simulation showed, its cause and what we changed.
 
 ## Bootstrap capacitor emptied at every turn-off
 
-One segment at full rate into 6 kilohms (lead's segment bench, tt) drew 23.4 uA from the driver supply alone, about
+One segment at full rate into 6 kilohms (a one-segment development bench at tt, not kept in the project) drew 23.4 uA from the driver supply alone, about
 1.4 pJ a toggle where the gate charge accounts for 0.4 pJ. The waveform of one driver showed why. The bottom plate
 of the bootstrap capacitor was pulled to VSS by the same edge that started pulling the gate down, while the PMOS from
 the top plate to the gate was still on, so the top plate fell from 1.65 V to 0.7 V and the capacitor had to be
