@@ -55,3 +55,12 @@ stays high while the synchroniser holds anything or any register is about to cha
 read_vcd annotated only the ports of the synthesized netlist, since the VCD of the RTL run names registers and not
 cell pins, and OpenSTA then took the gated clocks as running on every cycle. flow/power.tcl reads the VCD itself and
 puts each bit's activity on the pin that drives the net of that name.
+
+## Timestep too small at ss_cold and ff_hot
+
+With the tolerances that made the tt runs fast (reltol 1e-3, trtol 20, abstol 1e-10), the whole-converter runs at
+ss_cold and ff_hot stop with "timestep too small" after 3.2 to 4.8 us, and chgtol 1e-13, tried before, had made
+Icarus report time reversals in the co-simulation. Two trials of the failing ss_cold converter deck, run outside CI
+to 4 us, got past the failing point: one with ngspice's default tolerances, one with rshunt=1e12 added (a 1 Tohm
+shunt on every node, 2 nA in all at 1 V). Neither has been run to the end or at ff_hot yet, so the benches still use
+the failing settings and the rows stay open at those corners.
