@@ -3,8 +3,9 @@
 stackcap is a hard-macro step-down switched-capacitor converter for IHP SG13G2. It turns a 1.08 to 1.32 V rail
 into a regulated 0.6 V at up to 200 uA for near-threshold logic, from -20 to 85 C. The power train is a fixed 5:8
 recursive switched-capacitor (RSC) chain of 2:1 cells, and every floating switch is an sg13_lv_nmos whose gate is
-lifted by its own bootstrap capacitor above the terminal that is lower when it turns on. No gate-source voltage
-exceeds the input, so the thin oxide never sees more than 1.32 V.
+lifted by its own bootstrap capacitor above the terminal that is lower when it turns on. The drive is meant to keep
+every gate-source voltage within the input, so that the thin oxide never sees more than 1.32 V; the stress figures
+below show where this first cut still misses that.
 
 A StrongARM comparator checks VOUT against a 0.6 V reference on every cycle of a 20 MHz clock, and a SystemVerilog
 controller fires the power train by pulse-density modulation (PDM). The power train is split into four identical
@@ -29,7 +30,8 @@ segments, and the controller runs as many as the load needs.
 
 Each figure below comes from one `signoff sim` run of the named bench on the schematic (no layout exists yet), at the
 typical corner (tt, 1.2 V, 27 C) unless stated. The controller's power is OpenSTA's, on its synthesized netlist with
-the activity of the same run, and is included wherever the row names it.
+the activity of the same run averaged over the whole run (wake included, so on the high side), and is included
+wherever the row names it.
 
 | Figure | Specification | Result | Run (bench, corner) | Source |
 |---|---|---|---|---|
