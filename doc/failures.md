@@ -60,7 +60,10 @@ puts each bit's activity on the pin that drives the net of that name.
 
 With the tolerances that made the tt runs fast (reltol 1e-3, trtol 20, abstol 1e-10), the whole-converter runs at
 ss_cold and ff_hot stop with "timestep too small" after 3.2 to 4.8 us, and chgtol 1e-13, tried before, had made
-Icarus report time reversals in the co-simulation. Two trials of the failing ss_cold converter deck, run outside CI
-to 4 us, got past the failing point: one with ngspice's default tolerances, one with rshunt=1e12 added (a 1 Tohm
-shunt on every node, 2 nA in all at 1 V). Neither has been run to the end or at ff_hot yet, so the benches still use
-the failing settings and the rows stay open at those corners.
+Icarus report time reversals in the co-simulation. Every stop falls at the same place in the clock period: 2.21 ns
+after a rising edge at ff_hot (4.50221 and 4.75221 us), and 30.92 ns into the period at ss_cold (3.18092 and
+3.23092 us), which points at the timing of the digital events around the comparator and the phase switching rather
+than at one node of the circuit. Trials outside CI did not settle it. The ss_cold converter deck got past its
+failing point to 4 us with ngspice's default tolerances and with rshunt=1e12 added, but with rshunt=1e12 the ff_hot
+converter run still stopped at 4.50221 us and the ss_cold wake run stopped earlier, at 1.98092 us. The benches keep
+the settings that CI ran, and the rows stay open at those corners.
