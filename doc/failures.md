@@ -65,5 +65,8 @@ after a rising edge at ff_hot (4.50221 and 4.75221 us), and 30.92 ns into the pe
 3.23092 us), which points at the timing of the digital events around the comparator and the phase switching rather
 than at one node of the circuit. Trials outside CI did not settle it. The ss_cold converter deck got past its
 failing point to 4 us with ngspice's default tolerances and with rshunt=1e12 added, but with rshunt=1e12 the ff_hot
-converter run still stopped at 4.50221 us and the ss_cold wake run stopped earlier, at 1.98092 us. The benches keep
-the settings that CI ran, and the rows stay open at those corners.
+converter run still stopped at 4.50221 us, the ss_cold converter run at 6.18093 us and the ss_cold wake run at
+1.98092 us; only the ff_hot wake run finished (wake_us 2.12 us, outside CI). A hysteresis of 0.2 VIN on the bridge
+that carries the comparator's decision into the controller changed nothing: the ff_hot and ss_cold converter runs
+stopped at exactly the same times. The benches keep the settings that CI ran, and the rows stay open at those
+corners.
