@@ -70,3 +70,9 @@ converter run still stopped at 4.50221 us, the ss_cold converter run at 6.18093 
 that carries the comparator's decision into the controller changed nothing: the ff_hot and ss_cold converter runs
 stopped at exactly the same times. The benches keep the settings that CI ran, and the rows stay open at those
 corners.
+
+The waveforms that the failed CI runs still wrote show the circuit quiet at both stops: the step had grown to 0.15 to
+0.35 ns, no saved node moved by more than 17 mV over the last three points, and ngspice gave no node as the cause.
+That looks like a breakpoint that the event-driven side asks for just behind the analog time, rather than a node that
+will not converge. One suspect, not yet tried, is the co-simulation's 1 ps time precision against analog times that
+are not whole picoseconds.
