@@ -74,5 +74,7 @@ corners.
 The waveforms that the failed CI runs still wrote show the circuit quiet at both stops: the step had grown to 0.15 to
 0.35 ns, no saved node moved by more than 17 mV over the last three points, and ngspice gave no node as the cause.
 That looks like a breakpoint that the event-driven side asks for just behind the analog time, rather than a node that
-will not converge. One suspect, not yet tried, is the co-simulation's 1 ps time precision against analog times that
-are not whole picoseconds.
+will not converge. A trial with the co-simulation wrapper at 1 fs time precision
+in place of 1 ps stopped at exactly the same times, so the precision is not the cause. The same logs show that
+ngspice sets trtol back to 1 whenever XSPICE devices are present, so the trtol of 20 in the converter decks has no
+effect there.
