@@ -205,7 +205,10 @@ def report(name, setting, vdd, corner, devices, folder):
         wake = measure.settle_time(t, vout, 0.6, 0.03 * 0.6, enable[0], average_over=16 * CLOCK)
         print(f"wake_us = {wake * 1e6:.4f}")
         ready = measure.crossings(t, measure.vector(waves, "ready"), vdd / 2, +1)
-        print(f"ready_us = {(ready[0] - enable[0]) * 1e6 if ready.size else -1:.4f}")
+        if ready.size:
+            print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.4f}")
+        else:
+            print("# READY never rose in the run")
     elif name == "powerdown":
         t0, t1 = setting["start"], t[-1]
         current = measure.mean(t, iin, t0, t1) + leakage / vdd
