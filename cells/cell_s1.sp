@@ -1,33 +1,35 @@
 * cell_s1: first-stage 2:1 cell, VIN over VSS, middle node V1
 *
 * switch   between     on with  type        gate reference when on   off gate
-* top      P - VIN     phase 1  pmos, rail  VSS                      VIN
-* mid_n    N - V1      phase 1  nmos, boot  N (rises from VSS)       VSS
-* mid_p    P - V1      phase 2  nmos, boot  V1 (P falls from VIN)    VSS
+* top      P - VIN     phase 1  pmos, rail  VIN - 0.85 VIN           VIN
+* mid_n    N - V1      phase 1  nmos, boot  N (rises from VSS)       N (at VSS)
+* mid_p    P - V1      phase 2  nmos, boot  V1 (P falls from VIN)    V1
 * bottom   N - VSS     phase 2  nmos, rail  VSS                      VSS
-.subckt cell_s1 VIN VSS V1 ON1 ONB1 ONBL1 ON2 ONB2 ONBL2
+.subckt cell_s1 VIN VSS V1 P1 ONB1 ON1 ONBL1 BON1 P2 ONB2 ON2 ONBL2 BON2 BOOSTB
 
 * flying capacitor, 2 units of 5 pF
 xc1 P N cap_cmim w=57.74u l=57.74u
 xc2 P N cap_cmim w=57.74u l=57.74u
 
-* plate parasitics
+* plate and gate wiring
 xpn N VSS cparasitic c=100f
 xpp P VSS cparasitic c=15f
+xwtop gtop VSS cparasitic c=1f
+xwbot gbot VSS cparasitic c=1f
+xwmidn gmidn VSS cparasitic c=1f
+xwmidp gmidp VSS cparasitic c=1f
 
-* rail switch drivers
-xitop_n gtop ON1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xitop_p gtop ON1 VIN VIN sg13_lv_pmos w=1.2u l=0.13u
-xibot_n gbot ONB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xibot_p gbot ONB2 VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+* power switches, sized for 0.85 VIN of drive: about 540 ohm each at ss_cold
+xstop P gtop VIN VIN sg13_lv_pmos w=6.5u l=0.13u
+xsmidn N gmidn V1 VSS sg13_lv_nmos w=2.8u l=0.13u
+xsmidp P gmidp V1 VSS sg13_lv_nmos w=2.8u l=0.13u
+xsbot N gbot VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* power switches: 544 ohm each at ss_cold
-xstop P gtop VIN VIN sg13_lv_pmos w=5u l=0.13u
-xsmidn N gmidn V1 VSS sg13_lv_nmos w=2.2u l=0.13u
-xsmidp P gmidp V1 VSS sg13_lv_nmos w=2.2u l=0.13u
-xsbot N gbot VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* rail switch drives: 61 fF against 10.7 fF, 25 fF against 4.5 fF
+xdtop VIN VSS P1 ON1 ONB1 gtop supply_drive cdw=6.4u
+xdbot VIN VSS ON2 ONB2 ONBL2 gbot ground_drive cdw=4.1u
 
-* bootstrap drivers, 55 fF each against 5.5 fF of gate
-xbmidn VIN VSS ON1 ONB1 ONBL1 N gmidn bootstrap cbw=6.1u cbl=6.1u wg=0.6u wt=0.3u
-xbmidp VIN VSS ON2 ONB2 ONBL2 V1 gmidp bootstrap cbw=6.1u cbl=6.1u wg=0.6u wt=0.3u
+* bootstrap drivers, 82 fF against 14 fF of gate and top plate
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=7.4u wg=0.6u wt=0.3u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V1 gmidp bootstrap cbw=7.4u wg=0.6u wt=0.3u
 .ends cell_s1

@@ -1,11 +1,11 @@
 * cell_s3: last-stage 2:1 cell, VIN over V2, middle node VOUT
 *
 * switch   between     on with  type        gate reference when on   off gate
-* top      P - VIN     phase 1  pmos, rail  VSS                      VIN
-* mid_n    N - VOUT    phase 1  nmos, boot  N (rises from V2)        VSS
-* mid_p    P - VOUT    phase 2  nmos, boot  VOUT (P falls from VIN)  VSS
-* bottom   N - V2      phase 2  nmos, boot  V2 (N falls from VOUT)   VSS
-.subckt cell_s3 VIN VSS VOUT V2 ON1 ONB1 ONBL1 ON2 ONB2 ONBL2
+* top      P - VIN     phase 1  pmos, rail  VIN - 0.85 VIN           VIN
+* mid_n    N - VOUT    phase 1  nmos, boot  N (rises from V2)        N (at V2)
+* mid_p    P - VOUT    phase 2  nmos, boot  VOUT (P falls from VIN)  VOUT
+* bottom   N - V2      phase 2  nmos, boot  V2 (N falls from VOUT)   V2
+.subckt cell_s3 VIN VSS VOUT V2 P1 ONB1 ON1 ONBL1 BON1 P2 ONB2 ON2 ONBL2 BON2 BOOSTB
 
 * flying capacitor, 8 units of 5 pF
 xc1 P N cap_cmim w=57.74u l=57.74u
@@ -21,18 +21,17 @@ xc8 P N cap_cmim w=57.74u l=57.74u
 xpn N VSS cparasitic c=400f
 xpp P VSS cparasitic c=40f
 
-* top switch driver, 20 um gate in about 0.5 ns
-xitop_n gtop ON1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xitop_p gtop ON1 VIN VIN sg13_lv_pmos w=4u l=0.13u
+* power switches, sized for 0.85 VIN of drive: about 136 ohm each at ss_cold
+xstop P gtop VIN VIN sg13_lv_pmos w=26u l=0.13u ng=4
+xsmidn N gmidn VOUT VSS sg13_lv_nmos w=11u l=0.13u ng=2
+xsmidp P gmidp VOUT VSS sg13_lv_nmos w=11u l=0.13u ng=2
+xsbot N gbot V2 VSS sg13_lv_nmos w=11u l=0.13u ng=2
 
-* power switches: 136 ohm each at ss_cold
-xstop P gtop VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
-xsmidn N gmidn VOUT VSS sg13_lv_nmos w=9u l=0.13u ng=2
-xsmidp P gmidp VOUT VSS sg13_lv_nmos w=9u l=0.13u ng=2
-xsbot N gbot V2 VSS sg13_lv_nmos w=9u l=0.13u ng=2
+* top switch drive: 210 fF against 37 fF
+xdtop VIN VSS P1 ON1 ONB1 gtop supply_drive cdw=11.8u
 
-* bootstrap drivers, 220 fF each against 22 fF of gate
-xbmidn VIN VSS ON1 ONB1 ONBL1 N gmidn bootstrap cbw=12.1u cbl=12.1u wg=2u wt=0.6u
-xbmidp VIN VSS ON2 ONB2 ONBL2 VOUT gmidp bootstrap cbw=12.1u cbl=12.1u wg=2u wt=0.6u
-xbbot VIN VSS ON2 ONB2 ONBL2 V2 gbot bootstrap cbw=12.1u cbl=12.1u wg=2u wt=0.6u
+* bootstrap drivers, 115 fF against 20 fF of gate and top plate
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=8.8u wg=2u wt=0.6u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=8.8u wg=2u wt=0.6u
+xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=8.8u wg=2u wt=0.6u
 .ends cell_s3
