@@ -301,3 +301,56 @@ def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
     if off_worst[1] == "" or on_worst[1] == "":
         raise MeasureError("no power switch was found in both states")
     return off_worst, on_worst
+
+
+ROLE_CELL = re.compile(r"\.xs\d[ab]\.")
+
+
+def device_role(path):
+    """switch for a power switch, driver for any other transistor inside a power cell (bootstrap and rail drives),
+    logic for the rest (phase buffers, non-overlap generator, top-level gates)."""
+    if SWITCH.search(path):
+        return "switch"
+    if ROLE_CELL.search(path):
+        return "driver"
+    return "logic"
+
+
+def gate_stress(vectors, devices, vin, roles, t0=0.0):
+    """Largest |VGS| or |VGD| over vin among devices of the given roles after t0, with the device that sets it."""
+    if vin <= 0:
+        raise MeasureError("the supply must be positive")
+    time = vector(vectors, "time")
+    keep = time >= t0
+    if not keep.any():
+        raise MeasureError("no points after the start")
+
+    def level(node):
+        return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, node)[keep]
+
+    worst = (-1.0, "")
+    for path, _, drain, gate, source, *_ in devices:
+        if device_role(path) not in roles:
+            continue
+        g = level(gate)
+        value = float(max(np.max(np.abs(g - level(source))), np.max(np.abs(g - level(drain)))))
+        if value > worst[0]:
+            worst = (value, path)
+    if not worst[1]:
+        raise MeasureError(f"no device of role {sorted(roles)}")
+    return worst[0] / vin, worst[1]
+
+
+def losses(vin, iin_train, iin_aux, vout, iout, ratio=5 / 8):
+    """Split of the power lost in a window, in watts, from mean values over it.
+
+    conduction: the output current times the drop from the no-load level ratio*vin (charge sharing and switches).
+    drive: the power train's input beyond ratio*iout (gate drive, bootstrap, bottom plates, leakage).
+    comparator_clock: everything on the auxiliary supply (comparator, clock gate and buffers, controller edges)."""
+    if vin <= 0 or iout < 0:
+        raise MeasureError("losses need a positive supply and an output current flowing out")
+    return {
+        "conduction": (ratio * vin - vout) * iout,
+        "drive": vin * (iin_train - ratio * iout),
+        "comparator_clock": vin * iin_aux,
+    }

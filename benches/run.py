@@ -14,22 +14,37 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import controller_power  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PARENTS = ["cells/segment.sp", "cells/stackcap_analog.sp"]
+TOP = ROOT / "cells/stackcap_analog.sp"
+PARENTS = [ROOT / "cells/segment.sp"]
 CLOCK = 50e-9
 LOAD_OHM = 3000.0
 CLOAD = 1e-9
 
-# Each bench: run length, EN waveform, load, start of the measured part, output start level.
+# Blocks of the top level that draw from VIN but are not the power train. The bench feeds them through their
+# own ammeter so the converter bench can split the losses.
+AUXILIARY = re.compile(r"^x(en_in|gate|clock_gate|clock_buf|comparator|clk_out|en_out|below_out|phase\d|run\d?|hold3|"
+                       r"boost\d+|clock_on|ready|precharge_drive)\b")
+
+# Segments that a regulated start begins with, near where the controller settles at 200 uA
+SEGMENTS = {"tt": 2, "ss_cold": 4, "ff_hot": 1}
+
+# Each bench: how it starts, its EN waveform (rise, fall), load, run length and measured part.
+# The converter window is 2.5 us between firing edges of the same phase, the controller slice 1 us of it.
 BENCHES = {
-    "converter": dict(stop=8e-6, enable=(50e-9, None), load=True, start=2.5e-6, vout=0.6),
-    "wake": dict(stop=7e-6, enable=(300e-9, None), load=True, start=300e-9, vout=0.0),
-    "powerdown": dict(stop=2.5e-6, enable=(50e-9, 450e-9), load=False, start=1.5e-6, vout=0.6),
-    "quiescent": dict(stop=7e-6, enable=(50e-9, None), load=False, start=4e-6, vout=0.6),
+    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.4e-6, settle=0.6e-6, window=2.5e-6,
+                      slice=1e-6),
+    "wake": dict(start="discharged", enable=(300e-9, None), load=True, stop=7e-6, after_ready=1.5e-6),
+    "powerdown": dict(start="regulated", enable=(None, 100e-9), load=False, stop=1.6e-6, settle=0.8e-6),
+    "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=1e-6),
 }
+
+STATUS = ["phase3", "phase2", "phase1", "phase0", "run", "run1", "run2", "run3", "hold3", "boost12", "boost3",
+          "precharge", "clock_on", "ready"]
 
 
 def fail(message):
@@ -38,7 +53,7 @@ def fail(message):
 
 
 def flying_levels(vin, vout):
-    """Plate voltages of one segment at rest: cell a in its second phase, cell b in its first."""
+    """Plate voltages of one segment at phase 0: cell a in its second position, cell b in its first."""
     v1, v2 = vin / 2, vin / 4
     s3 = (vin - v2) / 2
     return {
@@ -50,50 +65,83 @@ def flying_levels(vin, vout):
 
 
 def segment_devices(netlist_text):
-    """The power-train devices of segment 0, whose every node the bench saves for the stress figures."""
-    ports = {"vin": "vin", "vss": "0", "vout": "vout", "phase": "xtop.phase0", "run": "xtop.run",
-             "stage12": "xtop.stage12", "clamp": "xtop.clamp"}
-    devices = measure.flatten(netlist_text, "segment", "xtop.xseg0", ports)
-    return [device for device in devices if not device[0].startswith("xtop.xseg0.xphases")]
+    """Every transistor of segment 0, whose nodes the bench saves for the stress figures."""
+    ports = {"vin": "vin", "vss": "0", "vout": "vout", "phase": "xtop.phase0", "run": "xtop.run", "run1": "xtop.run1",
+             "run2": "xtop.run2", "run3": "xtop.run3", "hold3": "xtop.hold3", "boostb12": "xtop.boostb12",
+             "boostb3": "xtop.boostb3"}
+    return measure.flatten(netlist_text, "segment", "xtop.xseg0", ports)
 
 
-def deck(name, setting, vdd, devices):
-    enable_on, enable_off = setting["enable"]
-    enable = f"pwl(0 0 {enable_on} 0 {enable_on + 0.2e-9} {{vdd}}"
-    enable += f" {enable_off} {{vdd}} {enable_off + 0.2e-9} 0)" if enable_off else ")"
-    levels = {}
-    for segment in range(4):
-        for node, volts in flying_levels(vdd, setting["vout"] if setting["vout"] > 0 else 0.6).items():
-            levels[f"xtop.xseg{segment}.{node}"] = volts
-    if setting["vout"] == 0:
+def split_top(text):
+    """The top level with its auxiliary blocks moved onto a port VIN_AUX."""
+    lines = []
+    for line in text.splitlines():
+        if AUXILIARY.match(line.lower()):
+            line = re.sub(r"\bVIN\b", "VIN_AUX", line)
+        elif line.lower().startswith(".subckt stackcap_analog "):
+            line = line.replace(" VIN VSS ", " VIN VIN_AUX VSS ", 1)
+        lines.append(line)
+    top = "\n".join(lines) + "\n"
+    if top.count("VIN_AUX") < 10:
+        fail("the top level no longer has the auxiliary blocks this bench splits off")
+    return top
+
+
+def deck(name, setting, vdd, corner, devices):
+    rise, fall = setting["enable"]
+    if rise is None:
+        enable = f"pwl(0 {{vdd}} {fall} {{vdd}} {fall + 0.2e-9} 0)" if fall else "dc {vdd}"
+    else:
+        enable = f"pwl(0 0 {rise} 0 {rise + 0.2e-9} {{vdd}})"
+    levels = {"vref": 0.6}
+    if setting["start"] == "regulated":
         for segment in range(4):
-            levels[f"xtop.xseg{segment}.xs3a.p"] = 0.45 * vdd
-            levels[f"xtop.xseg{segment}.xs3a.n"] = 0.45 * vdd - 3 * vdd / 8
-    levels["vref"] = 0.6
-    levels["vout"] = setting["vout"]
-    levels["vout_pin"] = setting["vout"]
+            for node, volts in flying_levels(vdd, 0.6).items():
+                levels[f"xtop.xseg{segment}.{node}"] = volts
+        levels["vout"] = levels["vout_pin"] = 0.6
     nodes = sorted({node for device in devices for node in device[2:6]} - {"0"})
     load = f"rload vout 0 {LOAD_OHM:g}" if setting["load"] else "* no load"
+    arguments = '"ctrl.vvp"'
+    if setting["start"] == "regulated":
+        arguments += f' "+regulated={SEGMENTS[corner] if setting["load"] else 1}"'
+    control = [f"tran 1n {setting['stop']:g} uic"]
+    if "after_ready" in setting:
+        # Stop a little after READY, so the run ends once the wake criterion has had time to hold.
+        control = [f"stop when v(ready) > {vdd / 2:g}", *control,
+                   "let ready_time = time[length(time) - 1]",
+                   f"if ready_time < {setting['stop'] * 0.999:g}",
+                   f"  let end_time = ready_time + {setting['after_ready']:g}",
+                   "  delete all",
+                   "  stop when v(elapsed) > $&end_time",
+                   "  resume",
+                   "end"]
+    saved = ["time", "i(vsupply)", "i(vaux)", "i(vsense)", "vin", "vout", "elapsed", "clk", "xtop.clk_core", "en", "ready",
+             "xtop.below", "clk_d", "en_d", "below_d", *(f"xtop.{signal}" for signal in STATUS if signal != "ready"),
+             *(f"xtop.xseg{segment}.{rail}" for segment in range(4) for rail in ("v1", "v2"))]
+    saved += [node for node in nodes if node not in saved]
     lines = [
         f"* stackcap {name} bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {STDCELLS}",
-        *(f".include {ROOT / parent}" for parent in PARENTS),
+        *(f".include {parent}" for parent in PARENTS),
+        ".include top.sp",
         "",
         "* supply, clock, enable and reference, each through a source impedance",
         "vsupply vin_source 0 {vdd}",
         "rsupply vin_source vin 0.05",
+        "vaux vin vin_aux 0",
         "vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)",
         "rclk clk_source clk 100",
         f"ven en_source 0 {enable}",
         "ren en_source en 1k",
         "vref_source vref_source 0 0.6",
         "rref vref_source vref 5k",
+        "velapsed elapsed 0 pwl(0 0 1 1)",
         "",
         "* output: the converter's current is measured in vsense",
-        "xtop vin 0 vout_pin vref clk en ready clk_d en_d below_d phase0_d phase1_d phase2_d phase3_d run_d stage12_d",
-        "+ clamp_d clock_on_d ready_d stackcap_analog",
+        "xtop vin vin_aux 0 vout_pin vref clk en ready clk_d en_d below_d phase0_d phase1_d phase2_d phase3_d run_d",
+        "+ run1_d run2_d run3_d hold3_d boost12_d boost3_d precharge_d clock_on_d ready_d stackcap_analog",
         "vsense vout_pin vout 0",
         f"cload vout 0 {CLOAD:g}",
         load,
@@ -102,21 +150,18 @@ def deck(name, setting, vdd, devices):
         "* controller",
         "abridge_in [clk_d en_d below_d] [clk_dd en_dd below_dd] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p",
-        "acontroller [clk_dd en_dd below_dd] [phase3_dd phase2_dd phase1_dd phase0_dd run_dd stage12_dd clamp_dd",
-        "+ clock_on_dd ready_dd] controller",
-        '.model controller d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p',
-        "abridge_out [phase3_dd phase2_dd phase1_dd phase0_dd run_dd stage12_dd clamp_dd clock_on_dd ready_dd]",
-        "+ [phase3_d phase2_d phase1_d phase0_d run_d stage12_d clamp_d clock_on_d ready_d] bridge_out",
+        "acontroller [clk_dd en_dd below_dd] [" + " ".join(f"{s}_dd" for s in STATUS) + "] controller",
+        f'.model controller d_cosim simulation="ivlng" sim_args=[{arguments}] delay=10p',
+        "abridge_out [" + " ".join(f"{s}_dd" for s in STATUS) + "] [" + " ".join(f"{s}_d" for s in STATUS) + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p",
         "",
         ".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in levels.items()),
-        ".options method=gear reltol=1e-3 trtol=20 abstol=1e-10",
+        # Tolerances chosen at tt for speed; ngspice sets trtol back to 1 with XSPICE devices, so none is given.
+        ".options method=gear reltol=1e-3 abstol=1e-10",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(["time", "i(vsupply)", "i(vsense)", "vin", "vout", "clk", "xtop.clk_core", "en", "xtop.phase0",
-                            "xtop.phase1", "xtop.phase2", "xtop.phase3", "xtop.run", "ready", "xtop.below",
-                            *(node for node in nodes if node not in ("vin", "vout"))]),
-        f"tran 1n {setting['stop']:g} uic",
+        "save " + " ".join(saved),
+        *control,
         "set filetype=binary",
         "write run.raw",
         "rusage all",
@@ -126,21 +171,9 @@ def deck(name, setting, vdd, devices):
     return "\n".join(lines) + "\n"
 
 
-def controller_power(corner, folder):
-    """The co-simulated controller's power from OpenSTA on its synthesized netlist, in watts."""
-    vcd = folder / "controller.vcd"
-    if not vcd.is_file():
-        fail("the co-simulation wrote no controller.vcd")
-    done = subprocess.run(["bash", str(ROOT / "flow/controller_power.sh"), corner, str(vcd)], capture_output=True, text=True)
-    found = dict(re.findall(r"(?m)^(controller_\w+) = (\S+)$", done.stdout))
-    if done.returncode or "controller_power_uw" not in found or "controller_leakage_uw" not in found:
-        fail(f"controller power did not run: {done.stdout[-400:]} {done.stderr[-400:]}")
-    return float(found["controller_power_uw"]) * 1e-6, float(found["controller_leakage_uw"]) * 1e-6
-
-
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
-        fail(f"usage: run.py {'|'.join(BENCHES)}")
+        fail(f"usage: run.py {'|'.join(BENCHES)} [--measure-only]")
     name = sys.argv[1]
     setting = BENCHES[name]
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
@@ -148,20 +181,27 @@ def main():
             fail(f"{key} is not set; signoff runs this bench")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    netlist_text = "\n".join(Path(path).read_text() for path in
-                             [os.environ["SIGNOFF_NETLIST"], STDCELLS, *(ROOT / parent for parent in PARENTS)])
+    if corner not in SEGMENTS:
+        fail(f"no regulated start is known for corner {corner}")
+    top = split_top(TOP.read_text())
+    netlist_text = "\n".join([Path(os.environ["SIGNOFF_NETLIST"]).read_text(), STDCELLS.read_text(),
+                              *(parent.read_text() for parent in PARENTS), top])
     devices = segment_devices(netlist_text)
     if "--measure-only" not in sys.argv:
-        simulate(name, setting, vdd, devices, folder)
-    report(name, setting, vdd, corner, devices, folder)
+        simulate(name, setting, vdd, corner, devices, folder, top)
+    try:
+        report(name, setting, vdd, devices, folder)
+    except (measure.MeasureError, controller_power.PowerError) as error:
+        fail(str(error))
 
 
-def simulate(name, setting, vdd, devices, folder):
+def simulate(name, setting, vdd, corner, devices, folder, top):
     program = ROOT / "build/ctrl/ctrl.vvp"
     if not program.is_file():
         fail("build/ctrl/ctrl.vvp is missing; run make first")
     shutil.copy(program, folder / "ctrl.vvp")
-    (folder / "run.sp").write_text(deck(name, setting, vdd, devices))
+    (folder / "top.sp").write_text(top)
+    (folder / "run.sp").write_text(deck(name, setting, vdd, corner, devices))
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -175,29 +215,51 @@ def simulate(name, setting, vdd, devices, folder):
     print(f"timepoints = {points[1]}")
 
 
-def report(name, setting, vdd, corner, devices, folder):
+def replay(waves, t0, t1, vdd, folder, segments=None):
+    """The controller's power over [t0, t1] on the kit's transistors, from this run's own clk, EN and decision."""
+    t = measure.vector(waves, "time")
+    power, details = controller_power.replay_power(
+        t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
+        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments)
+    print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
+    print(f"controller_uw = {power * 1e6:.3f}")
+    print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
+    return power
+
+
+def report(name, setting, vdd, devices, folder):
     waves = measure.read_raw(folder / "run.raw")
 
     t = measure.vector(waves, "time")
     vin, vout = measure.vector(waves, "vin"), measure.vector(waves, "vout")
     iin, iout = -measure.vector(waves, "i(vsupply)"), measure.vector(waves, "i(vsense)")
+    iaux = measure.vector(waves, "i(vaux)")
     clock_falls = measure.crossings(t, measure.vector(waves, "xtop.clk_core"), vdd / 2, -1)
-    power, leakage = controller_power(corner, folder)
-    print(f"controller_uw = {power * 1e6:.3f}")
 
     if name == "converter":
-        fires = measure.crossings(t, measure.vector(waves, "xtop.phase0"), vdd / 2)
-        t0, t1 = measure.firing_window(fires, setting["start"], 5e-6)
-        print(f"window_us = {(t1 - t0) * 1e6:.3f}")
+        fires = measure.crossings(t, measure.vector(waves, "xtop.phase0"), vdd / 2, +1)
+        t0, t1 = measure.firing_window(fires, setting["settle"], setting["window"])
+        power = replay(waves, t0, min(t1, t0 + setting["slice"]), vdd, folder, SEGMENTS[os.environ["SIGNOFF_CORNER"]])
+        print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
-        print(f"iout_ua = {measure.mean(t, iout, t0, t1) * 1e6:.3f}")
-        print(f"iin_ua = {measure.mean(t, iin, t0, t1) * 1e6:.3f}")
+        mean_iout, mean_iin = measure.mean(t, iout, t0, t1), measure.mean(t, iin, t0, t1)
+        mean_aux, mean_vin = measure.mean(t, iaux, t0, t1), measure.mean(t, vin, t0, t1)
+        print(f"iout_ua = {mean_iout * 1e6:.3f}")
+        print(f"iin_ua = {mean_iin * 1e6:.3f}")
         print(f"efficiency = {measure.efficiency(t, vin, iin, vout, iout, t0, t1, power):.3f}")
+        split = measure.losses(mean_vin, mean_iin - mean_aux, mean_aux, measure.mean(t, vout, t0, t1), mean_iout)
+        for key, value in split.items():
+            print(f"loss_{key}_uw = {value * 1e6:.3f}")
+        print(f"loss_controller_uw = {power * 1e6:.3f}")
         print(f"ripple_mv = {measure.peak_to_peak(t, vout, t0, t1) * 1e3:.3f}")
         fired = [measure.crossings(t, measure.vector(waves, f"xtop.phase{k}"), vdd / 2) for k in range(4)]
         firing = measure.edges_with_event(clock_falls, np.concatenate(fired), CLOCK / 2)
         print(f"fire_density = {measure.share_of(firing, clock_falls, t0, t1):.4f}")
         print(f"segments_active = {sum(measure.share_of(f, clock_falls, t0, t1) > 0 for f in fired)}")
+        inside = (t >= t0) & (t <= t1)
+        for rail in ("v1", "v2"):
+            level = measure.vector(waves, f"xtop.xseg0.{rail}")[inside]
+            print(f"segment0_{rail}_range = {level.min():.4f} {level.max():.4f}")
     elif name == "wake":
         enable = measure.crossings(t, measure.vector(waves, "en"), vdd / 2, +1)
         if enable.size != 1:
@@ -209,32 +271,44 @@ def report(name, setting, vdd, corner, devices, folder):
             print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.4f}")
         else:
             print("# READY never rose in the run")
+        precharge_off = measure.crossings(t, measure.vector(waves, "xtop.precharge"), vdd / 2, -1)
+        if precharge_off.size:
+            print(f"precharge_us = {(precharge_off[0] - enable[0]) * 1e6:.4f}")
+        print(f"vout_peak = {vout[t >= enable[0]].max():.4f}")
+        print(f"run_end_us = {t[-1] * 1e6:.4f}")
     elif name == "powerdown":
-        t0, t1 = setting["start"], t[-1]
+        t0, t1 = setting["settle"], t[-1]
+        leakage = controller_power.static_powerdown(os.environ["SIGNOFF_HEADER"], vdd, folder / "controller")
         current = measure.mean(t, iin, t0, t1) + leakage / vdd
         print(f"controller_leakage_uw = {leakage * 1e6:.4f}")
         print(f"iin_ua = {current * 1e6:.4f}")
     elif name == "quiescent":
-        t0, t1 = setting["start"], t[-1]
+        t0, t1 = setting["settle"], t[-1]
+        power = replay(waves, t0, min(t1, t0 + setting["slice"]), vdd, folder, 1)
         current = measure.mean(t, iin, t0, t1) + power / vdd
         print(f"iq_ua = {current * 1e6:.4f}")
+        print(f"iq_analog_ua = {measure.mean(t, iin, t0, t1) * 1e6:.4f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
 
     if name in ("converter", "wake"):
-        start = setting["start"] if name == "converter" else 100e-9
-        worst = measure.device_stress(waves, devices, start)
+        # The first 10 ns settle the initial conditions of the deck and are left out.
+        start = 10e-9
+        ratio, where = measure.gate_stress(waves, devices, vdd, {"switch", "driver"}, start)
+        print(f"gate_stress_ratio = {ratio:.4f}")
+        print(f"# largest gate voltage of a power switch or driver at {where}")
+        ratio, where = measure.gate_stress(waves, devices, vdd, {"logic"}, start)
+        print(f"logic_stress_ratio = {ratio:.4f}")
+        print(f"# largest gate voltage of the logic at {where}")
+        worst = measure.device_stress(waves, [d for d in devices if measure.device_role(d[0]) != "logic"], start)
         lowest = measure.lowest_n_node(waves, devices, start)
-        off, on = measure.switch_drive(waves, devices, start)
-        print(f"stress_vgs_max = {worst['vgs'][0]:.4f}")
-        print(f"stress_vgd_max = {worst['vgd'][0]:.4f}")
-        print(f"stress_vds_max = {worst['vds'][0]:.4f}")
-        print(f"stress_over_vin_mv = {(max(v for v, _ in worst.values()) - vdd) * 1e3:.2f}")
+        print(f"vds_max_over_vin_mv = {(worst['vds'][0] - vdd) * 1e3:.2f}")
         print(f"n_node_min = {lowest[0]:.4f}")
-        print(f"switch_off_vgs_max = {off[0]:.4f}")
-        print(f"switch_on_vgs_min = {on[0]:.4f}")
-        for key, (value, where) in worst.items():
-            print(f"# worst {key} {value:.3f} V at {where}")
-        print(f"# lowest n+ node {lowest[0]:.3f} V at {lowest[1]}; off {off[1]}; on {on[1]}")
+        print(f"# largest VDS at {worst['vds'][1]}; lowest n+ node {lowest[1]}")
+        if name == "converter":
+            off, on = measure.switch_drive(waves, devices, start)
+            print(f"switch_off_vgs_max = {off[0]:.4f}")
+            print(f"switch_on_vgs_min = {on[0]:.4f}")
+            print(f"# off {off[1]}; on {on[1]}")
 
 
 if __name__ == "__main__":

@@ -221,3 +221,61 @@ def test_switch_drive_needs_power_switches():
     waves, devices = switch_case(0.0, False)
     with pytest.raises(MeasureError):
         measure.switch_drive(waves, [(path.replace("xs", "xq"), *rest) for path, *rest in devices])
+
+
+# gate stress and losses
+
+def test_device_roles():
+    assert measure.device_role("xtop.xseg0.xs3a.xsmidn") == "switch"
+    assert measure.device_role("xtop.xseg0.xs1b.xbmidp.xmtop") == "driver"
+    assert measure.device_role("xtop.xseg0.xs3b.xdtop.xmreset1") == "driver"
+    assert measure.device_role("xtop.xseg0.xdrive3a.xonb_n") == "logic"
+    assert measure.device_role("xtop.xseg0.xphases.xnor1.xn0") == "logic"
+
+
+def role_case(first, second):
+    waves = {"time": np.array([0.0, 1.0, 2.0]), "g1": np.array([0.0, first, 0.0]), "g2": np.array([0.0, 0.0, second]),
+             "s": np.zeros(3), "d": np.array([0.0, -0.2, 0.0])}
+    devices = [("x.xs1a.xsmidn", "sg13_lv_nmos", "d", "g1", "s", "0", {}),
+               ("x.xs1a.xbmidn.xmtop", "sg13_lv_pmos", "s", "g2", "s", "s", {}),
+               ("x.xdrive1a.xonb_n", "sg13_lv_nmos", "s", "g2", "s", "0", {})]
+    return waves, devices
+
+
+@pytest.mark.parametrize("first, second, where", [(1.0, 1.5, "x.xs1a.xbmidn.xmtop"), (1.5, 1.0, "x.xs1a.xsmidn")])
+def test_gate_stress_picks_the_worst_in_either_order(first, second, where):
+    waves, devices = role_case(first, second)
+    ratio, path = measure.gate_stress(waves, devices, 1.2, {"switch", "driver"})
+    assert path == where
+    expected = max(first + 0.2, second) / 1.2
+    assert ratio == pytest.approx(expected)
+
+
+def test_gate_stress_keeps_roles_apart():
+    waves, devices = role_case(1.0, 1.5)
+    ratio, path = measure.gate_stress(waves, devices, 1.2, {"switch"})
+    assert path == "x.xs1a.xsmidn" and ratio == pytest.approx(1.2 / 1.2)
+    ratio, path = measure.gate_stress(waves, devices, 1.2, {"logic"})
+    assert path == "x.xdrive1a.xonb_n" and ratio == pytest.approx(1.5 / 1.2)
+
+
+def test_gate_stress_fails_without_devices_or_nodes():
+    waves, devices = role_case(1.0, 1.5)
+    with pytest.raises(MeasureError, match="no device"):
+        measure.gate_stress(waves, devices[:1], 1.2, {"logic"})
+    del waves["g2"]
+    with pytest.raises(MeasureError, match="not saved"):
+        measure.gate_stress(waves, devices, 1.2, {"driver"})
+    with pytest.raises(MeasureError, match="positive"):
+        measure.gate_stress(waves, devices, 0.0, {"switch"})
+
+
+def test_losses_add_up_to_input_less_output():
+    vin, vout, iout, train, aux = 1.2, 0.6, 200e-6, 140e-6, 5e-6
+    split = measure.losses(vin, train, aux, vout, iout)
+    assert split["conduction"] == pytest.approx((0.75 - 0.6) * 200e-6)
+    assert split["drive"] == pytest.approx(1.2 * (140e-6 - 125e-6))
+    assert split["comparator_clock"] == pytest.approx(6e-6)
+    assert sum(split.values()) == pytest.approx(vin * (train + aux) - vout * iout)
+    with pytest.raises(MeasureError):
+        measure.losses(1.2, train, aux, vout, -1e-6)
