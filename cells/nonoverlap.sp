@@ -1,59 +1,70 @@
 * nonoverlap
-.subckt nonoverlap VIN VSS PHASE RUN STAGE12 P1 P2 Q1 Q2
+.subckt nonoverlap VIN VSS PHASE RUN RUN1 RUN2 RUN3 HOLD3 P1 P2 Q1 Q2 R1 R2
 
 * input inversion
 xiphase phase_b PHASE VIN VSS sg13g2_inv_1
-xirun run_b RUN VIN VSS sg13g2_inv_1
-xistage stage12_b STAGE12 VIN VSS sg13g2_inv_1
+xirun1 run1_b RUN1 VIN VSS sg13g2_inv_1
+xirun2 run2_b RUN2 VIN VSS sg13g2_inv_1
+xirun3 run3_b RUN3 VIN VSS sg13g2_inv_1
 xwphase_b phase_b VSS cparasitic c=2f
-xwrun_b run_b VSS cparasitic c=4f
-xwstage12_b stage12_b VSS cparasitic c=3f
+xwrun1_b run1_b VSS cparasitic c=2f
+xwrun2_b run2_b VSS cparasitic c=2f
+xwrun3_b run3_b VSS cparasitic c=3f
 
-* non-overlap loop
-* Each side waits for both outputs of the other side to fall, so P and Q keep their dead time under any load.
-xnor1 n1 phase_b run_b P2 Q2 VIN VSS sg13g2_nor4_1
-xnor2 n2 PHASE run_b P1 Q1 VIN VSS sg13g2_nor4_1
-xwn1 n1 VSS cparasitic c=2f
-xwn2 n2 VSS cparasitic c=2f
+* hold qualified by RUN
+* HOLD3 falls together with RUN3's rise, so its release is made slow to keep P2 from dipping if HOLD3 arrives first.
+xphold hold_b HOLD3 VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; slow release, about 0.2 ns behind run3_b
+xphold_run hold_b RUN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+xnhold hold_b HOLD3 nhold VSS sg13_lv_nmos w=0.5u l=0.13u
+xnhold_run nhold RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xwhold_b hold_b VSS cparasitic c=2f
 
-* delay, side 1
-xp1as p1as VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; starving, short so its channel charge stays small against the load
-xp1a m1 n1 p1as VIN sg13_lv_pmos w=0.5u l=0.13u ; core, stronger than the starving device
-xn1a m1 n1 n1as VSS sg13_lv_nmos w=0.3u l=0.13u ; core, stronger than the starving device
-xn1as n1as VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; starving, sets the first half of the dead time
+* side 1, up after side 2 is down
+* The loop closes on d1b and d2b, which drive every output, rather than on the outputs, so a P2 held high by
+* HOLD3 cannot stop S1 and S2. Each output is one gate behind its d-node, a few tens of ps against the delay.
+xp1a m1 PHASE VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xp1b m1 RUN VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xp1c m1 d2b VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xn1c m1 d2b n1c VSS sg13_lv_nmos w=0.8u l=0.13u ; last to arrive, next to the output
+xn1b n1c RUN n1b VSS sg13_lv_nmos w=0.8u l=0.13u ; stack well above the starving device
+xn1a n1b PHASE n1s VSS sg13_lv_nmos w=0.8u l=0.13u
+xn1s n1s VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; starving, sets the first half of the dead time
+xcm1 VSS m1 VSS VSS sg13_lv_nmos w=2u l=1u ; load, inverted over the falling ramp
 xwm1 m1 VSS cparasitic c=2f
-xcm1 VSS m1 VSS VSS sg13_lv_nmos w=1.7u l=1u ; load, inverted over the falling ramp that sets the dead time
-xp1bs p1bs VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; starving, sets the second half of the dead time
-xp1b d1 m1 p1bs VIN sg13_lv_pmos w=0.5u l=0.13u ; core, stronger than the starving device
-xn1b d1 m1 n1bs VSS sg13_lv_nmos w=0.3u l=0.13u ; core, stronger than the starving device
-xn1bs n1bs VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; starving, delays the falling edge the same way
+xp1s p1s VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; starving, sets the second half of the dead time
+xp1d d1 m1 p1s VIN sg13_lv_pmos w=0.5u l=0.13u ; stronger than the starving device
+xn1d d1 m1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; turn-off needs no delay
+xcd1 VIN d1 VIN VIN sg13_lv_pmos w=2u l=1u ; load, inverted over the rising ramp
 xwd1 d1 VSS cparasitic c=2f
-xcd1 VIN d1 VIN VIN sg13_lv_pmos w=1.7u l=1u ; load, inverted over the rising ramp that sets the dead time
-xp1c d1b d1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; weak, so the threshold sits low on the slow rising ramp
-xn1c d1b d1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; pulls d1b down early in the ramp
-xwd1b d1b VSS cparasitic c=2f
+xp1e d1b d1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; weak, so the threshold sits low on the slow ramp
+xn1e d1b d1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xwd1b d1b VSS cparasitic c=4f
 
-* delay, side 2
-xp2as p2as VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; as side 1
-xp2a m2 n2 p2as VIN sg13_lv_pmos w=0.5u l=0.13u ; as side 1
-xn2a m2 n2 n2as VSS sg13_lv_nmos w=0.3u l=0.13u ; as side 1
-xn2as n2as VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as side 1
+* side 2, as side 1
+xp2a m2 phase_b VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xp2b m2 RUN VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xp2c m2 d1b VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+xn2c m2 d1b n2c VSS sg13_lv_nmos w=0.8u l=0.13u
+xn2b n2c RUN n2b VSS sg13_lv_nmos w=0.8u l=0.13u
+xn2a n2b phase_b n2s VSS sg13_lv_nmos w=0.8u l=0.13u
+xn2s n2s VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xcm2 VSS m2 VSS VSS sg13_lv_nmos w=2u l=1u
 xwm2 m2 VSS cparasitic c=2f
-xcm2 VSS m2 VSS VSS sg13_lv_nmos w=1.7u l=1u ; as side 1
-xp2bs p2bs VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; as side 1
-xp2b d2 m2 p2bs VIN sg13_lv_pmos w=0.5u l=0.13u ; as side 1
-xn2b d2 m2 n2bs VSS sg13_lv_nmos w=0.3u l=0.13u ; as side 1
-xn2bs n2bs VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as side 1
+xp2s p2s VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u
+xp2d d2 m2 p2s VIN sg13_lv_pmos w=0.5u l=0.13u
+xn2d d2 m2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcd2 VIN d2 VIN VIN sg13_lv_pmos w=2u l=1u
 xwd2 d2 VSS cparasitic c=2f
-xcd2 VIN d2 VIN VIN sg13_lv_pmos w=1.7u l=1u ; as side 1
-xp2c d2b d2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; as side 1
-xn2c d2b d2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; as side 1
-xwd2b d2b VSS cparasitic c=2f
+xp2e d2b d2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+xn2e d2b d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xwd2b d2b VSS cparasitic c=4f
 
 * outputs
-* RUN and STAGE12 gate the outputs directly, so power-down opens every switch without waiting for the delay.
-xnorp1 P1 d1b run_b VIN VSS sg13g2_nor2_2
-xnorp2 P2 d2b run_b VIN VSS sg13g2_nor2_2
-xnorq1 Q1 d1b stage12_b VIN VSS sg13g2_nor2_2
-xnorq2 Q2 d2b stage12_b VIN VSS sg13g2_nor2_2
+* P1 also takes HOLD3, so a hold that overlaps RUN3 still cannot turn both S3 phases on.
+xnorq1 Q1 d1b run1_b VIN VSS sg13g2_nor2_1
+xnorq2 Q2 d2b run1_b VIN VSS sg13g2_nor2_1
+xnorr1 R1 d1b run2_b VIN VSS sg13g2_nor2_1
+xnorr2 R2 d2b run2_b VIN VSS sg13g2_nor2_1
+xnorp1 P1 d1b run3_b HOLD3 VIN VSS sg13g2_nor3_1
+xoaip2 P2 run3_b d2b hold_b VIN VSS sg13g2_o21ai_1
 .ends
