@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
-// The stackcap controller wakes the power train, regulates it by pulse-density
-// modulation and puts it back to power-down when EN falls. On every falling clock
-// edge in regulation it toggles the phase of each active segment if the comparator
-// found VOUT below VREF, and it adds or drops a segment from the share of fires in a
-// window of decisions. To save power only the EN synchroniser and the first stage of
-// the decision counter see every clock, and every other register group is clocked
-// through its own latch-based gate only when one of its bits is about to change.
+// The stackcap controller wakes the power train stage by stage, regulates it by
+// pulse-density modulation and puts it back to power-down when EN falls. On every
+// falling clock edge in regulation each active segment toggles its phase if the
+// comparator found VOUT below VREF, and at the end of each window of decisions the
+// segment count moves on the share of fires. Only the EN synchroniser, the first
+// stage of the ripple decision counter and two clock-gate latches see every clock;
+// the rest sits in two gated groups that are clocked only when one of their bits
+// is about to change.
 
 module stackcap_ctrl (
   input  logic       clk,
@@ -14,41 +15,50 @@ module stackcap_ctrl (
   input  logic       below,
   output logic [3:0] phase,
   output logic       run,
-  output logic       stage12,
-  output logic       clamp,
+  output logic       run1,
+  output logic       run2,
+  output logic       run3,
+  output logic       hold3,
+  output logic       boost12,
+  output logic       boost3,
+  output logic       precharge,
   output logic       clock_on,
   output logic       ready
 );
 
   // State encoding
-  // Each step of the wake changes one bit, and state[2] is high only in the two
-  // regulating states, so it can hold the decision counter in reset by itself.
+  // state[2] is high from PRECHARGE on, which is where boost12 may be raised.
   localparam logic [2:0] OFF       = 3'b000;
-  localparam logic [2:0] PRECHARGE = 3'b001;
-  localparam logic [2:0] STARTUP   = 3'b011;
-  localparam logic [2:0] FULL      = 3'b010;
-  localparam logic [2:0] SETTLE    = 3'b110;
-  localparam logic [2:0] REGULATE  = 3'b111;
+  localparam logic [2:0] BOOT      = 3'b001;
+  localparam logic [2:0] RAIL1     = 3'b011;
+  localparam logic [2:0] RAIL2     = 3'b010;
+  localparam logic [2:0] PRECHARGE = 3'b110;
+  localparam logic [2:0] ALIGN     = 3'b111;
+  localparam logic [2:0] SETTLE    = 3'b101;
+  localparam logic [2:0] REGULATE  = 3'b100;
 
-  localparam int PRECHARGE_CLOCKS = 4;
-  localparam int STARTUP_CLOCKS   = 16;
+  localparam int BOOT_CLOCKS     = 4;
+  localparam int RAIL_CLOCKS     = 8;
+  localparam int UNBOOSTED_FIRES = 4;
 
   logic       en_meta, en_sync;
   logic [2:0] state, state_next;
   logic [1:0] en_count, en_count_next;
-  logic [3:0] sequence_count, sequence_count_next;
-  logic       run_next, stage12_next, clamp_next, ready_next;
+  logic [2:0] sequence_count, sequence_count_next;
+  logic       counting, counting_next;
   logic [3:1] active, active_next;
   logic [1:0] stable_count, stable_count_next;
+  logic       run_next, run2_next, run3_next, hold3_next, boost12_next, boost3_next;
+  logic       precharge_next, ready_next, clock_on_next;
   logic [3:0] decision_count;
   logic [3:0] fire_count, fire_count_next;
   logic [3:0] phase_next;
 
-  logic       awake, en_change, going_off, regulating, window_end;
-  logic       fire;
+  logic       awake, en_change, going_off, window_end, last_window;
+  logic       fire, wake_fire, s3_fire;
+  logic [3:0] fire_mask;
   logic [4:0] window_fires;
   logic       more, fewer, count_changed;
-  logic [3:1] active_up, active_down;
 
   // EN synchroniser
   always_ff @(negedge clk) begin
@@ -75,34 +85,46 @@ module stackcap_ctrl (
 
   // Decision counter
   // A ripple counter, so only its first stage sees every clock. It is held clear
-  // outside SETTLE and REGULATE by state[2], which comes straight from a flop.
-  always_ff @(negedge clk or negedge state[2])
-    if (!state[2]) decision_count[0] <= 1'b0;
+  // outside SETTLE and REGULATE by counting, which comes straight from a flop.
+  always_ff @(negedge clk or negedge counting)
+    if (!counting) decision_count[0] <= 1'b0;
     else           decision_count[0] <= ~decision_count[0];
 
   for (genvar i = 1; i < 4; i++) begin : ripple
-    always_ff @(negedge decision_count[i-1] or negedge state[2])
-      if (!state[2]) decision_count[i] <= 1'b0;
+    always_ff @(negedge decision_count[i-1] or negedge counting)
+      if (!counting) decision_count[i] <= 1'b0;
       else           decision_count[i] <= ~decision_count[i];
   end
 
-  assign regulating = (state == SETTLE) || (state == REGULATE);
-
-  assign window_end = ((state == SETTLE) && (decision_count[1:0] == 2'd3))
-                   || ((state == REGULATE) && (decision_count == 4'd15));
+  assign last_window = (decision_count == 4'd15);
+  assign window_end  = counting && (decision_count[1:0] == 2'd3)
+                    && ((state == SETTLE) || last_window);
 
   // Fire decision
-  // STARTUP fires on every clock. FULL fires until the first decision above VREF,
-  // which also ends it, and the regulating states fire on every decision below VREF.
+  // The wake fires every segment on every clock, except on the decision that
+  // ends the output precharge. Regulation fires the active segments on every
+  // decision below VREF.
   always_comb begin
+    wake_fire = 1'b0;
+    s3_fire   = 1'b0;
     case (state)
-      STARTUP:                fire = 1'b1;
-      FULL, SETTLE, REGULATE: fire = below;
-      default:                fire = 1'b0;
+      RAIL1, RAIL2, ALIGN: wake_fire = 1'b1;
+      PRECHARGE:           wake_fire = below;
+      SETTLE, REGULATE:    s3_fire   = below;
+      default:             ;
     endcase
+    if (going_off) begin
+      wake_fire = 1'b0;
+      s3_fire   = 1'b0;
+    end
   end
 
+  assign fire      = wake_fire || s3_fire;
+  assign fire_mask = wake_fire ? 4'b1111 : {active, 1'b1};
+
   // Segment count
+  // Evaluated only at a window end. SETTLE uses windows of 4 decisions and
+  // REGULATE windows of 16; the decision at the window end is included.
   assign window_fires = {1'b0, fire_count} + {4'd0, below};
 
   always_comb begin
@@ -115,22 +137,19 @@ module stackcap_ctrl (
     end
   end
 
-  assign active_up   = {active[2:1], 1'b1};
-  assign active_down = {1'b0, active[3:2]};
-
   always_comb begin
     active_next       = active;
     stable_count_next = stable_count;
     count_changed     = 1'b0;
-    if (!regulating || going_off) begin
+    if (!counting || going_off) begin
       active_next       = 3'b111;
       stable_count_next = 2'd0;
     end else if (window_end) begin
       if (more && active != 3'b111) begin
-        active_next   = active_up;
+        active_next   = {active[2:1], 1'b1};
         count_changed = 1'b1;
       end else if (fewer && active != 3'b000) begin
-        active_next   = active_down;
+        active_next   = {1'b0, active[3:2]};
         count_changed = 1'b1;
       end
       if (count_changed)
@@ -141,43 +160,66 @@ module stackcap_ctrl (
   end
 
   // State machine
+  // PRECHARGE ends on the first decision above VREF. S3 starts only at an edge
+  // after which every phase is 0, because its pair has been held in that
+  // position; ALIGN fires once more when the precharge ended on phase 1.
   // Leaving SETTLE waits for a window end on a 16-decision boundary, so the
-  // first REGULATE window is a whole one.
+  // first REGULATE window is a whole one, and for a fire after the precharge.
   always_comb begin
     state_next          = state;
-    sequence_count_next = 4'd0;
+    sequence_count_next = 3'd0;
     case (state)
       OFF:
-        if (en_change) state_next = PRECHARGE;
+        if (en_change) state_next = BOOT;
+      BOOT:
+        if (sequence_count == 3'(BOOT_CLOCKS - 1)) state_next = RAIL1;
+        else sequence_count_next = sequence_count + 3'd1;
+      RAIL1:
+        if (sequence_count == 3'(RAIL_CLOCKS - 1)) state_next = RAIL2;
+        else sequence_count_next = sequence_count + 3'd1;
+      RAIL2:
+        if (sequence_count == 3'(RAIL_CLOCKS - 1)) state_next = PRECHARGE;
+        else sequence_count_next = sequence_count + 3'd1;
       PRECHARGE:
-        if (sequence_count == 4'(PRECHARGE_CLOCKS - 1)) state_next = STARTUP;
-        else sequence_count_next = sequence_count + 4'd1;
-      STARTUP:
-        if (sequence_count == 4'(STARTUP_CLOCKS - 1)) state_next = FULL;
-        else sequence_count_next = sequence_count + 4'd1;
-      FULL:
-        if (!below) state_next = SETTLE;
-      SETTLE:
-        if (window_end && stable_count_next == 2'd2 && decision_count == 4'd15)
+        if (!below) state_next = (phase == 4'd0) ? SETTLE : ALIGN;
+      ALIGN:
+        state_next = SETTLE;
+      SETTLE: begin
+        // sequence_count tallies the unboosted S3 fires from here on
+        sequence_count_next = sequence_count + {2'd0, s3_fire && !boost3};
+        if (window_end && last_window && stable_count_next == 2'd2
+            && (boost3 || sequence_count != 3'd0 || s3_fire))
           state_next = REGULATE;
-      REGULATE:
+      end
+      REGULATE: begin
+        sequence_count_next = sequence_count + {2'd0, s3_fire && !boost3};
         state_next = REGULATE;
+      end
       default:
         state_next = OFF;
     endcase
     if (going_off) begin
       state_next          = OFF;
-      sequence_count_next = 4'd0;
+      sequence_count_next = 3'd0;
     end
   end
 
+  // Outputs
+  // A boost is raised together with the first fire it applies to: boost12 at
+  // the first PRECHARGE decision, boost3 at the fifth S3 fire.
   always_comb begin
-    run_next     = (state_next == STARTUP) || (state_next == FULL)
-                || (state_next == SETTLE) || (state_next == REGULATE);
-    stage12_next = (state_next == FULL) || (state_next == SETTLE)
-                || (state_next == REGULATE);
-    clamp_next   = (state_next == STARTUP);
-    ready_next   = (state_next == REGULATE);
+    counting_next  = (state_next == SETTLE) || (state_next == REGULATE);
+    run_next       = (state_next != OFF) && (state_next != BOOT);
+    run2_next      = run_next && (state_next != RAIL1);
+    run3_next      = counting_next;
+    hold3_next     = run_next && !counting_next;
+    precharge_next = (state_next == BOOT) || (state_next == RAIL1)
+                  || (state_next == RAIL2) || (state_next == PRECHARGE);
+    boost12_next   = run2_next && state[2];
+    boost3_next    = counting_next
+                  && (boost3 || (s3_fire && sequence_count == 3'(UNBOOSTED_FIRES)));
+    ready_next     = (state_next == REGULATE);
+    clock_on_next  = (state_next != OFF) || en || en_meta || (en_count_next != 2'd0);
   end
 
   // Phase and fire tally
@@ -186,11 +228,11 @@ module stackcap_ctrl (
       phase_next      = 4'd0;
       fire_count_next = 4'd0;
     end else begin
-      phase_next      = phase ^ ({active, 1'b1} & {4{fire}});
-      if (!regulating || state_next != state || window_end)
+      phase_next      = phase ^ (fire_mask & {4{fire}});
+      if (!counting || window_end)
         fire_count_next = 4'd0;
       else
-        fire_count_next = fire_count + {3'd0, fire};
+        fire_count_next = fire_count + {3'd0, s3_fire};
     end
   end
 
@@ -200,11 +242,13 @@ module stackcap_ctrl (
   logic control_enable, fire_enable;
   logic control_clock, fire_clock;
 
-  assign control_enable = {state_next, en_count_next, sequence_count_next, run_next,
-                           stage12_next, clamp_next, ready_next, active_next,
-                           stable_count_next}
-                       != {state, en_count, sequence_count, run, stage12, clamp,
-                           ready, active, stable_count};
+  assign control_enable = {state_next, en_count_next, sequence_count_next, counting_next,
+                           active_next, stable_count_next, run_next, run2_next, run3_next,
+                           hold3_next, boost12_next, boost3_next, precharge_next,
+                           ready_next, clock_on_next}
+                       != {state, en_count, sequence_count, counting, active,
+                           stable_count, run, run2, run3, hold3, boost12, boost3,
+                           precharge, ready, clock_on};
   assign fire_enable    = {phase_next, fire_count_next} != {phase, fire_count};
 
   stackcap_clock_gate control_gate (.clk, .enable(control_enable), .gated(control_clock));
@@ -214,24 +258,26 @@ module stackcap_ctrl (
     state          <= state_next;
     en_count       <= en_count_next;
     sequence_count <= sequence_count_next;
-    run            <= run_next;
-    stage12        <= stage12_next;
-    clamp          <= clamp_next;
-    ready          <= ready_next;
+    counting       <= counting_next;
     active         <= active_next;
     stable_count   <= stable_count_next;
+    run            <= run_next;
+    run2           <= run2_next;
+    run3           <= run3_next;
+    hold3          <= hold3_next;
+    boost12        <= boost12_next;
+    boost3         <= boost3_next;
+    precharge      <= precharge_next;
+    ready          <= ready_next;
+    clock_on       <= clock_on_next;
   end
+
+  assign run1 = run;
 
   always_ff @(posedge fire_clock) begin
     phase      <= phase_next;
     fire_count <= fire_count_next;
   end
-
-  // Clock request
-  // The clock runs while the controller is awake and while any register is
-  // still to change, so a short EN pulse or a power-up in a stray state is
-  // always cleaned up before the input clock gate closes.
-  assign clock_on = awake || en_meta || en_sync || control_enable || fire_enable;
 
 endmodule
 

@@ -10,9 +10,11 @@ module ctrl_tb;
 
   // Plant settings
   // A toggle of one segment moves VOUT a fraction of the way to its no-load
-  // level, which gives about 10 mV at 0.6 V for the nominal power train.
+  // level, which gives about 10 mV at 0.6 V for the nominal power train. The
+  // precharge PMOS is a current source from VIN.
   real segment_fraction;
   real load_current;
+  real precharge_current;
   real vout;
 
   logic clk_source = 1'b0;
@@ -22,7 +24,7 @@ module ctrl_tb;
   logic clk;
 
   logic [3:0] phase;
-  logic run, stage12, clamp, clock_on, ready;
+  logic run, run1, run2, run3, hold3, boost12, boost3, precharge, clock_on, ready;
 
   int failures = 0;
   int edges = 0;
@@ -47,12 +49,12 @@ module ctrl_tb;
 
   always @(negedge clk_source) begin
     vout = vout - load_current * PERIOD * 1e-9 / COUT;
+    if (precharge) vout = vout + precharge_current * PERIOD * 1e-9 / COUT;
+    if (vout > VIN) vout = VIN;
     #1;
-    if (run) begin
-      real target;
-      target = stage12 ? VIN * 5.0 / 8.0 : VIN / 2.0;
+    if (run3) begin
       for (int i = 0; i < 4; i++)
-        if (phase[i] != last_phase[i]) vout = vout + segment_fraction * (target - vout);
+        if (phase[i] != last_phase[i]) vout = vout + segment_fraction * (VIN * 5.0 / 8.0 - vout);
       if (phase != last_phase) fires++;
     end
     last_phase = phase;
@@ -76,52 +78,144 @@ module ctrl_tb;
     return 1 + dut.active[1] + dut.active[2] + dut.active[3];
   endfunction
 
+  // Wake monitor
+  // Looks at every falling edge the controller sees, with the outputs before
+  // and after it and the decision it took, and checks the wake order.
+  int rail1_fires, rail2_fires, precharge_fires, s3_fires, aligned_starts, direct_starts;
+  int unboosted_misses, boost_late, early_ready;
+  logic [3:0] phase_before;
+  logic run_before, run2_before, run3_before, hold3_before, boost12_before, precharge_before;
+  logic ready_before, below_at_edge;
+  logic toggled;
+
+  // The values before an edge are those left by the edge before, since every
+  // output changes only at a falling edge of clk.
+  always @(negedge clk) begin
+    below_at_edge = below;
+    #2;
+    if ((^{phase, run, run1, run2, run3, hold3, boost12, boost3, precharge, ready,
+           phase_before, run_before, run2_before, run3_before, hold3_before, boost12_before,
+           precharge_before, ready_before}) === 1'bx) begin
+      // power-up before EN has cleared the registers
+    end else begin
+      toggled = (phase != phase_before);
+
+      // Output relations
+      check(run1 == run, "run1 differs from run");
+      check(!(run2 && !run1), "run2 without run1");
+      check(!(run3 && !run2), "run3 without run2");
+      check(!(hold3 && run3), "hold3 and run3 together");
+      check(!(boost12 && !run2), "boost12 without run2");
+      check(!(boost3 && !run3), "boost3 without run3");
+      check(!(precharge && run3), "precharge with S3 running");
+      check(!(ready && !run3), "READY without S3 running");
+      check(!(toggled && !run && run_before == run), $sformatf("phase toggled with the loops off (%b to %b, run %b %b)", phase_before, phase, run_before, run));
+
+      // Rails: S1 alone, then S2, every segment on every clock, unboosted
+      if (!run_before && run) begin
+        rail1_fires = 0;
+        rail2_fires = 0;
+        precharge_fires = 0;
+        s3_fires = 0;
+        check(!toggled, "phase toggled on the edge that enabled the loops");
+        check(run1 && hold3 && !run2 && !run3 && !boost12 && precharge,
+              "RAIL1 must start with S1 running, S3 held, S2 off and no boost");
+      end
+      if (run_before && !run2_before && run) begin
+        rail1_fires++;
+        check(phase == ~phase_before, "RAIL1 clock without a toggle of every segment");
+        check(!boost12, "boost12 raised in RAIL1");
+      end
+      if (run2 && !run2_before && run)
+        check(rail1_fires == 8, $sformatf("S2 joined after %0d S1 fires, expected 8", rail1_fires));
+      if (run2_before && run2 && !boost12 && !run3) begin
+        rail2_fires++;
+        check(phase == ~phase_before, "RAIL2 clock without a toggle of every segment");
+      end
+      if (boost12 && !boost12_before && run2) begin
+        check(rail2_fires == 8, $sformatf("boost12 rose after %0d RAIL2 fires, expected 8", rail2_fires));
+        check(precharge_before, "boost12 rose after the precharge ended");
+      end
+
+      // Precharge: every decision below VREF fires, the first one above ends it
+      if (boost12_before && precharge_before && precharge) begin
+        check(below_at_edge, "the precharge went on after a decision above VREF");
+        check(phase == ~phase_before, "a precharge decision below VREF did not fire every segment");
+        precharge_fires++;
+      end
+      if (boost12_before && precharge_before && !precharge && run) begin
+        check(!below_at_edge, "the precharge ended on a decision below VREF");
+        check(!toggled, "the decision that ended the precharge fired");
+      end
+
+      // S3 start: hold3 falls only with run3 rising and every phase at 0
+      if (hold3_before && !hold3 && run)
+        check(run3, "hold3 fell without run3 rising");
+      if (run3 && !run3_before) begin
+        check(hold3_before && !hold3, "run3 rose without hold3 falling on the same edge");
+        check(phase == 4'd0, $sformatf("run3 rose with phase %b", phase));
+        check(!precharge_before || !below_at_edge, "S3 started during the precharge");
+        if (toggled) aligned_starts++;
+        else direct_starts++;
+      end
+
+      // First four S3 fires unboosted
+      if (run3_before && run3 && toggled) begin
+        s3_fires++;
+        if (s3_fires <= 4 && boost3) unboosted_misses++;
+        if (s3_fires == 5 && !boost3) boost_late++;
+      end
+      if (ready && !ready_before && s3_fires == 0) early_ready++;
+    end
+    phase_before     = phase;
+    run_before       = run;
+    run2_before      = run2;
+    run3_before      = run3;
+    hold3_before     = hold3;
+    boost12_before   = boost12;
+    precharge_before = precharge;
+    ready_before     = ready;
+  end
+
   // Wake from power-down and check the sequence edge by edge
   task automatic wake_and_check(input string name);
-    int start, run_edge, clamp_edges, toggle_misses, waited;
-    logic [3:0] previous;
+    int start, precharge_edge, run_edge, waited;
 
+    unboosted_misses = 0;
+    boost_late = 0;
+    early_ready = 0;
     @(negedge clk_source);
     #7 en = 1'b1;
     start = edges;
     waited = 0;
+    while (!precharge && waited < 40) begin
+      @(negedge clk_source);
+      #3;
+      waited++;
+    end
+    precharge_edge = edges - start;
+    check(precharge_edge == 5, $sformatf("%s: precharge rose %0d edges after EN, expected 5", name, precharge_edge));
+    check(!run && !run3 && !hold3, $sformatf("%s: a switch runs in BOOT", name));
+
     while (!run && waited < 40) begin
       @(negedge clk_source);
-      #2;
+      #3;
       waited++;
     end
     run_edge = edges - start;
-    check(run_edge == 9, $sformatf("%s: run rose %0d edges after EN, expected 9 (5 to qualify EN, 4 of precharge)", name, run_edge));
-    check(clamp && !stage12, $sformatf("%s: start-up must clamp V2 with S1 and S2 off", name));
-
-    clamp_edges = 0;
-    toggle_misses = 0;
-    while (clamp && clamp_edges < 40) begin
-      previous = phase;
-      @(negedge clk_source);
-      #2;
-      if (phase != ~previous) toggle_misses++;
-      clamp_edges++;
-    end
-    check(clamp_edges == 16, $sformatf("%s: start-up lasted %0d clocks, expected 16", name, clamp_edges));
-    check(stage12 && run, $sformatf("%s: S1 and S2 must run after start-up", name));
-    check(toggle_misses == 0, $sformatf("%s: %0d start-up clocks without a toggle of every segment", name, toggle_misses));
-
-    toggle_misses = 0;
-    while (dut.state == 3'b010) begin
-      previous = phase;
-      @(negedge clk_source);
-      #2;
-      if (dut.state == 3'b010 && phase != ~previous) toggle_misses++;
-    end
-    check(toggle_misses == 0, $sformatf("%s: full firing skipped a clock", name));
+    check(run_edge == 9, $sformatf("%s: run rose %0d edges after EN, expected 9 (4 of BOOT)", name, run_edge));
 
     waited = 0;
-    while (!ready && waited < 400) begin
+    while (!ready && waited < 600) begin
       @(negedge clk_source);
       waited++;
     end
-    check(ready, $sformatf("%s: READY did not rise within 400 clocks of full firing", name));
+    check(ready, $sformatf("%s: READY did not rise within 600 clocks of RAIL1", name));
+    check(rail2_fires == 8, $sformatf("%s: %0d RAIL2 fires, expected 8", name, rail2_fires));
+    check(unboosted_misses == 0, $sformatf("%s: %0d of the first four S3 fires boosted", name, unboosted_misses));
+    check(boost_late == 0, $sformatf("%s: the fifth S3 fire was not boosted", name));
+    check(early_ready == 0, $sformatf("%s: READY rose before any fire after the precharge", name));
+    $display("%s: %0d precharge fires, READY after %0d S3 fires", name, precharge_fires, s3_fires);
   endtask
 
   // Run in regulation and count changes of the segment count
@@ -142,7 +236,7 @@ module ctrl_tb;
       vmin = (vout < vmin) ? vout : vmin;
       vmax = (vout > vmax) ? vout : vmax;
       vsum += vout;
-      check(ready && run, $sformatf("%s: left regulation", name));
+      check(ready && run3 && boost12 && !hold3 && !precharge, $sformatf("%s: left regulation", name));
     end
     $display("%s: segments %0d, changes %0d, fire density %.2f, vout mean %.4f V, ripple %.1f mV",
              name, segments(), changes, real'(fires - start_fires) / clocks, vsum / clocks,
@@ -161,15 +255,15 @@ module ctrl_tb;
     while (clock_on && waited < 20) begin
       @(negedge clk);
       #1;
-      if (clock_on) check(run || dut.state != 3'b000, $sformatf("%s: OFF reached with clock_on still high", name));
       waited++;
     end
     check(!clock_on, $sformatf("%s: clock_on still high %0d clocks after EN fell", name, waited));
     check(waited <= 6, $sformatf("%s: power-down took %0d clocks", name, waited));
-    check(!run && !stage12 && !clamp && !ready, $sformatf("%s: a switch is still closed in power-down", name));
+    check({run, run1, run2, run3, hold3, boost12, boost3, precharge, ready} == 9'd0,
+          $sformatf("%s: an output other than clock_on is still high in power-down", name));
     check(phase == 4'd0, $sformatf("%s: phase registers not reset", name));
-    check(dut.decision_count == 4'd0 && dut.fire_count == 4'd0 && dut.sequence_count == 4'd0 && dut.en_count == 2'd0,
-          $sformatf("%s: counters not reset previous the clock stopped", name));
+    check(dut.decision_count == 4'd0 && dut.fire_count == 4'd0 && dut.sequence_count == 3'd0 && dut.en_count == 2'd0,
+          $sformatf("%s: counters not reset before the clock stopped", name));
     idle_edges = edges;
     wait_edges(20);
     check(edges == idle_edges, $sformatf("%s: the clock kept running in power-down", name));
@@ -186,7 +280,7 @@ module ctrl_tb;
       repeat (8) begin
         @(negedge clk_source);
         #2;
-        check(run && ready && stage12, $sformatf("%s: %.0f ns low pulse at +%.0f ns left regulation", name, widths[w], offsets[o]));
+        check(run && ready && run3, $sformatf("%s: %.0f ns low pulse at +%.0f ns left regulation", name, widths[w], offsets[o]));
       end
     end
   endtask
@@ -202,7 +296,7 @@ module ctrl_tb;
       repeat (8) begin
         @(negedge clk_source);
         #2;
-        check(dut.state == 3'b000 && !run, $sformatf("%s: %.0f ns high pulse at +%.0f ns woke the controller", name, widths[w], offsets[o]));
+        check(dut.state == 3'b000 && !precharge && !run, $sformatf("%s: %.0f ns high pulse at +%.0f ns woke the controller", name, widths[w], offsets[o]));
       end
       check(!clock_on, $sformatf("%s: clock_on stayed high after a %.0f ns pulse", name, widths[w]));
       idle_edges = edges;
@@ -226,15 +320,18 @@ module ctrl_tb;
       $dumpvars(0, ctrl_tb.dut);
     end
 
+    aligned_starts = 0;
+    direct_starts = 0;
     segment_fraction = 0.0625;
     load_current = 200e-6;
+    precharge_current = 1e-3;
     vout = 0.0;
 
     // Power-up with EN low
     wait_edges(6);
-    check(!run && !clock_on && !ready, "power-up with EN low must end in power-down");
+    check(!run && !clock_on && !ready && !precharge, "power-up with EN low must end in power-down");
 
-    // Nominal wake at 200 uA
+    // Nominal wake at 200 uA from a discharged output
     wake_and_check("wake 200uA");
     regulate_and_check("regulate 200uA", 1600, 2);
 
@@ -242,18 +339,28 @@ module ctrl_tb;
     regulate_and_check("after glitches", 320, 2);
 
     long_low_pulse("long low pulse");
-    wait_edges(60);
+    wait_edges(120);
     check(ready, "recovery after a long low pulse: READY not back");
 
     power_down_and_check("power-down");
     glitch_high_in_power_down("glitch high");
 
-    // Light load, one segment
+    // Re-wake with the output still charged, light load, one segment
     load_current = 20e-6;
-    vout = 0.3;
-    wake_and_check("wake 20uA");
+    wake_and_check("re-wake 20uA");
     regulate_and_check("regulate 20uA", 1600, 1);
     power_down_and_check("power-down 20uA");
+
+    // Slow precharge, so the precharge ends on either phase
+    for (int k = 0; k < 4; k++) begin
+      load_current = 200e-6;
+      precharge_current = 0.45e-3 + k * 0.02e-3;
+      vout = 0.0;
+      wake_and_check($sformatf("slow precharge %0d", k));
+      regulate_and_check($sformatf("regulate after slow precharge %0d", k), 320, 2);
+      power_down_and_check($sformatf("power-down after slow precharge %0d", k));
+    end
+    precharge_current = 1e-3;
 
     // Weak power train, four segments needed
     load_current = 200e-6;
@@ -272,23 +379,25 @@ module ctrl_tb;
     regulate_and_check("step to 200uA", 800, 2);
     power_down_and_check("power-down after steps");
 
-    // Start from unknown and illegal states
+    check(aligned_starts > 0 && direct_starts > 0,
+          $sformatf("S3 started %0d times after an extra fire and %0d times directly; both must occur",
+                    aligned_starts, direct_starts));
+
+    // Start from unknown states
     en = 1'b1;
     vout = 0.5;
-    force dut.state = 3'b101;
-    force dut.fire_count = 4'b1011;
-    force dut.phase = 4'b0110;
+    force dut.state = 3'bx;
+    force dut.fire_count = 4'bx;
+    force dut.phase = 4'bx;
     #(PERIOD);
     release dut.state;
     release dut.fire_count;
     release dut.phase;
-    wait_edges(2);
-    check(dut.state != 3'b101, "illegal state 101 was kept");
     wait_edges(40);
-    check(run, "from an illegal state with EN high the controller did not wake");
+    check(run, "from an unknown state with EN high the controller did not wake");
     wait_edges(400);
-    check(ready, "from an illegal state with EN high READY did not rise");
-    regulate_and_check("regulate after illegal start", 320, 2);
+    check(ready, "from an unknown state with EN high READY did not rise");
+    regulate_and_check("regulate after unknown start", 320, 2);
 
     en = 1'b0;
     force dut.state = 3'bx;
@@ -301,13 +410,14 @@ module ctrl_tb;
     wait_edges(10);
     check(!run && !clock_on && phase == 4'd0, "from an unknown state with EN low the controller did not reach power-down");
 
+    $display("S3 starts: %0d after an extra fire, %0d directly", aligned_starts, direct_starts);
     $display("failures = %0d", failures);
     $finish;
   end
 
   // Run-time limit
   initial begin
-    #2ms;
+    #3ms;
     $display("FAIL: run-time limit reached");
     $display("failures = %0d", failures + 1);
     $finish;

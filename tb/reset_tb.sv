@@ -9,7 +9,7 @@ module reset_tb;
   logic en = 1'b0;
   logic below = 1'b1;
   logic [3:0] phase;
-  logic run, stage12, clamp, clock_on, ready;
+  logic run, run1, run2, run3, hold3, boost12, boost3, precharge, clock_on, ready;
 
   int unknown_outputs = 0;
   int samples = 0;
@@ -28,10 +28,10 @@ module reset_tb;
   end
 
   task automatic sample_outputs();
-    logic [8:0] outputs;
-    outputs = {phase, run, stage12, clamp, clock_on, ready};
+    logic [13:0] outputs;
+    outputs = {phase, run, run1, run2, run3, hold3, boost12, boost3, precharge, clock_on, ready};
     samples++;
-    for (int i = 0; i < 9; i++)
+    for (int i = 0; i < 14; i++)
       if ($isunknown(outputs[i])) unknown_outputs++;
   endtask
 
