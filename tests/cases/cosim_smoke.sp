@@ -15,27 +15,41 @@ bbelow below_mix 0 v = v(below) + v(pattern) > 0.6 ? 1.2 : 0
 aclk_in [clk en below_mix] [clk_d en_d below_d] input_bridge
 .model input_bridge adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 
-actrl [clk_d en_d below_d] [phase3_d phase2_d phase1_d phase0_d run_d stage12_d clamp_d clock_on_d ready_d] controller
+actrl [clk_d en_d below_d] [phase3_d phase2_d phase1_d phase0_d run_d run1_d run2_d run3_d hold3_d boost12_d
++ boost3_d precharge_d clock_on_d ready_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["build/ctrl/ctrl.vvp"] delay=10p
 
-aout [phase3_d phase2_d phase1_d phase0_d run_d stage12_d clamp_d clock_on_d ready_d]
-+ [phase3 phase2 phase1 phase0 run stage12 clamp clock_on ready] output_bridge
+aout [phase3_d phase2_d phase1_d phase0_d run_d run1_d run2_d run3_d hold3_d boost12_d boost3_d precharge_d
++ clock_on_d ready_d] [phase3 phase2 phase1 phase0 run run1 run2 run3 hold3 boost12 boost3 precharge clock_on
++ ready] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=100p t_fall=100p
 
 .control
 set num_threads=1
-save clk en phase0 phase3 run stage12 clamp clock_on ready
+save clk en phase0 phase3 run run2 run3 hold3 boost12 boost3 precharge clock_on ready
 tran 0.5n 7u
+meas tran precharge_rise when v(precharge)=0.6 rise=1
 meas tran run_rise when v(run)=0.6 rise=1
-meas tran clamp_fall when v(clamp)=0.6 fall=1
+meas tran run2_rise when v(run2)=0.6 rise=1
+meas tran boost12_rise when v(boost12)=0.6 rise=1
+meas tran precharge_fall when v(precharge)=0.6 fall=1
+meas tran run3_rise when v(run3)=0.6 rise=1
+meas tran hold3_fall when v(hold3)=0.6 fall=1
+meas tran boost3_rise when v(boost3)=0.6 rise=1
 meas tran ready_rise when v(ready)=0.6 rise=1
 meas tran run_fall when v(run)=0.6 fall=last
 meas tran clock_on_fall when v(clock_on)=0.6 fall=last
 meas tran phase0_off find v(phase0) at=6.95u
-let enable_to_run_clocks = (run_rise - 310n) / 50n
-let startup_clocks = (clamp_fall - run_rise) / 50n
+let enable_to_precharge_clocks = (precharge_rise - 310n) / 50n
+let boot_clocks = (run_rise - precharge_rise) / 50n
+let rail1_clocks = (run2_rise - run_rise) / 50n
+let rail2_clocks = (boost12_rise - run2_rise) / 50n
+let precharge_end_us = precharge_fall * 1e6
+let s3_start_us = run3_rise * 1e6
+let hold3_to_run3_ns = (run3_rise - hold3_fall) * 1e9
 let ready_us = ready_rise * 1e6
 let disable_to_off_clocks = (clock_on_fall - 6.31u) / 50n
-print enable_to_run_clocks startup_clocks ready_us disable_to_off_clocks phase0_off
+print enable_to_precharge_clocks boot_clocks rail1_clocks rail2_clocks precharge_end_us s3_start_us
+print hold3_to_run3_ns ready_us disable_to_off_clocks phase0_off
 .endc
 .end
