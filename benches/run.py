@@ -43,6 +43,11 @@ BENCHES = {
     "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=1e-6),
 }
 
+# Bootstrap drivers of each cell, whose capacitors start charged to VIN
+BOOTSTRAPS = {"xs1a": ["xbmidn", "xbmidp"], "xs1b": ["xbmidn", "xbmidp"], "xs2a": ["xbtop", "xbmidn", "xbmidp"],
+              "xs2b": ["xbtop", "xbmidn", "xbmidp"], "xs3a": ["xbmidn", "xbmidp", "xbbot"],
+              "xs3b": ["xbmidn", "xbmidp", "xbbot"]}
+
 STATUS = ["phase3", "phase2", "phase1", "phase0", "run", "run1", "run2", "run3", "hold3", "boost12", "boost3",
           "precharge", "clock_on", "ready"]
 
@@ -61,6 +66,7 @@ def flying_levels(vin, vout):
         "xs2a.p": v2, "xs2a.n": 0.0, "xs2b.p": v1, "xs2b.n": v2,
         "xs3a.p": vout, "xs3a.n": vout - s3, "xs3b.p": vin, "xs3b.n": vin - s3,
         "v1": v1, "v2": v2,
+        **{f"{cell}.{driver}.top": vin for cell, drivers in BOOTSTRAPS.items() for driver in drivers},
     }
 
 
