@@ -78,3 +78,30 @@ will not converge. A trial with the co-simulation wrapper at 1 fs time precision
 in place of 1 ps stopped at exactly the same times, so the precision is not the cause. The same logs show that
 ngspice sets trtol back to 1 whenever XSPICE devices are present, so the trtol of 20 in the converter decks has no
 effect there.
+
+## Bootstrap driver: gate pulled to REF could not finish
+
+To keep the off gate of every floating switch at its lower terminal, we first pulled each gate down to REF instead of
+VSS, through the cascode and a two-device stack from ONB and ONBL. In a one-segment development run at tt (full rate,
+50 uA, not kept in the project) the input power was 96 uW for 38 uW out. Where REF sits near 0.6 V (S1's switch to
+V1, S3's switches to VOUT), the stack's devices have only VIN - REF of gate drive, so G hung at 1.05 V in the off
+phase. With G high the recharge PMOS stayed off and the top plate stayed at 0.83 V, which left the pull-down weaker
+still. The gate pull-down went back to VSS through its cascode, and the gate only has to fall as fast as the bottom
+plate.
+
+## Bootstrap driver: J latch overshoot
+
+Next, K was held by a small latch (K and J) on the capacitor, flipped by a capacitor from ON. The kick that opens the
+top-plate switch at turn-off also lands at turn-on, when the top plate is still at VIN, so J rose 0.4 V above its
+n-well and a keeper saw 1.5 V between gate and drain (1.48 VIN in the same development run). A cross-coupled version
+without the capacitor had the opposite fault: its pull-down from ONB sits at REF, with too little drive to flip the
+latch at 1.08 V. Both were dropped.
+
+## Bootstrap driver: what we kept
+
+ONB kicks K up through a 13 fF capacitor at the first edge of turn-off, so the top-plate switch is open before
+anything else moves. BON (ONB and BOOST) lets the bottom plate go from REF one gate later, and ONBL takes the bottom
+plate and the gate down together, so the top plate follows the bottom plate and no device sees the whole boosted top
+plate against a grounded gate. In the development run at tt the largest gate voltage of a driver fell from 1.29 VIN
+(the first cut's driver in the same bench) to 1.11 VIN, at the same input power (80 uW against 82 uW). The rest is
+the turn-on edge, where K is pulled to a bottom plate still at VSS while the top plate is at VIN.
