@@ -100,8 +100,12 @@ latch at 1.08 V. Both were dropped.
 ## Bootstrap driver: what we kept
 
 ONB kicks K up through a 13 fF capacitor at the first edge of turn-off, so the top-plate switch is open before
-anything else moves. BON (ONB and BOOST) lets the bottom plate go from REF one gate later, and ONBL takes the bottom
-plate and the gate down together, so the top plate follows the bottom plate and no device sees the whole boosted top
-plate against a grounded gate. In the development run at tt the largest gate voltage of a driver fell from 1.29 VIN
-(the first cut's driver in the same bench) to 1.11 VIN, at the same input power (80 uW against 82 uW). The rest is
-the turn-on edge, where K is pulled to a bottom plate still at VSS while the top plate is at VIN.
+anything else moves, and K also turns on a switch from the gate to the bottom plate, so the power switch opens at
+once. ONBL then takes the bottom plate to VSS and the gate follows it, never below it. BON, which lifts the bottom
+plate onto REF, follows ONBL as well, so at turn-on the bottom plate is held at VSS until the gate is up and at
+turn-off the reference path is already closed by the gate having dropped to the bottom plate. With the gate pulled
+down through a cascode at the same time as the bottom plate (the step before), the lag of K behind the falling top
+plate left 1.11 VIN on a driver device. In the one-segment development run at tt the final driver's largest gate
+voltage is 1.047 VIN and the input power 65 uW, against 1.29 VIN and 82 uW for the first cut's driver in the same
+bench. The last few percent are the off state itself, where K and the top plate sit at VIN while the gate is at
+VSS, plus coupling at the edges.
