@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
 
-.PHONY: all rtl synth unit logic converter wake powerdown quiescent comparator nonoverlap devices signoff test clean
+.PHONY: all rtl synth unit logic converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
 all: converter $(BUILD)/plots/converter_tt.png
 
@@ -32,6 +32,14 @@ converter wake powerdown quiescent comparator nonoverlap devices: rtl synth
 $(BUILD)/plots/converter_tt.png: doc/plot_converter.py
 	mkdir -p $(BUILD)/plots
 	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@
+
+# S3 cell layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/cell_s3.gds
+$(BUILD)/layout/cell_s3.gds: layout/cell_s3.tcl
+	mkdir -p $(BUILD)
+	$(MAGIC) layout/cell_s3.tcl > $(BUILD)/layout.log 2>&1 && test -s $@ || (tail -20 $(BUILD)/layout.log; false)
 
 unit:
 	python3 -m pytest -q tests

@@ -21,7 +21,7 @@ xmtop G K top top sg13_lv_pmos w={wt} l=0.13u
 * K: kicked by ONB, held at the bottom plate while P is high and at the top plate while G is low
 * ONB kicks K up to the top plate at the first edge of turn-off, so the top-plate switch is open before the gate
 * moves. The hold from P is weak, since it starts one edge before ONB opens the gate from the bottom plate.
-xck ONB K cap_cmim w=3u l=3u
+xck ONB K cap_cmim w=6u l=6u ; was 3u, which lost K to Mk_up at turn-on in the S3 pair even as a schematic; drawn K adds about 8 fF
 xmkcascode K VIN k_mid VSS sg13_lv_nmos w=0.3u l=0.13u
 xmkdown k_mid P bottom VSS sg13_lv_nmos w=0.3u l=0.5u
 xmkup K G top top sg13_lv_pmos w=0.3u l=0.13u

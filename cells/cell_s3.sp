@@ -17,10 +17,6 @@ xc6 P N cap_cmim w=57.74u l=57.74u
 xc7 P N cap_cmim w=57.74u l=57.74u
 xc8 P N cap_cmim w=57.74u l=57.74u
 
-* plate parasitics: 1% of the flying capacitor under the bottom plate, wiring on the top
-xpn N VSS cparasitic c=400f
-xpp P VSS cparasitic c=40f
-
 * power switches, sized for 0.85 VIN of drive: about 136 ohm each at ss_cold
 xstop P gtop VIN VIN sg13_lv_pmos w=26u l=0.13u ng=4
 xsmidn N gmidn VOUT VSS sg13_lv_nmos w=11u l=0.13u ng=2
@@ -30,8 +26,8 @@ xsbot N gbot V2 VSS sg13_lv_nmos w=11u l=0.13u ng=2
 * top switch drive: 210 fF against 37 fF
 xdtop VIN VSS P1 ON1 ONB1 gtop supply_drive cdw=11.8u
 
-* bootstrap drivers, 115 fF against 20 fF of gate and top plate
-xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=8.8u wg=2u wt=0.6u
-xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=8.8u wg=2u wt=0.6u
-xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=8.8u wg=2u wt=0.6u
+* bootstrap drivers, 300 fF against about 55 fF of gate, top plate and their drawn wiring
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=14u wg=2u wt=0.6u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=14u wg=2u wt=0.6u
+xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=14u wg=2u wt=0.6u
 .ends cell_s3
