@@ -18,6 +18,9 @@ INPUTS = ("clk", "en", "below")
 OUTPUT_LOAD = 5e-15
 EDGE = 100e-12
 
+# ngspice takes the print step as its largest time step, and the edges set their own
+STEP = 5e-9
+
 # The regulated preamble
 # After EN is qualified the wake takes 25 clocks to PRECHARGE, whose first
 # decision is made above VREF, so the controller goes straight to SETTLE with
@@ -177,6 +180,200 @@ def spice_subckt(verilog_text, library_pins, module="stackcap_ctrl"):
     return "\n".join(lines) + "\n", [(node(bit), direction) for bit, direction in ports]
 
 
+# Logic state of the netlist
+
+LIBERTY = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def _block(text, start):
+    """The text between the brace at or after start and its partner."""
+    open_at = text.index("{", start)
+    depth = 0
+    for index in range(open_at, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[open_at + 1:index]
+    raise PowerError("unbalanced braces in the Liberty file")
+
+
+def _expression(function):
+    """A Liberty function as a Python expression on 0/1 integers (masked with 1 by the caller)."""
+    if not re.fullmatch(r"[\w\s!*+^()&|]*", function):
+        raise PowerError(f"can't read the Liberty function '{function}'")
+    return function.replace("!", "~").replace("*", "&").replace("+", "|")
+
+
+def liberty_cells(liberty_text, wanted):
+    """Logic function of each wanted cell: outputs, and its flop or latch if it has one."""
+    cells = {}
+    for match in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", liberty_text):
+        name = match[1]
+        if name not in wanted:
+            continue
+        body = _block(liberty_text, match.end())
+        outputs = {}
+        for pin in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", body):
+            group = _block(body, pin.end())
+            function = re.search(r"\bfunction\s*:\s*\"([^\"]*)\"", group)
+            if re.search(r"\bdirection\s*:\s*\"?output", group) and function:
+                outputs[pin[1]] = _expression(function[1])
+        state = None
+        for kind in ("ff", "latch"):
+            found = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)", body)
+            if found:
+                group = _block(body, found.end())
+                attributes = dict(re.findall(r"(\w+)\s*:\s*\"([^\"]*)\"", group))
+                state = dict(kind=kind, names=(found[1], found[2]),
+                             **{key: _expression(value) for key, value in attributes.items()})
+        cells[name] = dict(outputs=outputs, state=state)
+    missing = set(wanted) - set(cells)
+    if missing:
+        raise PowerError(f"cells {sorted(missing)} are not in the Liberty file")
+    return cells
+
+
+class LogicNetlist:
+    """Zero-delay logic simulation of a flat kit-cell netlist.
+
+    Every register starts at 0. After each input change the gates and the open
+    latches settle first; the flops whose clock pin rose then take the D they saw
+    before any of them moved, and the round repeats, so ripple counters and gated
+    clocks take their turns in order."""
+
+    def __init__(self, verilog_text, liberty_text, module="stackcap_ctrl"):
+        ports, instances, aliases = read_netlist(verilog_text, module)
+        parent = {}
+
+        def root(net):
+            while parent.get(net, net) != net:
+                net = parent[net]
+            return net
+
+        for left, right in aliases:
+            a, b = root(left), root(right)
+            if a != b:
+                parent[a] = b
+        self.root = root
+        self.inputs = [bit for bit, direction in ports if direction == "input"]
+        self.cells = liberty_cells(liberty_text, {cell for cell, _, _ in instances})
+        self.instances = []
+        self.value = {}
+        for cell, name, pins in instances:
+            nets = {pin: root(net) for pin, net in pins.items()}
+            self.instances.append((cell, name, nets))
+            for net in nets.values():
+                self.value.setdefault(net, 0)
+        for bit in self.inputs:
+            self.value.setdefault(root(bit), 0)
+        self.state = {name: [0, 0] for cell, name, _ in instances if self.cells[cell]["state"]}
+        self.clock_seen = None
+
+    def _evaluate(self, expression, nets, extra=None):
+        names = {pin: self.value[net] for pin, net in nets.items()}
+        if extra:
+            names.update(extra)
+        return eval(expression, {"__builtins__": {}}, names) & 1
+
+    def _settle(self):
+        for _ in range(1000):
+            changed = False
+            for cell, name, nets in self.instances:
+                model = self.cells[cell]
+                state = model["state"]
+                inner = {}
+                if state:
+                    stored = self.state[name]
+                    if state["kind"] == "latch" and self._evaluate(state["enable"], nets):
+                        stored[0] = self._evaluate(state["data_in"], nets)
+                    if "clear" in state and self._evaluate(state["clear"], nets):
+                        stored[0] = 0
+                    if "preset" in state and self._evaluate(state["preset"], nets):
+                        stored[0] = 1
+                    stored[1] = 1 - stored[0]
+                    inner = dict(zip(state["names"], stored))
+                for pin, expression in model["outputs"].items():
+                    level = self._evaluate(expression, nets, inner)
+                    if self.value[nets[pin]] != level:
+                        self.value[nets[pin]] = level
+                        changed = True
+            if not changed:
+                return
+        raise PowerError("the netlist's logic does not settle (a loop without a register)")
+
+    def set_inputs(self, levels):
+        for bit, level in levels.items():
+            self.value[self.root(bit)] = int(level)
+        if self.clock_seen is None:
+            self._settle()
+            self.clock_seen = {name: self._evaluate(self.cells[cell]["state"]["clocked_on"], nets)
+                               for cell, name, nets in self.instances
+                               if (self.cells[cell]["state"] or {}).get("kind") == "ff"}
+        for _ in range(100):
+            self._settle()
+            captured = {}
+            for cell, name, nets in self.instances:
+                state = self.cells[cell]["state"]
+                if not state or state["kind"] != "ff":
+                    continue
+                clock = self._evaluate(state["clocked_on"], nets)
+                if clock and not self.clock_seen.get(name, 0):
+                    captured[name] = self._evaluate(state["next_state"], nets)
+                self.clock_seen[name] = clock
+            if not captured:
+                return
+            for name, level in captured.items():
+                self.state[name][0] = level
+        raise PowerError("the netlist's clocks keep rippling")
+
+    def output(self, bit):
+        return self.value[self.root(bit)]
+
+    def run(self, changes, until):
+        """Applies the input changes up to a time; changes maps each input to its (time, level) list."""
+        events = sorted((when, bit, level) for bit, edges in changes.items() for when, level in edges if when <= until)
+        index = 0
+        while index < len(events):
+            when = events[index][0]
+            levels = {}
+            while index < len(events) and events[index][0] == when:
+                levels[events[index][1]] = events[index][2]
+                index += 1
+            self.set_inputs(levels)
+
+
+# Storage nodes of the kit's registers in their SPICE, as functions of Q, the
+# clock pin and D. A flop's slave follows its master while the clock pin is high,
+# and its master follows D while the clock pin is low.
+STORAGE = {
+    "sg13g2_dfrbpq_1": lambda q, clock, d: {"net5": q, "net2": 1 - q, "net1": 1 - q,
+                                            "net4": q if clock else d, "net6": 1 - (q if clock else d)},
+    "sg13g2_dlhq_1": lambda q, clock, d: {"qint": q, "qint_b": 1 - q},
+}
+STORAGE["sg13g2_dfrbp_1"] = STORAGE["sg13g2_dfrbpq_1"]
+STORAGE["sg13g2_dfrbpq_2"] = STORAGE["sg13g2_dfrbpq_1"]
+STORAGE["sg13g2_dfrbp_2"] = STORAGE["sg13g2_dfrbpq_1"]
+
+
+def initial_conditions(logic, vdd, prefix="xctrl"):
+    """.ic lines that put every register of the SPICE netlist where the logic simulation left it."""
+    lines = []
+    for cell, name, nets in logic.instances:
+        state = logic.cells[cell]["state"]
+        if not state:
+            continue
+        if cell not in STORAGE:
+            raise PowerError(f"no storage nodes are known for {cell}")
+        clock = logic._evaluate(state["clocked_on"] if state["kind"] == "ff" else state["enable"], nets)
+        d = logic._evaluate(state["next_state"] if state["kind"] == "ff" else state["data_in"], nets)
+        label = re.sub(r"[^\w]", "_", name).strip("_")
+        for node, level in STORAGE[cell](logic.state[name][0], clock, d).items():
+            lines.append(f".ic v({prefix}.x{label}.{node})={vdd * level:g}")
+    return lines
+
+
 # Stimulus
 
 def transitions(t, v, threshold):
@@ -202,8 +399,8 @@ def level_at(start, changes, when):
     return level
 
 
-def pwl(start, changes, vdd, begin, end):
-    """PWL text of a logic signal between begin and end, from its first level and its changes."""
+def pwl(start, changes, vdd, begin, end, shift=0.0):
+    """PWL text of a logic signal between begin and end, from its first level and its changes, moved by -shift."""
     level = level_at(start, changes, begin)
     points = [(begin, vdd if level else 0.0)]
     for time, new in changes:
@@ -212,7 +409,7 @@ def pwl(start, changes, vdd, begin, end):
         points.append((time - EDGE / 2, vdd if level else 0.0))
         points.append((time + EDGE / 2, vdd if new else 0.0))
         level = new
-    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time - shift:.6e} {value:g}" for time, value in points) + ")"
 
 
 def clocked(bits, period, start, en_rise=None):
@@ -243,7 +440,7 @@ def preamble(segments, enable_high, period):
 
 # Deck
 
-def deck(subckt, ports, header, vdd, stimulus, stop, window, probes):
+def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=()):
     inputs = [name for name, direction in ports if direction == "input"]
     outputs = [name for name, direction in ports if direction == "output"]
     if sorted(inputs) != sorted(INPUTS):
@@ -268,12 +465,13 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes):
         ]
     lines.append("xctrl " + " ".join(name for name, _ in ports) + " vdd_ctrl 0 stackcap_ctrl")
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD:g}" for name in outputs]
+    lines += list(conditions)
     lines += [
         ".options method=gear reltol=1e-3",
         ".control",
         "pre_osdi " + " ".join(str(path) for path in OSDI),
         "set num_threads=1",
-        f"tran 0.1n {stop:.6e}",
+        f"tran {STEP:g} {stop:.6e}",
         f"meas tran i_ctrl avg i(vctrl) from={begin:.6e} to={end:.6e}",
         f"meas tran i_buf avg i(vbuf) from={begin:.6e} to={end:.6e}",
         f"meas tran i_copy avg i(vcopy) from={begin:.6e} to={end:.6e}",
@@ -281,7 +479,6 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata probes.txt " + " ".join(f"v({name})" for name in probes) if probes else "",
-        "rusage totcputime",
         ".endc",
         ".end",
     ]
@@ -293,21 +490,24 @@ def simulate(folder, text, wanted):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "controller.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "controller.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "controller.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|failed).*$", log)
-    if done.returncode or trouble:
-        raise PowerError(f"ngspice failed in {folder} ({done.returncode}): {trouble[:3]}")
+    with open(folder / "controller.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "controller.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "controller.log").read_text(errors="replace")
+    # gmin stepping may fail on the way to an operating point that source stepping then finds
+    trouble = [line for line in re.findall(r"(?im)^.*(?:error|timestep too small|aborted|failed).*$", log)
+               if not re.search(r"(?i)gmin stepping failed", line)]
+    if process.returncode or trouble:
+        raise PowerError(f"ngspice failed in {folder} ({process.returncode}): {trouble[:3]}")
     found = {}
     for name in wanted:
         match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
         if not match:
             raise PowerError(f"ngspice printed no {name} in {folder}")
         found[name] = float(match[1])
-    cpu = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log) or \
-        re.search(r"(?im)^total cpu time.*?=\s*(\S+)", log)
-    found["cpu_seconds"] = float(cpu[1]) if cpu else float("nan")
+    found["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return found
 
 
@@ -320,14 +520,16 @@ def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS):
 
 # Replays
 
-def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST):
+def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
+                 lead=None):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
     The power is the controller's own supply plus the charge that the kit buffers
     put into its input pins, which is the loaded buffers' supply less that of
     unloaded copies. A slice with EN high is reached through the regulated
     preamble with the given segment count, one with EN low through a few clocks
-    of EN low."""
+    of EN low. With initial set, the preamble and the lead before t0 (16 clocks
+    unless given) are a logic simulation, and only the slice runs on transistors."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     if not t1 > t0:
@@ -340,16 +542,19 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     enable_start, enable_changes = transitions(time, en, threshold)
     below_start, below_changes = transitions(time, below, threshold)
 
-    # Splice at the last falling clock edge before t0, so both sides meet with the clock low
+    # Splice at a falling clock edge, so both sides meet with the clock low. With
+    # initial conditions the splice goes back by lead, and the logic simulation
+    # replays that much of the run's own stimulus before the transistors start.
     falls = [when for when, level in clock_changes if not level]
     if len(falls) < 2:
         raise PowerError("the run's clock has fewer than two falling edges")
-    earlier = [when for when in falls if when <= t0]
-    splice = earlier[-1] if earlier else None
-    if splice is None:
-        raise PowerError("the slice starts before the run's first falling clock edge")
     period = float(np.median(np.diff(falls)))
-    enable_high = level_at(enable_start, enable_changes, t0)
+    lead = (16 * period if lead is None else lead) if initial else 0.0
+    earlier = [when for when in falls if when <= t0]
+    if not earlier:
+        raise PowerError("the slice starts before the run's first falling clock edge")
+    splice = ([when for when in earlier if when <= t0 - lead] or earlier[:1])[-1]
+    enable_high = level_at(enable_start, enable_changes, splice)
 
     clock, enable, decisions, length = preamble(segments, enable_high, period)
     offset = length + period / 2 - splice
@@ -358,24 +563,36 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     slice_enable = [(when + offset, level) for when, level in enable_changes if splice < when <= t1]
     slice_below = [(when + offset, level) for when, level in below_changes if splice < when <= t1]
 
-    stimulus = {
-        "clk": pwl(False, clock + [(length, False)] + slice_clock, vdd, 0.0, stop),
-        "en": pwl(False, enable + [(length + period / 4, enable_high)] + slice_enable, vdd, 0.0, stop),
-        "below": pwl(False, decisions + [(length + period / 4, level_at(below_start, below_changes, splice))]
-                     + slice_below, vdd, 0.0, stop),
+    changes = {
+        "clk": clock + [(length, False)] + slice_clock,
+        "en": enable + [(length + period / 4, enable_high)] + slice_enable,
+        "below": decisions + [(length + period / 4, level_at(below_start, below_changes, splice))] + slice_below,
     }
     subckt, ports = netlist_subckt(netlist)
     probes = ["ready", "phase_0", "phase_1", "phase_2", "phase_3"] if enable_high else ["clock_on"]
     missing = [name for name in probes if name not in [port for port, _ in ports]]
     if missing:
         raise PowerError(f"the netlist has no port {missing}")
-    window = (t0 + offset, t1 + offset)
-    text = deck(subckt, ports, header, vdd, stimulus, stop, window, probes)
+
+    # The preamble runs in a logic simulation of the same netlist, and the
+    # transistor run starts a quarter clock before it ends, with the clock low and
+    # every register set by initial conditions. A register the logic can't place
+    # sends the preamble to the transistors too.
+    start, conditions = 0.0, []
+    logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial else None
+    if logic and all(cell in STORAGE for cell, _, _ in logic.instances if logic.cells[cell]["state"]):
+        settled = [when + offset for when in falls if splice < when <= t0 - period / 2]
+        start = (settled[-1] if settled else length - period / 2) + period / 4
+        logic.run(changes, start)
+        conditions = initial_conditions(logic, vdd)
+    stimulus = {name: pwl(False, edges, vdd, start, stop, shift=start) for name, edges in changes.items()}
+    window = (t0 + offset - start, t1 + offset - start)
+    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions)
     found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "probe_min"])
 
     table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
     inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
-    details = {"preamble_s": length + period / 2, "cpu_seconds": found["cpu_seconds"],
+    details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
                "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd}
     if enable_high:
         if found["probe_min"] < threshold:

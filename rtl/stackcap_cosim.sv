@@ -45,6 +45,7 @@ module stackcap_cosim (
       force controller.active = 3'((1 << (segments - 1)) - 1);
       force controller.stable_count = 2'd2;
       force controller.fire_count = 4'd0;
+      force controller.decision_count = 4'd0;
       force controller.phase = 4'd0;
       force controller.run = 1'b1;
       force controller.run2 = 1'b1;
@@ -65,6 +66,7 @@ module stackcap_cosim (
       release controller.active;
       release controller.stable_count;
       release controller.fire_count;
+      release controller.decision_count;
       release controller.phase;
       release controller.run;
       release controller.run2;

@@ -4,10 +4,10 @@
 // pulse-density modulation and puts it back to power-down when EN falls. On every
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
-// segment count moves on the share of fires. Only the EN synchroniser, the first
-// stage of the ripple decision counter and two clock-gate latches see every clock;
-// the rest sits in two gated groups that are clocked only when one of their bits
-// is about to change.
+// segment count moves on the share of fires. Only the first EN synchroniser stage,
+// the first stage of the ripple decision counter and two clock-gate latches see
+// every clock. The rest sits in two gated groups, one clocked on fires and tally
+// clears, the other on wake steps, EN changes and segment-count updates.
 
 module stackcap_ctrl (
   input  logic       clk,
@@ -57,14 +57,13 @@ module stackcap_ctrl (
   logic       awake, en_change, going_off, window_end, last_window;
   logic       fire, wake_fire, s3_fire;
   logic [3:0] fire_mask;
-  logic [4:0] window_fires;
   logic       more, fewer, count_changed;
 
   // EN synchroniser
-  always_ff @(negedge clk) begin
+  // Only the first stage sees every clock. The second sits in the control group,
+  // which is clocked whenever the two stages differ.
+  always_ff @(negedge clk)
     en_meta <= en;
-    en_sync <= en_meta;
-  end
 
   // EN qualification
   // EN is acted on at the third consecutive synchronised sample that disagrees
@@ -124,16 +123,15 @@ module stackcap_ctrl (
 
   // Segment count
   // Evaluated only at a window end. SETTLE uses windows of 4 decisions and
-  // REGULATE windows of 16; the decision at the window end is included.
-  assign window_fires = {1'b0, fire_count} + {4'd0, below};
-
+  // REGULATE windows of 16; the decision at the window end is included, so
+  // "more than 12 fires" is 13 counted, or 12 and a fire now.
   always_comb begin
     if (state == SETTLE) begin
-      more  = (window_fires == 5'd4);
-      fewer = (window_fires < 5'd2);
+      more  = (fire_count == 4'd3) && below;
+      fewer = (fire_count == 4'd0) || ((fire_count == 4'd1) && !below);
     end else begin
-      more  = (window_fires > 5'd12);
-      fewer = (window_fires < 5'd6);
+      more  = (fire_count > 4'd12) || ((fire_count == 4'd12) && below);
+      fewer = (fire_count < 4'd5) || ((fire_count == 4'd5) && !below);
     end
   end
 
@@ -223,16 +221,20 @@ module stackcap_ctrl (
   end
 
   // Phase and fire tally
+  // The group is clocked on a fire, or to clear the tally at a window end or on
+  // the way out. Away from those edges the D inputs are built without the
+  // decision, so the comparator's output does not ripple into the registers.
+  logic fire_clear;
+
+  assign fire_clear = !counting || window_end || (state_next == OFF);
+
   always_comb begin
     if (state_next == OFF) begin
       phase_next      = 4'd0;
       fire_count_next = 4'd0;
     end else begin
-      phase_next      = phase ^ (fire_mask & {4{fire}});
-      if (!counting || window_end)
-        fire_count_next = 4'd0;
-      else
-        fire_count_next = fire_count + {3'd0, s3_fire};
+      phase_next      = phase ^ (fire_mask & {4{fire || !fire_clear}});
+      fire_count_next = fire_clear ? 4'd0 : fire_count + 4'd1;
     end
   end
 
@@ -242,19 +244,20 @@ module stackcap_ctrl (
   logic control_enable, fire_enable;
   logic control_clock, fire_clock;
 
-  assign control_enable = {state_next, en_count_next, sequence_count_next, counting_next,
-                           active_next, stable_count_next, run_next, run2_next, run3_next,
-                           hold3_next, boost12_next, boost3_next, precharge_next,
-                           ready_next, clock_on_next}
-                       != {state, en_count, sequence_count, counting, active,
-                           stable_count, run, run2, run3, hold3, boost12, boost3,
-                           precharge, ready, clock_on};
-  assign fire_enable    = {phase_next, fire_count_next} != {phase, fire_count};
+  // In steady regulation the control group changes only at a window end that
+  // moves the segment count or its stability tally, or when EN moves. Any other
+  // state clocks it on every edge.
+  assign control_enable = (en_meta != en_sync) || (en_sync != awake) || (en_count != 2'd0)
+                       || (state != REGULATE) || !boost3
+                       || (window_end && (count_changed || stable_count != 2'd2));
+  assign fire_enable    = fire || ((fire_count != 4'd0) && fire_clear)
+                       || ((state_next == OFF) && (phase != 4'd0));
 
   stackcap_clock_gate control_gate (.clk, .enable(control_enable), .gated(control_clock));
   stackcap_clock_gate fire_gate    (.clk, .enable(fire_enable),    .gated(fire_clock));
 
   always_ff @(posedge control_clock) begin
+    en_sync        <= en_meta;
     state          <= state_next;
     en_count       <= en_count_next;
     sequence_count <= sequence_count_next;

@@ -151,3 +151,53 @@ def test_missing_measure_raises(tmp_path):
     assert found["i_one"] == pytest.approx(-1e-3, rel=1e-3)
     with pytest.raises(PowerError, match="printed no i_two"):
         power.simulate(tmp_path, deck, ["i_two"])
+
+
+# logic state for the initial conditions
+
+LIBERTY_FLOP = """
+library (small) {
+  cell (sg13g2_inv_1) {
+    pin (A) { direction : "input"; }
+    pin (Y) { direction : "output"; function : "!A"; }
+  }
+  cell (sg13g2_dfrbpq_1) {
+    pin (Q) { direction : "output"; function : "IQ"; }
+    pin (CLK) { direction : "input"; clock : true; }
+    pin (D) { direction : "input"; }
+    pin (RESET_B) { direction : "input"; }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+  cell (sg13g2_tiehi) {
+    pin (L_HI) { direction : "output"; function : "1"; }
+  }
+}
+"""
+
+
+def test_logic_netlist_follows_the_falling_edge_flop():
+    logic = power.LogicNetlist((CASES / "small_netlist.v").read_text(), LIBERTY_FLOP)
+    logic.set_inputs({"clk": 1, "en": 1})
+    assert logic.output("q") == 0
+    logic.set_inputs({"clk": 0})
+    assert logic.output("q") == 1 and logic.output("state[0]") == 0
+    logic.set_inputs({"en": 0})
+    logic.set_inputs({"clk": 1})
+    assert logic.output("q") == 1
+    logic.run({"clk": [(1.0, False), (2.0, True)]}, 1.5)
+    assert logic.output("q") == 0
+
+
+def test_initial_conditions_set_master_and_slave():
+    logic = power.LogicNetlist((CASES / "small_netlist.v").read_text(), LIBERTY_FLOP)
+    logic.set_inputs({"clk": 1, "en": 1})
+    logic.set_inputs({"clk": 0})
+    lines = power.initial_conditions(logic, 1.2)
+    # the flop's clock pin is high after the falling edge, so the master holds Q
+    assert ".ic v(xctrl.x2.net5)=1.2" in lines
+    assert ".ic v(xctrl.x2.net4)=1.2" in lines
+    assert ".ic v(xctrl.x2.net6)=0" in lines
