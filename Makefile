@@ -26,7 +26,7 @@ logic: rtl
 	bash tb/run.sh
 
 # benches, one corner at a time while designing
-converter wake powerdown quiescent comparator nonoverlap devices: rtl synth
+converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
 
 $(BUILD)/plots/converter_tt.png: doc/plot_converter.py
@@ -44,8 +44,12 @@ $(BUILD)/layout/cell_s3.gds: layout/cell_s3.tcl
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl synth
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run even when the first fails, and make fails if either did.
+signoff: rtl synth layout
+	status=0; \
+	$(SIGNOFF) run signoff/stackcap_s3.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: rtl synth unit signoff
 

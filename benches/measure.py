@@ -180,7 +180,7 @@ def settle_time(time, values, target, band, start, average_over=0.0):
 _PARAM = re.compile(r"^\w+=")
 
 
-def flatten(text, top, prefix, ports, devices=("sg13_lv_nmos", "sg13_lv_pmos")):
+def flatten(text, top, prefix, ports, devices=("sg13_lv_nmos", "sg13_lv_pmos"), terminals=4):
     """MOS devices under subcircuit top as (path, kind, drain, gate, source, body, ports of the parent),
     with ngspice node names.
 
@@ -218,8 +218,8 @@ def flatten(text, top, prefix, ports, devices=("sg13_lv_nmos", "sg13_lv_pmos")):
         for instance, nodes, model in instances:
             here = f"{path}.{instance}" if path else instance
             if model in devices:
-                if len(nodes) != 4:
-                    raise MeasureError(f"{here}: a MOS device needs four nodes")
+                if len(nodes) != terminals:
+                    raise MeasureError(f"{here}: {model} needs {terminals} nodes")
                 found.append((here, model, *map(node, nodes), joined))
             elif model in subcircuits:
                 inner = subcircuits[model][0]
@@ -263,8 +263,25 @@ def lowest_n_node(vectors, devices, t0=0.0):
     return lowest
 
 
-SWITCH = re.compile(r"\.xs(top|midn|midp|bot)$")
 CONTROL = {"top": "on1", "midn": "on1", "midp": "on2", "bot": "on2"}
+CELL = re.compile(r"^(.*\.xs\d[ab])\.")
+
+
+def switch_position(device):
+    """top, midn, midp or bot for a power switch, else None.
+
+    A power switch is found by its gate net (gtop, gmidn, gmidp, gbot) and by its channel, which joins only the
+    plates and the cell's ports, because an extracted cell renames its devices. The drivers' devices that share a
+    gate net have a channel on an inner node of the driver."""
+    path, _, drain, gate, source, _, ports = device
+    cell = CELL.match(path)
+    if not cell:
+        return None
+    plates = {f"{cell[1]}.p", f"{cell[1]}.n", *ports.values()}
+    name = gate[len(cell[1]) + 1:] if gate.startswith(cell[1] + ".") else ""
+    if name.startswith("g") and name[1:] in CONTROL and drain in plates and source in plates:
+        return name[1:]
+    return None
 
 
 def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
@@ -276,11 +293,12 @@ def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
     time = vector(vectors, "time")
     level = lambda node: np.zeros(time.size) if node == "0" else vector(vectors, node)
     off_worst, on_worst = (-np.inf, ""), (np.inf, "")
-    for path, kind, drain, gate, source, body, ports in devices:
-        match = SWITCH.search(path)
-        if not match:
+    for device in devices:
+        path, kind, drain, gate, source, body, ports = device
+        position = switch_position(device)
+        if not position:
             continue
-        control = level(ports[CONTROL[match[1]]])
+        control = level(ports[CONTROL[position]])
         high = control > control.max() / 2
         edges = crossings(time, control, control.max() / 2)
         settled = time >= t0
@@ -303,15 +321,12 @@ def switch_drive(vectors, devices, t0=0.0, guard=3e-9):
     return off_worst, on_worst
 
 
-ROLE_CELL = re.compile(r"\.xs\d[ab]\.")
-
-
-def device_role(path):
+def device_role(device):
     """switch for a power switch, driver for any other transistor inside a power cell (bootstrap and rail drives),
     logic for the rest (phase buffers, non-overlap generator, top-level gates)."""
-    if SWITCH.search(path):
+    if switch_position(device):
         return "switch"
-    if ROLE_CELL.search(path):
+    if CELL.match(device[0]):
         return "driver"
     return "logic"
 
@@ -329,8 +344,9 @@ def gate_stress(vectors, devices, vin, roles, t0=0.0):
         return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, node)[keep]
 
     worst = (-1.0, "")
-    for path, _, drain, gate, source, *_ in devices:
-        if device_role(path) not in roles:
+    for device in devices:
+        path, _, drain, gate, source, *_ = device
+        if device_role(device) not in roles:
             continue
         g = level(gate)
         value = float(max(np.max(np.abs(g - level(source))), np.max(np.abs(g - level(drain)))))

@@ -70,12 +70,46 @@ def flying_levels(vin, vout):
     }
 
 
+def segment_ports(segment):
+    return {"vin": "vin", "vss": "0", "vout": "vout", "phase": f"xtop.phase{segment}", "run": "xtop.run",
+            "run1": "xtop.run1", "run2": "xtop.run2", "run3": "xtop.run3", "hold3": "xtop.hold3",
+            "boostb12": "xtop.boostb12", "boostb3": "xtop.boostb3"}
+
+
 def segment_devices(netlist_text):
     """Every transistor of segment 0, whose nodes the bench saves for the stress figures."""
-    ports = {"vin": "vin", "vss": "0", "vout": "vout", "phase": "xtop.phase0", "run": "xtop.run", "run1": "xtop.run1",
-             "run2": "xtop.run2", "run3": "xtop.run3", "hold3": "xtop.hold3", "boostb12": "xtop.boostb12",
-             "boostb3": "xtop.boostb3"}
-    return measure.flatten(netlist_text, "segment", "xtop.xseg0", ports)
+    return measure.flatten(netlist_text, "segment", "xtop.xseg0", segment_ports(0))
+
+
+def start_levels(netlist_text, vdd):
+    """Initial node voltages of a regulated start, for every segment.
+
+    A kit MIM capacitor has a 55 mohm resistor in front of its capacitance, so the capacitor's own inner node
+    (instance.1) needs the level of its first plate too, or it starts empty whatever the plates say."""
+    levels = {}
+    for segment in range(4):
+        prefix = f"xtop.xseg{segment}"
+        wanted = {f"{prefix}.{node}": volts for node, volts in flying_levels(vdd, 0.6).items()}
+        known = {node for device in measure.flatten(netlist_text, "segment", prefix, segment_ports(segment))
+                 for node in device[2:6]}
+        plates = measure.flatten(netlist_text, "segment", prefix, segment_ports(segment), ("cap_cmim",), 2)
+        known |= {node for plate in plates for node in plate[2:4]}
+        # An extracted cell is flat, so a driver's node xbmidn.top is its net xbmidn_top.
+        for node in [node for node in wanted if node not in known]:
+            cell = measure.CELL.match(node)
+            flat = f"{cell[1]}.{node[len(cell[1]) + 1:].replace('.', '_')}" if cell else node
+            if flat in known:
+                wanted[flat] = wanted.pop(node)
+        missing = sorted(set(wanted) - known)
+        if missing:
+            fail(f"the regulated start names nodes that the netlist lacks: {missing[:4]}")
+        levels.update(wanted)
+        for path, _, plus, minus, _ in plates:
+            if plus in wanted:
+                levels[f"{path}.1"] = wanted[plus]
+            elif plus == "vin":
+                levels[f"{path}.1"] = vdd
+    return levels
 
 
 def split_top(text):
@@ -93,17 +127,18 @@ def split_top(text):
     return top
 
 
-def deck(name, setting, vdd, corner, devices):
+def deck(name, setting, vdd, corner, devices, netlist_text):
     rise, fall = setting["enable"]
     if rise is None:
         enable = f"pwl(0 {{vdd}} {fall} {{vdd}} {fall + 0.2e-9} 0)" if fall else "dc {vdd}"
     else:
         enable = f"pwl(0 0 {rise} 0 {rise + 0.2e-9} {{vdd}})"
     levels = {"vref": 0.6}
+    # VREF's decoupling starts charged, since VREF comes through 5 kohm onto about 50 pF.
+    for decap in re.findall(r"(?im)^(xvref_decap\d+)\s+vref\s+vss\s+cap_cmim", TOP.read_text()):
+        levels[f"xtop.{decap.lower()}.1"] = 0.6
     if setting["start"] == "regulated":
-        for segment in range(4):
-            for node, volts in flying_levels(vdd, 0.6).items():
-                levels[f"xtop.xseg{segment}.{node}"] = volts
+        levels.update(start_levels(netlist_text, vdd))
         levels["vout"] = levels["vout_pin"] = 0.6
     nodes = sorted({node for device in devices for node in device[2:6]} - {"0"})
     load = f"rload vout 0 {LOAD_OHM:g}" if setting["load"] else "* no load"
@@ -122,7 +157,8 @@ def deck(name, setting, vdd, corner, devices):
                    "  resume",
                    "end"]
     saved = ["time", "i(vsupply)", "i(vaux)", "i(vsense)", "vin", "vout", "elapsed", "clk", "xtop.clk_core", "en", "ready",
-             "xtop.below", "clk_d", "en_d", "below_d", *(f"xtop.{signal}" for signal in STATUS if signal != "ready"),
+             "xtop.below", "clk_d", "en_d", "below_d", *(f"xtop.{signal}" for signal in STATUS if signal not in ("ready", "boost12", "boost3", "precharge")),
+             "xtop.boostb12", "xtop.boostb3", "xtop.gprecharge",
              *(f"xtop.xseg{segment}.{rail}" for segment in range(4) for rail in ("v1", "v2"))]
     saved += [node for node in nodes if node not in saved]
     lines = [
@@ -194,20 +230,20 @@ def main():
                               *(parent.read_text() for parent in PARENTS), top])
     devices = segment_devices(netlist_text)
     if "--measure-only" not in sys.argv:
-        simulate(name, setting, vdd, corner, devices, folder, top)
+        simulate(name, setting, vdd, corner, devices, folder, top, netlist_text)
     try:
         report(name, setting, vdd, devices, folder)
     except (measure.MeasureError, controller_power.PowerError) as error:
         fail(str(error))
 
 
-def simulate(name, setting, vdd, corner, devices, folder, top):
+def simulate(name, setting, vdd, corner, devices, folder, top, netlist_text):
     program = ROOT / "build/ctrl/ctrl.vvp"
     if not program.is_file():
         fail("build/ctrl/ctrl.vvp is missing; run make first")
     shutil.copy(program, folder / "ctrl.vvp")
     (folder / "top.sp").write_text(top)
-    (folder / "run.sp").write_text(deck(name, setting, vdd, corner, devices))
+    (folder / "run.sp").write_text(deck(name, setting, vdd, corner, devices, netlist_text))
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -277,9 +313,10 @@ def report(name, setting, vdd, devices, folder):
             print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.4f}")
         else:
             print("# READY never rose in the run")
-        precharge_off = measure.crossings(t, measure.vector(waves, "xtop.precharge"), vdd / 2, -1)
+        # The precharge PMOS follows the comparator while the rails build, so its end is its gate's last rise.
+        precharge_off = measure.crossings(t, measure.vector(waves, "xtop.gprecharge"), vdd / 2, +1)
         if precharge_off.size:
-            print(f"precharge_us = {(precharge_off[0] - enable[0]) * 1e6:.4f}")
+            print(f"precharge_us = {(precharge_off[-1] - enable[0]) * 1e6:.4f}")
         print(f"vout_peak = {vout[t >= enable[0]].max():.4f}")
         print(f"run_end_us = {t[-1] * 1e6:.4f}")
     elif name == "powerdown":
@@ -297,15 +334,16 @@ def report(name, setting, vdd, devices, folder):
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
 
     if name in ("converter", "wake"):
-        # The first 10 ns settle the initial conditions of the deck and are left out.
-        start = 10e-9
+        # The regulated start is an approximate state that the first two clocks put right, so the converter's stress
+        # figures start at 100 ns. The wake starts from a real state, everything at 0 V, and is judged from 10 ns.
+        start = 100e-9 if setting["start"] == "regulated" else 10e-9
         ratio, where = measure.gate_stress(waves, devices, vdd, {"switch", "driver"}, start)
         print(f"gate_stress_ratio = {ratio:.4f}")
         print(f"# largest gate voltage of a power switch or driver at {where}")
         ratio, where = measure.gate_stress(waves, devices, vdd, {"logic"}, start)
         print(f"logic_stress_ratio = {ratio:.4f}")
         print(f"# largest gate voltage of the logic at {where}")
-        worst = measure.device_stress(waves, [d for d in devices if measure.device_role(d[0]) != "logic"], start)
+        worst = measure.device_stress(waves, [d for d in devices if measure.device_role(d) != "logic"], start)
         lowest = measure.lowest_n_node(waves, devices, start)
         print(f"vds_max_over_vin_mv = {(worst['vds'][0] - vdd) * 1e3:.2f}")
         print(f"n_node_min = {lowest[0]:.4f}")

@@ -3,9 +3,10 @@ Design review
 
 The plan of stackcap was reviewed before any circuit was designed, by reviewers who had no part in it and read only
 the requirements and the plan. They worked concrete cases by hand and with small calculations, and ran no circuit
-simulation. A second reading of the plan later added four cases (R1 to R4). The table keeps each failing case, how
-bad it was, what we changed, and the test or run that now covers it. "Open" means the case is on
-``signoff/pending`` with its reason.
+simulation. A second reading of the plan later added four cases (R1 to R4). After the first cut had been simulated at
+all three corners, its runs were read again and the plan was revised (cases 10 to 14 from those runs, 15 to 19 from a
+reading of the revised plan). The table keeps each failing case, how bad it was, what we changed, and the test or run
+that now covers it. "Open" means the case is on ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +74,69 @@ bad it was, what we changed, and the test or run that now covers it. "Open" mean
      - minor
      - The rule is |VGS|, |VGD| and |VDS| at most VIN. Junctions are stated apart.
      - stress_vgs_max, stress_vgd_max, stress_vds_max and n_node_min of the converter and wake benches
+   * - 10
+     - V1 and V2 float on about 100 fF in every dead time. At ss_cold a fire drops V1 from 0.49 to 0.36 V and V2 from
+       0.20 to 0.07 V within 1.5 ns, and the 'timestep too small' stops at ss_cold and ff_hot fall on such fires.
+     - fatal
+     - A 2 pF MIM hold capacitor on each segment's V1 and V2.
+     - converter bench prints segment0_v1_range and segment0_v2_range over its window, every corner
+   * - 11
+     - Opening the V2 clamp at ss_cold collapses the chain: V1 falls to 0.04 V, V2 to -0.16 V and bootstrap plates to
+       -0.4 V within 6 ns.
+     - fatal
+     - The clamp is gone. The wake runs S1 alone, then S1 and S2, with S3 held in one phase, while a current-limited
+       PMOS precharges VOUT until the comparator's first decision above VREF.
+     - wake bench from a fully discharged macro, every corner (gate_oxide_wake, n_node_min)
+   * - 12
+     - The bootstrap driver's node K floats when ON falls, so the top-plate PMOS is still on while the gate is pulled
+       down. A bottom plate dips to -0.36 V and a device sees 1.55 V at tt.
+     - serious
+     - ONB kicks K up through a small capacitor at the first edge of turn-off, and K pulls the gate onto the bottom
+       plate. The gate then falls with the bottom plate and never below it.
+     - gate_oxide in the converter bench, every corner
+   * - 13
+     - The controller's 24 uW came from OpenSTA, which doubles a flip-flop's clock power. On the kit's transistors
+       the whole controller still drew 15.4 uW with four segments active, three times its budget.
+     - serious
+     - Every bench that includes the controller replays its synthesized netlist on the kit's transistors over a slice
+       of its own stimulus. The controller was made leaner (see the results table for its figure).
+     - converter, quiescent and powerdown benches print controller_uw or controller_leakage_uw
+   * - 14
+     - A converter run took 35 CPU-minutes and a wake run 30 at tt, so CI would pass 45 minutes on 8 cores.
+     - serious
+     - A 2.5 us efficiency window between fires of the same phase, a converter run that starts regulated, a wake run
+       that stops 1.5 us after READY, and fewer saved nodes.
+     - .ci/run prints the CPU time of every whole-converter run and the wall time
+   * - 15
+     - Each toggle pushes a plate beyond its rail by its switch's share of the capacitor mismatch, so a ground switch
+       driven to VIN sees more than VIN (1.09 VIN for an S1 bottom plate at ff_hot).
+     - serious
+     - Rail switches are driven through capacitive dividers to about 0.85 VIN, floating switches by bootstrap
+       capacitors to about 0.85 VIN above their reference, and every switch is sized for that drive.
+     - gate_oxide in the converter bench, every corner
+   * - 16
+     - At a re-wake at 1.32 V the first boosted S3 toggle puts 0.225 V of mismatch across each switch, and the bottom
+       switch sees 1.07 VIN.
+     - serious
+     - The first four S3 toggles of every wake are unboosted (BOOST3 low), and the boost adds at most about 0.85 VIN.
+     - gate_oxide_wake
+   * - 17
+     - From a fully discharged macro the first S1 toggle puts about 1.4 VIN across an S1 switch.
+     - serious
+     - After 4 clocks in which the bootstrap capacitors charge, S1 runs alone for 8 clocks and then S1 and S2 for 8,
+       all unboosted. The boost of S1 and S2 starts with the first decision of the precharge.
+     - wake bench from a fully discharged macro
+   * - 18
+     - S3's capacitors are still empty when all stages start firing, so its top switch sees up to 1.46 VIN.
+     - serious
+     - S3 is held in one phase (HOLD3) with unboosted gates while VOUT is precharged, so its capacitors start near
+       their levels.
+     - wake bench from a fully discharged macro
+   * - 19
+     - The precharge overshoots, and with no load the count would settle at once and READY rise with VOUT 12% high.
+     - minor
+     - READY rises only after a fire that follows the precharge.
+     - controller testbench and wake bench (ready_us against precharge_us)
    * - R1
      - Waking at 1.32 V with VOUT at 0 V. The second S3 phase puts the 1.16 V left on the flying capacitor between
        VOUT and the clamped V2, so the bottom plate starts near -0.5 V and its switch sees about 1.7 V of VGS.

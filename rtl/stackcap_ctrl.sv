@@ -203,6 +203,8 @@ module stackcap_ctrl (
   end
 
   // Outputs
+  // The precharge follows the comparator on every clock until S3 starts, so a
+  // light load does not carry VOUT far past VREF while the rails build.
   // A boost is raised together with the first fire it applies to: boost12 at
   // the first PRECHARGE decision, boost3 at the fifth S3 fire.
   always_comb begin
@@ -211,8 +213,8 @@ module stackcap_ctrl (
     run2_next      = run_next && (state_next != RAIL1);
     run3_next      = counting_next;
     hold3_next     = run_next && !counting_next;
-    precharge_next = (state_next == BOOT) || (state_next == RAIL1)
-                  || (state_next == RAIL2) || (state_next == PRECHARGE);
+    precharge_next = ((state_next == BOOT) || (state_next == RAIL1)
+                   || (state_next == RAIL2) || (state_next == PRECHARGE)) && below;
     boost12_next   = run2_next && state[2];
     boost3_next    = counting_next
                   && (boost3 || (s3_fire && sequence_count == 3'(UNBOOSTED_FIRES)));

@@ -118,7 +118,7 @@ module ctrl_tb;
         precharge_fires = 0;
         s3_fires = 0;
         check(!toggled, "phase toggled on the edge that enabled the loops");
-        check(run1 && hold3 && !run2 && !run3 && !boost12 && precharge,
+        check(run1 && hold3 && !run2 && !run3 && !boost12,
               "RAIL1 must start with S1 running, S3 held, S2 off and no boost");
       end
       if (run_before && !run2_before && run) begin
@@ -134,8 +134,12 @@ module ctrl_tb;
       end
       if (boost12 && !boost12_before && run2) begin
         check(rail2_fires == 8, $sformatf("boost12 rose after %0d RAIL2 fires, expected 8", rail2_fires));
-        check(precharge_before, "boost12 rose after the precharge ended");
+        check(hold3_before, "boost12 rose after S3 had started");
       end
+
+      // Precharge while the rails build: on exactly after decisions below VREF
+      if (run_before && !boost12_before && !run3)
+        check(precharge == below_at_edge, "the precharge did not follow the decision while the rails built");
 
       // Precharge: every decision below VREF fires, the first one above ends it
       if (boost12_before && precharge_before && precharge) begin

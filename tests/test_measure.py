@@ -200,10 +200,12 @@ def switch_case(off_overdrive, swap):
     control = np.where(time < 50e-9, 1.2, 0.0)
     other = 1.2 - control
     gate_on = np.where(control > 0, 1.7, off_overdrive)
-    waves = {"time": time, "on1": control, "on2": other, "ga": gate_on, "gb": np.where(other > 0, 1.5, 0.0),
-             "n": np.full(time.size, 0.6), "v": np.full(time.size, 0.62)}
-    devices = [("x.xsmidn", "sg13_lv_nmos", "n", "ga", "v", "0", {"on1": "on1", "on2": "on2", "vss": "0"}),
-               ("x.xsbot", "sg13_lv_nmos", "n", "gb", "v", "0", {"on1": "on1", "on2": "on2", "vss": "0"})]
+    waves = {"time": time, "on1": control, "on2": other, "x.xs3a.gmidn": gate_on,
+             "x.xs3a.gbot": np.where(other > 0, 1.5, 0.0), "x.xs3a.n": np.full(time.size, 0.6),
+             "v": np.full(time.size, 0.62)}
+    ports = {"on1": "on1", "on2": "on2", "vss": "0", "v2": "v"}
+    devices = [("x.xs3a.xsmidn", "sg13_lv_nmos", "x.xs3a.n", "x.xs3a.gmidn", "v", "0", ports),
+               ("x.xs3a.xsbot", "sg13_lv_nmos", "x.xs3a.n", "x.xs3a.gbot", "v", "0", ports)]
     if swap:
         devices.reverse()
     return waves, devices
@@ -213,30 +215,34 @@ def switch_case(off_overdrive, swap):
 def test_switch_drive_states_follow_their_controls(swap):
     waves, devices = switch_case(0.8, swap)
     off, on = measure.switch_drive(waves, devices)
-    assert off == (pytest.approx(0.2), "x.xsmidn")
-    assert on == (pytest.approx(0.9), "x.xsbot")
+    assert off == (pytest.approx(0.2), "x.xs3a.xsmidn")
+    assert on == (pytest.approx(0.9), "x.xs3a.xsbot")
 
 
 def test_switch_drive_needs_power_switches():
     waves, devices = switch_case(0.0, False)
     with pytest.raises(MeasureError):
-        measure.switch_drive(waves, [(path.replace("xs", "xq"), *rest) for path, *rest in devices])
+        measure.switch_drive(waves, [(path, kind, drain, gate.replace(".g", ".k"), *rest)
+                                     for path, kind, drain, gate, *rest in devices])
 
 
 # gate stress and losses
 
 def test_device_roles():
-    assert measure.device_role("xtop.xseg0.xs3a.xsmidn") == "switch"
-    assert measure.device_role("xtop.xseg0.xs1b.xbmidp.xmtop") == "driver"
-    assert measure.device_role("xtop.xseg0.xs3b.xdtop.xmreset1") == "driver"
-    assert measure.device_role("xtop.xseg0.xdrive3a.xonb_n") == "logic"
-    assert measure.device_role("xtop.xseg0.xphases.xnor1.xn0") == "logic"
+    cell, ports = "xtop.xseg0.xs3a", {"vout": "vout", "vss": "0"}
+    switch = (f"{cell}.x7", "sg13_lv_nmos", f"{cell}.n", f"{cell}.gmidn", "vout", "0", ports)
+    charge = (f"{cell}.x8", "sg13_lv_pmos", f"{cell}.xbmidn_top", f"{cell}.gmidn", "vin", f"{cell}.xbmidn_top", ports)
+    assert measure.device_role(switch) == "switch"
+    assert measure.device_role(charge) == "driver"
+    assert measure.device_role(("xtop.xseg0.xs1b.xbmidp.xmtop", "sg13_lv_pmos", "a", "b", "c", "c", {})) == "driver"
+    assert measure.device_role(("xtop.xseg0.xdrive3a.xonb_n", "sg13_lv_nmos", "a", "b", "0", "0", {})) == "logic"
+    assert measure.device_role(("xtop.xseg0.xphases.xnor1.xn0", "sg13_lv_nmos", "a", "b", "0", "0", {})) == "logic"
 
 
 def role_case(first, second):
-    waves = {"time": np.array([0.0, 1.0, 2.0]), "g1": np.array([0.0, first, 0.0]), "g2": np.array([0.0, 0.0, second]),
-             "s": np.zeros(3), "d": np.array([0.0, -0.2, 0.0])}
-    devices = [("x.xs1a.xsmidn", "sg13_lv_nmos", "d", "g1", "s", "0", {}),
+    waves = {"time": np.array([0.0, 1.0, 2.0]), "x.xs1a.gmidn": np.array([0.0, first, 0.0]),
+             "g2": np.array([0.0, 0.0, second]), "s": np.zeros(3), "x.xs1a.n": np.array([0.0, -0.2, 0.0])}
+    devices = [("x.xs1a.xsmidn", "sg13_lv_nmos", "x.xs1a.n", "x.xs1a.gmidn", "s", "0", {"v1": "s"}),
                ("x.xs1a.xbmidn.xmtop", "sg13_lv_pmos", "s", "g2", "s", "s", {}),
                ("x.xdrive1a.xonb_n", "sg13_lv_nmos", "s", "g2", "s", "0", {})]
     return waves, devices
