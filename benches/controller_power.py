@@ -550,7 +550,9 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
         raise PowerError("the run's clock has fewer than two falling edges")
     period = float(np.median(np.diff(falls)))
     lead = (16 * period if lead is None else lead) if initial else 0.0
-    earlier = [when for when in falls if when <= t0]
+    # The first clock of a run carries the deck's own settling (buffers start between the rails), so the splice
+    # never goes back into it.
+    earlier = [when for when in falls if time[0] + period <= when <= t0]
     if not earlier:
         raise PowerError("the slice starts before the run's first falling clock edge")
     splice = ([when for when in earlier if when <= t0 - lead] or earlier[:1])[-1]

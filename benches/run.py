@@ -34,13 +34,13 @@ AUXILIARY = re.compile(r"^x(en_in|gate|clock_gate|clock_buf|comparator|clk_out|e
 SEGMENTS = {"tt": 2, "ss_cold": 4, "ff_hot": 1}
 
 # Each bench: how it starts, its EN waveform (rise, fall), load, run length and measured part.
-# The converter window is 2.5 us between firing edges of the same phase, the controller slice 1 us of it.
+# The converter window is 2.5 us between firing edges of the same phase, the controller slice 16 clocks of it.
 BENCHES = {
     "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.4e-6, settle=0.6e-6, window=2.5e-6,
-                      slice=1e-6),
+                      slice=0.8e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load=True, stop=7e-6, after_ready=1.5e-6),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load=False, stop=1.6e-6, settle=0.8e-6),
-    "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=1e-6),
+    "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=0.8e-6),
 }
 
 # Bootstrap drivers of each cell, whose capacitors start charged to VIN

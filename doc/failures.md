@@ -109,3 +109,36 @@ plate left 1.11 VIN on a driver device. In the one-segment development run at tt
 voltage is 1.047 VIN and the input power 65 uW, against 1.29 VIN and 82 uW for the first cut's driver in the same
 bench. The last few percent are the off state itself, where K and the top plate sit at VIN while the gate is at
 VSS, plus coupling at the edges.
+
+## Regulated start lost the flying capacitors' charge
+
+The first converter run that started from a regulated state (tt, schematic) fired every clock on two segments from
+0.9 us and still let VOUT fall from 0.6 V to 0.30 V by 3.4 us. S3's plates sat 0.05 V apart instead of 0.45 V. The
+kit's cap_cmim is a 55 mohm resistor in front of the capacitance, so the `.ic` on the plates set the outer nodes
+while the capacitor itself started empty, and the first nanoseconds shared the plates' charge away. VREF's 51 pF of
+decoupling started empty for the same reason and took a quarter of a microsecond to come up through its 5 kohm. The
+bench now gives the inner node of every MIM capacitor in the segments, and of VREF's decoupling, the level of its
+first plate. With that the same run regulates at 0.60 V.
+
+## Kick capacitor too small once S3 was drawn
+
+In the S3 pair bench the 3 um kick capacitor of the bootstrap driver no longer pulled K low enough at turn-on to
+open the top-plate switch (2,743 ohm for the pair at tt, even on the schematic), since Mk_up pulled K back to the top
+plate within a few nanoseconds. Drawn, K carries another 7 to 10 fF. A 6 um kick capacitor works at every corner
+with the extracted cell, and S3's bootstrap capacitors grew from 8.8 um to 14 um for the drawn gate and top-plate
+wiring (1,114 ohm at ss_cold extracted with 8.8 um, 405 ohm with 14 um).
+
+## Precharge overshoot while the rails built
+
+The first wake from a discharged macro at tt carried VOUT to 0.89 V, because the precharge PMOS stayed on for the
+whole rail build (20 clocks), while at tt it reaches 0.6 V in about 0.5 us. The comparator's decisions were only
+acted on in the PRECHARGE state. The precharge now follows the comparator on every clock until S3 starts, so VOUT
+waits near VREF however long the rails take. In the next wake run at tt VOUT peaked at 0.63 V.
+
+## Controller replay read EN low
+
+The first converter run with the fast replay gave the controller 27 uW at tt. The replay splices the run's own
+stimulus onto a preamble, and with the slice starting 0.775 us into the run, the 16-clock lead reached back to the
+first falling clock edge, a few picoseconds into the run, where the buffered EN had not yet settled above VIN/2. The
+replay therefore took the power-down preamble and then woke the controller inside the measured slice. The splice now
+never goes back into the run's first clock.
