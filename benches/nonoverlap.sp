@@ -36,25 +36,27 @@ xbhold3 hold3 hold3_in vbench 0 sg13g2_buf_1
 
 xdut vin 0 phase run run1 run2 run3 hold3 p1 p2 q1 q2 r1 r2 nonoverlap
 
-* loads, one phase buffer and 10 fF of wire on each output
-xlp1 vload 0 p1 lp1_on lp1_onb lp1_onbl phase_buffer
-xlp2 vload 0 p2 lp2_on lp2_onb lp2_onbl phase_buffer
-xlq1 vload 0 q1 lq1_on lq1_onb lq1_onbl phase_buffer
-xlq2 vload 0 q2 lq2_on lq2_onb lq2_onbl phase_buffer
-xlr1 vload 0 r1 lr1_on lr1_onb lr1_onbl phase_buffer
-xlr2 vload 0 r2 lr2_on lr2_onb lr2_onbl phase_buffer
-xwp1 p1 0 cparasitic c=10f
-xwp2 p2 0 cparasitic c=10f
-xwq1 q1 0 cparasitic c=10f
-xwq2 q2 0 cparasitic c=10f
-xwr1 r1 0 cparasitic c=10f
-xwr2 r2 0 cparasitic c=10f
+* loads, each output's phase buffer at its stage's size and 15 fF of wire and gate taps in the cells
+xlp1 vload 0 p1 0 lp1_onb lp1_on lp1_onbl lp1_bon phase_buffer wonb=6u
+xlp2 vload 0 p2 0 lp2_onb lp2_on lp2_onbl lp2_bon phase_buffer wonb=6u
+xlq1 vload 0 q1 0 lq1_onb lq1_on lq1_onbl lq1_bon phase_buffer wonb=2u
+xlq2 vload 0 q2 0 lq2_onb lq2_on lq2_onbl lq2_bon phase_buffer wonb=2u
+xlr1 vload 0 r1 0 lr1_onb lr1_on lr1_onbl lr1_bon phase_buffer wonb=1.2u
+xlr2 vload 0 r2 0 lr2_onb lr2_on lr2_onbl lr2_bon phase_buffer wonb=1.2u
+xwp1 p1 0 cparasitic c=15f
+xwp2 p2 0 cparasitic c=15f
+xwq1 q1 0 cparasitic c=15f
+xwq2 q2 0 cparasitic c=15f
+xwr1 r1 0 cparasitic c=15f
+xwr2 r2 0 cparasitic c=15f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vin) v(p1) v(p2) v(q1) v(q2) v(r1) v(r2) i(vin)
-tran 5p 600n 0 20p
+* Start from zero rather than from an operating point, which fails on NaN at ss, -20 C and 1.32 V in every
+* stepping method (at -19 C it converges). RUN is low for the first 20 ns, so everything settles before it rises.
+tran 5p 600n 0 20p uic
 
 meas tran vsupply find v(vin) at=10n
 let vh = vsupply/2

@@ -109,3 +109,19 @@ plate left 1.11 VIN on a driver device. In the one-segment development run at tt
 voltage is 1.047 VIN and the input power 65 uW, against 1.29 VIN and 82 uW for the first cut's driver in the same
 bench. The last few percent are the off state itself, where K and the top plate sit at VIN while the gate is at
 VSS, plus coupling at the edges.
+
+## Non-overlap bench stopped after the phase buffer changed
+
+When the phase buffer gained its BOOSTB and BON pins and a first inverter sized per stage, the non-overlap bench
+still instantiated it with six nodes, so every run stopped with "Too few parameters for subcircuit type
+phase_buffer" and the dead-time rows measured nothing at any corner. Each output of the bench now drives the phase
+buffer of its own stage (first inverter 6 um wide on P, 2 um on Q, 1.2 um on R, BOOSTB low) and 15 fF for its wire
+and the gate taps in the cells. At tt the dead times moved to 2.24 to 2.34 ns with these loads.
+
+## Non-overlap operating point at ss, -20 C and 1.32 V
+
+At the crossing of ss and -20 C with 1.32 V, the non-overlap bench's operating point came out NaN in gmin stepping,
+source stepping and the transient start alike, so the run stopped before its first time step. The same deck at
+-19 C, or with rshunt=1e12, or started from zero with uic, ran through and gave the same dead times (1.99 to 2.10 ns)
+with the last two. The bench now starts from zero with uic. RUN is low for its first 20 ns, so the generator settles
+before anything is measured.
