@@ -142,6 +142,7 @@ stimulus onto a preamble, and with the slice starting 0.775 us into the run, the
 first falling clock edge, a few picoseconds into the run, where the buffered EN had not yet settled above VIN/2. The
 replay therefore took the power-down preamble and then woke the controller inside the measured slice. The splice now
 never goes back into the run's first clock.
+
 ## Non-overlap bench stopped after the phase buffer changed
 
 When the phase buffer gained its BOOSTB and BON pins and a first inverter sized per stage, the non-overlap bench
