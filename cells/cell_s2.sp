@@ -30,8 +30,8 @@ xsbot N gbot VSS VSS sg13_lv_nmos w=4u l=0.13u
 * rail switch drive: 42 fF against 7.5 fF
 xdbot VIN VSS ON2 ONB2 ONBL2 gbot ground_drive cdw=5.3u
 
-* bootstrap drivers, 78 fF against 14 fF of gate and top plate
-xbtop VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB P gtop bootstrap cbw=7.2u wg=1u wt=0.4u
-xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=7.2u wg=1u wt=0.4u
-xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gmidp bootstrap cbw=7.2u wg=1u wt=0.4u
+* bootstrap drivers, 78 fF against 14 fF of gate and top plate, kick capacitor scaled as in S1
+xbtop VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB P gtop bootstrap cbw=7.2u wg=1u wt=0.4u ckw=4u
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=7.2u wg=1u wt=0.4u ckw=4u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gmidp bootstrap cbw=7.2u wg=1u wt=0.4u ckw=4u
 .ends cell_s2
