@@ -56,7 +56,7 @@ option method=gear reltol=1e-4
 save v(vin) v(p1) v(p2) v(q1) v(q2) v(r1) v(r2) i(vin)
 * Start from zero rather than from an operating point, which fails on NaN at ss, -20 C and 1.32 V in every
 * stepping method (at -19 C it converges). RUN is low for the first 20 ns, so everything settles before it rises.
-tran 5p 600n 0 20p uic
+tran 10p 600n 0 40p uic
 
 meas tran vsupply find v(vin) at=10n
 let vh = vsupply/2
