@@ -33,7 +33,9 @@ CROSSINGS = {
     "ff_hot_passives": dict(process="ff", temp=85, vdd=1.32, res="wcs", cap="bcs", hbt="bcs"),
 }
 
-STRESS_SEGMENT = ["--power", "xdut.xs*", "--logic", "xdut.xphases.*", "xdut.xdrive*", "--from", "10e-9"]
+# The segment starts from approximate regulated levels that its first two clocks put right, as the converter bench's
+# regulated start does, so its stress is taken from 100 ns on.
+STRESS_SEGMENT = ["--power", "xdut.xs*", "--logic", "xdut.xphases.*", "xdut.xdrive*", "--from", "100e-9"]
 STRESS_BOOTSTRAP = ["--power", "xdut.*", "xswitch", "--from", "60e-9"]
 
 # Each block's bench, the rows judged at a crossing (figure, min, max) and the figures shown beside them.

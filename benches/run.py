@@ -25,18 +25,25 @@ CLOCK = 50e-9
 LOAD_OHM = 3000.0
 CLOAD = 1e-9
 
+# Records outside CI: a larger load capacitor for the wake, a longer efficiency window, a longer run
+OVERRIDES = {"cload": os.environ.get("STACKCAP_CLOAD"), "window": os.environ.get("STACKCAP_WINDOW"),
+             "stop": os.environ.get("STACKCAP_STOP")}
+
 # Blocks of the top level that draw from VIN but are not the power train. The bench feeds them through their
 # own ammeter so the converter bench can split the losses.
 AUXILIARY = re.compile(r"^x(en_in|gate|clock_gate|clock_buf|comparator|clk_out|en_out|below_out|phase\d|run\d?|hold3|"
                        r"boost\d+|clock_on|ready|precharge_drive)\b")
 
+# Relative tolerance where 1e-3 does not get a run through
+RELTOL = {("converter", "ss_cold"): 3e-4}
+
 # Segments that a regulated start begins with, near where the controller settles at 200 uA
-SEGMENTS = {"tt": 2, "ss_cold": 4, "ff_hot": 1}
+SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 
 # Each bench: how it starts, its EN waveform (rise, fall), load, run length and measured part.
 # The converter window is 2.5 us between firing edges of the same phase, the controller slice 16 clocks of it.
 BENCHES = {
-    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.4e-6, settle=0.6e-6, window=2.5e-6,
+    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.25e-6, settle=0.45e-6, window=2.5e-6,
                       slice=0.8e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load=True, stop=7e-6, after_ready=1.5e-6),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load=False, stop=1.6e-6, settle=0.8e-6),
@@ -185,7 +192,7 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         "xtop vin vin_aux 0 vout_pin vref clk en ready clk_d en_d below_d phase0_d phase1_d phase2_d phase3_d run_d",
         "+ run1_d run2_d run3_d hold3_d boost12_d boost3_d precharge_d clock_on_d ready_d stackcap_analog",
         "vsense vout_pin vout 0",
-        f"cload vout 0 {CLOAD:g}",
+        f"cload vout 0 {setting.get('cload', CLOAD):g}",
         load,
         "cready ready 0 5f",
         "",
@@ -198,8 +205,10 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p",
         "",
         ".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in levels.items()),
-        # Tolerances chosen at tt for speed; ngspice sets trtol back to 1 with XSPICE devices, so none is given.
-        ".options method=gear reltol=1e-3 abstol=1e-10",
+        # reltol 1e-3 for speed where it runs through. At ss_cold the converter run stopped on 'timestep too small' at an
+        # S3 turn-off (2.08 us, and 3.13 us with rshunt=1e12) and ran through at 3e-4. ngspice sets trtol back to 1
+        # with XSPICE devices, so none is given.
+        f".options method=gear reltol={RELTOL.get((name, corner), 1e-3):g} abstol=1e-10",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -217,7 +226,11 @@ def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
         fail(f"usage: run.py {'|'.join(BENCHES)} [--measure-only]")
     name = sys.argv[1]
-    setting = BENCHES[name]
+    setting = dict(BENCHES[name])
+    for key, value in OVERRIDES.items():
+        if value is not None:
+            print(f"# outside CI: {key} = {value}")
+            setting[key] = float(value)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         if not os.environ.get(key):
             fail(f"{key} is not set; signoff runs this bench")
