@@ -28,14 +28,14 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
      - A floating switch whose off gate returns to its named node conducts when its other terminal is lower. S1's
        bottom-plate switch to V1 would short V1 to VSS through its whole off phase.
      - fatal
-     - Every off gate sits at VSS through a cascode. The bootstrap capacitor's bottom plate joins the terminal that is
-       lower at turn-on. Each cell file tabulates the reference for each switch position.
+     - Every off gate follows the bootstrap capacitor's bottom plate to VSS, and the bottom plate joins the terminal
+       that is lower at turn-on. Each cell file tabulates the reference for each switch position.
      - converter and wake benches print switch_off_vgs_max, the largest off-state gate overdrive of any power switch
    * - 3
      - The co-simulated controller draws no current in ngspice, yet its flip-flops take several microwatts.
      - serious
-     - Controller power from OpenSTA on the synthesized netlist, at the corner's Liberty and with the run's VCD, is
-       added to efficiency, quiescent and power-down figures. The controller still misses its 4 uW budget (open).
+     - The controller's power is added to the efficiency, quiescent and power-down figures. It now comes from its
+       synthesized netlist on the kit's transistors (case 13).
      - converter, quiescent and powerdown benches print controller_uw
    * - 4
      - A bootstrap capacitor of five gate capacitances gives 5/6 of VIN of drive, and R_out grows past its budget.
@@ -45,8 +45,8 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
    * - 5
      - Waking with VOUT discharged pulls S3's bottom plate and V2 about 1 V below ground.
      - serious
-     - For 16 clocks after precharge a start-up switch in each segment clamps V2 to VSS, S1 and S2 stay open and S3
-       runs alone from VIN.
+     - First a start-up clamp on V2 (cases R1, R2 and 11 showed it unsafe). Now a staged wake with S3 held and VOUT
+       precharged (cases 11, 17 and 18).
      - wake bench prints n_node_min and the stress figures over the wake
    * - 6
      - After a wake at four segments, 16-decision windows take too long to shed segments at ff_hot, and the raw output
@@ -59,7 +59,7 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
      - About 1,000 transistors need 16 to 32 CPU-minutes a converter run, and CI would run past 30 minutes.
      - serious
      - Runs start near steady state and save only measured nodes. Phase buffers are shared by the two cells of a
-       stage, which took 192 transistors out. The converter run still takes longer than its 15-minute budget (open).
+       stage, which took 192 transistors out. See case 14 for the later levers.
      - .ci/run prints the CPU time of every whole-converter run and the wall time
    * - 8
      - EN is the only reset. A power-up with EN high leaves registers unknown, and a 10 ns low glitch costs six clocks
@@ -141,24 +141,27 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
      - Waking at 1.32 V with VOUT at 0 V. The second S3 phase puts the 1.16 V left on the flying capacitor between
        VOUT and the clamped V2, so the bottom plate starts near -0.5 V and its switch sees about 1.7 V of VGS.
      - serious
-     - Open. The wake bench prints the lowest n+ node and the largest VGS so the case shows up, and the stress figures
-       are not yet gating rows.
-     - wake bench, ff_hot
+     - The clamp is gone (case 11). S3 stays held while VOUT is precharged and starts unboosted once VOUT is above
+       VREF, so no plate is pulled far below VSS. The wake's largest gate voltage is now set by the bootstrap
+       drivers' own turn-off, not by this case, and stays open with gate_oxide_wake.
+     - wake bench from a fully discharged macro at ff_hot (n_node_min, gate_stress_ratio)
    * - R2
      - The clamp opens after a fixed 16 clocks, which is too early for the larger output capacitors that the port table
        allows (10 nF leaves VOUT near 0.41 V, and V2 is then pulled to -0.5 V).
      - serious
-     - Open. The datasheet states 1 nF as the load the wake sequence is designed for, and a level check of VOUT
-       against VIN/2 is the intended fix.
-     - not run yet
+     - The clamp is gone, and S3 starts only after the comparator has found VOUT above VREF, so the wake waits for the
+       precharge whatever the load capacitor. The README records a wake into 10 nF at ss_cold.
+     - wake bench with a 10 nF load at ss_cold, outside CI
    * - R3
      - The power-down row is taken at 85 C, but the kit's fast Liberty is characterised at -40 C, so the controller's
        leakage would be entered far too low.
      - serious
-     - Open. The controller's leakage is still the fast Liberty's, and the powerdown bench says so.
+     - The powerdown bench simulates the synthesized controller's static power-down state on the kit's transistors
+       at ff_hot and 85 C. That leakage (1.84 uW) is large enough to break the row, which is open.
      - powerdown bench prints controller_leakage_uw
    * - R4
      - Dropping a segment only below 5 fires of 16 lets the count settle where ripple is about 42 mV.
      - serious
-     - The controller drops a segment below 6 fires of 16 and adds one above 12, which still cannot hunt.
-     - controller testbench; a run at 1.28 V is not done yet
+     - The controller drops a segment below 6 fires of 16 and adds one above 12, which still cannot hunt. At 1.28 V and
+       tt the count settled on one segment firing on 53% of clocks, with 19.1 mV of ripple.
+     - controller testbench; converter bench at tt and 1.28 V, outside CI

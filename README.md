@@ -3,13 +3,15 @@
 stackcap is a hard-macro step-down switched-capacitor converter for IHP SG13G2. It turns a 1.08 to 1.32 V rail
 into a regulated 0.6 V at up to 200 uA for near-threshold logic, from -20 to 85 C. The power train is a fixed 5:8
 recursive switched-capacitor (RSC) chain of 2:1 cells, and every floating switch is an sg13_lv_nmos whose gate is
-lifted by its own bootstrap capacitor above the terminal that is lower when it turns on. The drive is meant to keep
-every gate-source voltage within the input, so that the thin oxide never sees more than 1.32 V; the stress figures
-below show where this first cut still misses that.
+lifted by its own bootstrap capacitor above the terminal that is lower when it turns on. Switches to VIN and VSS are
+driven through capacitive dividers to about 0.85 VIN.
 
 A StrongARM comparator checks VOUT against a 0.6 V reference on every cycle of a 20 MHz clock, and a SystemVerilog
 controller fires the power train by pulse-density modulation (PDM). The power train is split into four identical
-segments, and the controller runs as many as the load needs.
+segments with private V1 and V2 rails, each held by a 2 pF capacitor, and the controller runs as many segments as
+the load needs. A wake from power-down builds the rails stage by stage: S1 alone, then S1 and S2, both unboosted,
+while S3 is held in one phase and a current-limited PMOS precharges VOUT under the comparator's control. S3 starts
+once VOUT is above VREF, its first four toggles unboosted, and READY rises after the segment count has settled.
 
 ```
         VIN ─┬──────────────────────────────────────────────────────────────┐
@@ -18,13 +20,20 @@ segments, and the controller runs as many as the load needs.
              ├──►│ S1 2:1  ├─V1►│ S2 2:1  ├─V2►│ S3 2:1  ├──────────────────┼──► VOUT
              │   │ A and B │    │ A and B │  │ │ A and B │ top at VIN       │   (1 nF, load)
              │   └────▲────┘    └────▲────┘  │ └────▲────┘                  │
-             │        │  bootstrap drivers   └ start-up clamp to VSS        │
+             │        │  bootstrap drivers   └ hold caps on V1, V2          │
              │        └──────────────▲ p1 p2 (per segment) ─────┘           │
-   CLK ─► clock gate ─► non-overlap generators ◄── phase[3:0], clamp  ┐     │
-             │                                                        │     │
-   VREF ─►┬─ StrongARM comparator ─► below ──► controller (SV) ◄── EN  │     │
-          └ decap                                  └──► READY              │
+   CLK ─► clock gate ─► non-overlap generators ◄── phase[3:0], hold3 ┐      │
+             │                                                       │      │
+   VREF ─►┬─ StrongARM comparator ─► below ──► controller (SV) ◄── EN │      │
+          └ decap        ▲ VOUT                   ├──► READY          │      │
+                         └── precharge PMOS ◄─────┘                   │      │
 ```
+
+The last-stage cell (cell_s3: eight 5 pF units, four switches and their drivers) is drawn in Magic from the kit's
+device generators by layout/cell_s3.tcl, and every whole-converter run simulates its extracted netlist. The other
+blocks are simulated from their schematics.
+
+![cell_s3 layout](doc/cell_s3_layout.png)
 
 ## Results
 
