@@ -5,6 +5,7 @@ CONFIG   := signoff/stackcap.toml
 CORNER   ?= tt
 BUILD    := build
 export TMPDIR := /tmp
+PDK_ROOT ?= /opt/pdk
 
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
 
