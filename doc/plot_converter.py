@@ -18,10 +18,12 @@ def main():
     waves = measure.read_raw(sys.argv[1])
     time = measure.vector(waves, "time") * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[2, 1])
-    top.plot(time, measure.vector(waves, "vout"), lw=0.8, color="tab:blue", label="VOUT")
+    vout = measure.vector(waves, "vout")
+    top.plot(time, vout, lw=0.8, color="tab:blue", label="VOUT")
     top.axhline(0.6, color="grey", lw=0.6, ls="--")
     top.set_ylabel("VOUT (V)")
-    top.set_ylim(0.5, 0.7)
+    # a wake starts from 0 V, a converter run from regulation
+    top.set_ylim((0.5, 0.7) if vout.min() > 0.45 else (0.0, 0.8))
     top.legend(loc="lower right")
     vdd = float(measure.vector(waves, "vin").max())
     for segment in range(4):

@@ -37,63 +37,88 @@ blocks are simulated from their schematics.
 
 ## Results
 
-Each figure below comes from one `signoff sim` run of the named bench on the schematic (no layout exists yet), at the
-typical corner (tt, 1.2 V, 27 C) unless stated. The controller's power is OpenSTA's, on its synthesized netlist with
-the activity of the same run averaged over the whole run (wake included, so on the high side), and is included
-wherever the row names it.
+Every figure below is a transistor simulation through `signoff`, with the blocks from their schematics and cell_s3
+from its extracted layout (capacitance only), and the controller co-simulated from its RTL. Where a row includes the
+controller, its power comes from the synthesized netlist replayed on the kit's standard-cell transistors over 16
+clocks of the same run's own clock, EN and comparator decision (converter and quiescent benches), or from its static
+power-down state at ff_hot and 85 C (powerdown bench). The runs are the CI run of `signoff run` (CI), or the
+`signoff sim` runs of the same benches on the same cells (sim), as the last column says. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C, slow MOS, worst resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 
-| Figure | Specification | Result | Run (bench, corner) | Source |
-|---|---|---|---|---|
-| Output mean at 200 uA into 1 nF | 0.6 V within 30 mV | 0.594 V | converter, tt | schematic |
-| Efficiency at 200 uA, controller included | at least 60% | 62.1% | converter, tt | schematic, controller from OpenSTA |
-| Output ripple at 200 uA into 1 nF | at most 40 mV | 15.7 mV | converter, tt | schematic |
-| Share of clocks that fire at 200 uA | at most 0.9 | 0.69, one segment active | converter, tt | schematic |
-| Wake-up to within 3% (16-clock mean) | at most 5 us | 1.43 us (READY at 2.93 us) | wake, tt | schematic |
-| Power-down input current, unloaded | at most 2 uA at ff_hot | 1.49 uA | powerdown, ff_hot | schematic, controller leakage from the fast Liberty |
-| No-load quiescent current | at most 10 uA at tt | 15.2 uA, of which 12.8 uA is the controller | quiescent, tt | schematic, controller from OpenSTA |
-| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | 7.4 mV worst, 0.4 mV best | comparator, ss_cold, 20 samples | schematic |
-| Comparator decision at 1 mV | within 15 ns (own row) | 4.2 to 4.5 ns | comparator, ss_cold, 20 samples | schematic |
-| Non-overlap dead time | 1.5 to 4 ns (own rows) | 2.34 to 2.37 ns | nonoverlap, tt | schematic |
-| Controller power in regulation | 4 uW budget | 24.2 uW | converter, tt | OpenSTA, typical Liberty |
-| Largest off-state overdrive of a power switch | | 0.09 V | converter, tt | schematic |
-| Smallest on-state VGS of a floating switch | | 0.99 V | converter, tt | schematic |
-| Largest VGS, VGD or VDS of any power-train device | at most VIN | 1.55 V (a bootstrap device) | converter, tt | schematic |
-| Lowest n+ diffusion | | -0.36 V | converter, tt | schematic |
+| Figure | Specification | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.596 V | 0.599 V | 0.600 V | converter, CI |
+| Efficiency at 200 uA, controller included | at least 60% | 65.4% | 68.4% | **59.8%** | converter, CI |
+| Output ripple at 200 uA into 1 nF | at most 40 mV | 15.0 mV | 20.8 mV | 20.8 mV | converter, CI |
+| Share of clocks that fire (segments active) | at most 0.9 | 0.71 (1) | 0.37 (4) | 0.43 (1) | converter, CI |
+| Wake to within 3% (16-clock mean of VOUT) | at most 5 us | 1.33 us | 1.64 us | 1.94 us | wake, CI |
+| READY after EN | | 2.93 us | 2.93 us | 3.03 us | wake, CI |
+| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.063** | **1.073** | **1.055** | converter, CI |
+| The same over a wake from a discharged macro | at most 1.0 | **1.088** | **1.089** | **1.078** | wake, CI |
+| Largest VDS over VIN (own row) | at most 50 mV | 11 mV | 36 mV | 6 mV | converter, CI |
+| The same over a wake (own row) | at most 50 mV | 34 mV | 38 mV | **97 mV** | wake, CI |
+| Lowest n+ node (own row) | at least -0.3 V | -0.228 V | -0.268 V | -0.174 V | converter, CI |
+| The same over a wake (own row) | at least -0.3 V | -0.252 V | -0.285 V | -0.183 V | wake, CI |
+| Largest gate voltage of the logic over VIN (printed) | | 1.081 | 1.085 | 1.092 | converter, CI |
+| Smallest on-state VGS of a floating switch | | 0.91 V | 0.60 V | 1.01 V | converter, CI |
+| Controller power in regulation | 5 uW budget at tt | 11.3 uW | 7.9 uW | 14.6 uW | converter, CI |
+| No-load quiescent current | at most 10 uA at tt | 5.99 uA | | | quiescent, CI |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | | | **3.13 uA** | powerdown, CI |
+| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | FIG_OFFSET | | comparator, CI |
+| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | FIG_DEAD_SS | FIG_DEAD_FF | nonoverlap, CI |
+| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | 3.04 to 3.40 ns | 1.71 to 1.89 ns | nonoverlap, sim |
+| S3 pair output resistance at full rate | at most 450 ohm | 319 ohm | 411 ohm | 287 ohm | s3_pair (stackcap_s3), CI |
 
-The whole-converter runs at ss_cold and ff_hot stop with ngspice's "timestep too small" a few microseconds in, so
-the rows that they measure are open at those corners. The stress figures cover every transistor of segment 0's power
-train and phase buffers (the four segments are identical and segment 0 is always active). They show two faults that
-are still open: a bootstrap capacitor's bottom plate dips below VSS at turn-off, and the wake from a discharged output
-overstresses S3's bootstrap devices.
+Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts, as is
+every part of the specification that is not built yet. Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio
+itself, and the converter bench prints the rest of its losses (gate drive 15.9 uW, comparator and clock 5.1 uW,
+controller 14.6 uW). The gate stress is set by the bootstrap drivers' turn-off, where the kicked node K lags the top
+plate as it falls by about VIN, so every driver sits a few percent above VIN (doc/failures.md keeps the attempts).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
 
-The plot is the converter bench at tt, schematic, with the controller co-simulated: the first 0.5 us are the wake
-sequence from the initial conditions (the load pulls VOUT down during precharge), then start-up, full firing and
-regulation on one segment from about 2 us.
+The converter bench at tt (sim run, same cells) starts from a regulated state with one segment and runs 3.25 us. The
+efficiency window is 2.5 us between rising fires of the same phase after 0.45 us.
 
-The rows that are not met yet, and every part of the specification that is not built yet, are listed with their
-reasons in [signoff/pending](signoff/pending), which CI prints.
+![Wake at tt](doc/wake_tt.png)
+
+The wake bench at tt (sim run) starts with every capacitor at 0 V and raises EN at 0.3 us. S1 and S2 build V1 and
+V2 on all four segments while S3 is held and the precharge follows the comparator, S3 starts once VOUT is above
+VREF, and the count falls to one segment before READY.
+
+### Records outside CI
+
+| Record | Result | Run |
+|---|---|---|
+| Efficiency window of 2.5 us against 5.2 us, same run | 65.153% against 65.144%, same output mean and ripple | converter bench at tt with STACKCAP_WINDOW=5e-6 STACKCAP_STOP=5.9e-6, sim, before the last change of the kick capacitors in S1 and S2 |
+| Ripple at 1.28 V, tt (review case R4) | 19.1 mV, one segment on 53% of clocks, mean 0.598 V | converter bench with `--at vdd=1.28`, sim, same cells as the line above; the bench's 2.5 us window missed its second fire by 50 ns, so the figures were taken over 0.825 to 3.275 us of its waveform |
+| Wake into 10 nF at ss_cold | FIG_WAKE10N | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim |
+| Crossings of every block | every block works at every crossing; gate stress above VIN as at the corners | doc/crossings.md, benches/crossings.py |
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the build machine, which the project needs and
-does not contain. `signoff run signoff/stackcap.toml` runs every bench at the three locked corners (tt; ss_cold at
-1.08 V and -20 C; ff_hot at 1.32 V and 85 C), the comparator's 20-sample mismatch run, and holds each figure to its
-row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+does not contain. `signoff run signoff/stackcap_s3.toml` runs DRC, LVS and extraction of the drawn cell_s3 and its
+output-resistance row at the three locked corners, and `signoff run signoff/stackcap.toml` runs every other bench at
+those corners with cell_s3 extracted, the 20-sample mismatch runs, and the planted faults, and holds each figure to
+its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller and runs the whole converter at tt, with a plot of VOUT and the phases in build/plots |
-| `make test` | the test command: controller build and synthesis, measurement tests, controller benches, then `signoff run` |
+| `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
+| `make layout` | draws cell_s3 into build/layout/cell_s3.gds with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
+| `make logic` | the controller's testbench and reset test in Icarus Verilog |
+| `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
+| `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
 
-CI runs `.ci/run`, which installs the Python packages the scripts use (NumPy, Matplotlib, pytest), checks that the
-tools are present (signoff, ngspice, Icarus Verilog, Yosys, OpenSTA), runs `make test`, prints signoff/pending, the
-CPU time of every whole-converter run and the wall time, and fails on SIGNOFF FAIL.
+CI runs `.ci/run`, which installs what it uses (make, GNU time, NumPy, Matplotlib, pytest), checks that the tools are
+present (signoff, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout), runs `make test`, prints
+signoff/pending, the CPU time of every bench run, the total CPU time and the wall time, and fails on SIGNOFF FAIL or
+ERROR in either configuration.
 
 ## Ports
 
@@ -112,17 +137,19 @@ CPU time of every whole-converter run and the wall time, and fails on SIGNOFF FA
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks, and `run.py` with `measure.py` for the whole-converter benches |
+| layout/ | the Magic script that draws cell_s3 and the script that plots it |
+| benches/ | ngspice decks, `run.py` with `measure.py` for the whole-converter benches, the controller replay and the crossings |
 | rtl/ | the controller and its co-simulation wrapper |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |
-| flow/ | synthesis of the controller and its power from OpenSTA |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | sizing, design review, design failures, plots |
-| tests/ | tests of the measurement code |
+| flow/ | synthesis of the controller |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | sizing, design review, design failures, crossings, plots |
+| tests/ | tests of the measurement code, test inputs and planted faults |
 
 ## Simulation time
 
-A whole-converter run has about 1,140 transistors and takes about 35 CPU-minutes for 8 us at tt (converter bench),
-well over the 15 minutes budgeted for it. A wake run takes about 29 CPU-minutes. ngspice spends almost all of that
-in evaluating the PSP transistor models. CI runs the benches in parallel, and .ci/run prints the CPU time of every
-whole-converter run and the total wall time.
+A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
+models. The converter run starts from a regulated state and runs 3.25 us, and the wake run stops 1.5 us after READY.
+In the sim runs named above the converter took 16.0 CPU-minutes at tt, 19.3 at ss_cold and 14.8 at ff_hot, each
+including 2.2 to 2.6 minutes of controller replay, and a wake run about 17 to 18. CI runs the benches in parallel,
+and .ci/run prints the CPU time of every run, the total and the wall time.

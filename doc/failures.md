@@ -53,8 +53,9 @@ stays high while the synchroniser holds anything or any register is about to cha
 ## OpenSTA reads only ports from an RTL VCD
 
 read_vcd annotated only the ports of the synthesized netlist, since the VCD of the RTL run names registers and not
-cell pins, and OpenSTA then took the gated clocks as running on every cycle. flow/power.tcl reads the VCD itself and
-puts each bit's activity on the pin that drives the net of that name.
+cell pins, and OpenSTA then took the gated clocks as running on every cycle. A script of our own then read the VCD and
+put each bit's activity on the pin that drives the net of that name. That reader has since gone, because the
+controller's power now comes from its netlist on the kit's transistors.
 
 ## Timestep too small at ss_cold and ff_hot
 
