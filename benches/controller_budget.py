@@ -35,17 +35,7 @@ def spread(fires, length=16):
 
 def pattern_run(bits, windows, vdd, period=PERIOD):
     """Sampled clk, en and below of a regulated run repeating a window of decisions."""
-    decisions = bits * windows
-    clock_edges, _, below = cp.clocked(decisions, period, 0.0)
-    time = np.linspace(0.0, len(decisions) * period, len(decisions) * 100 + 1)
-
-    def sample(changes, start):
-        levels = np.full(time.shape, vdd if start else 0.0)
-        for when, level in changes:
-            levels[time >= when] = vdd if level else 0.0
-        return levels
-
-    return time, sample(clock_edges, False), sample([], True), sample(below, False)
+    return cp.sampled_run(bits * windows, vdd, period)
 
 
 def synthesis_counts(root=cp.ROOT):

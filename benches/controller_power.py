@@ -121,17 +121,22 @@ def read_netlist(verilog_text, module="stackcap_ctrl"):
     return ports, instances, aliases
 
 
+def finder(parent):
+    """The root lookup of a union-find kept in parent."""
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+    return root
+
+
 def spice_subckt(verilog_text, library_pins, module="stackcap_ctrl"):
     """The netlist as a SPICE .subckt on the kit's cells, ports in their Verilog order, then VDD and VSS."""
     ports, instances, aliases = read_netlist(verilog_text, module)
 
     # assign statements join nets, so every alias group gets one name
     parent = {}
-
-    def root(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
+    root = finder(parent)
 
     # Two ports joined by an assign keep their own nodes and get a 1 ohm wire
     port_bits = [bit for bit, _ in ports]
@@ -246,12 +251,7 @@ class LogicNetlist:
     def __init__(self, verilog_text, liberty_text, module="stackcap_ctrl"):
         ports, instances, aliases = read_netlist(verilog_text, module)
         parent = {}
-
-        def root(net):
-            while parent.get(net, net) != net:
-                net = parent[net]
-            return net
-
+        root = finder(parent)
         for left, right in aliases:
             a, b = root(left), root(right)
             if a != b:
@@ -650,11 +650,10 @@ def corner_header(corner, folder):
     return path, vdd
 
 
-def pattern_run(every, clocks, vdd, period=50e-9):
-    """Sampled clk, en and below of a regulated run that fires on one decision in every."""
-    bits = [1 if index % every == 0 else 0 for index in range(clocks)]
+def sampled_run(bits, vdd, period=50e-9):
+    """Sampled clk, en and below of a regulated run with the given decisions, EN high throughout."""
     clock, _, below = clocked(bits, period, 0.0)
-    time = np.linspace(0.0, clocks * period, clocks * 100 + 1)
+    time = np.linspace(0.0, len(bits) * period, len(bits) * 100 + 1)
 
     def sample(changes, start):
         levels = np.full(time.shape, vdd if start else 0.0)
@@ -663,6 +662,11 @@ def pattern_run(every, clocks, vdd, period=50e-9):
         return levels
 
     return time, sample(clock, False), sample([], True), sample(below, False)
+
+
+def pattern_run(every, clocks, vdd, period=50e-9):
+    """Sampled run that fires on one decision in every."""
+    return sampled_run([1 if index % every == 0 else 0 for index in range(clocks)], vdd, period)
 
 
 def main():

@@ -159,3 +159,47 @@ source stepping and the transient start alike, so the run stopped before its fir
 -19 C, or with rshunt=1e12, or started from zero with uic, ran through and gave the same dead times (1.99 to 2.10 ns)
 with the last two. The bench now starts from zero with uic. RUN is low for its first 20 ns, so the generator settles
 before anything is measured.
+
+## Timestep too small at an S3 turn-off, ss_cold
+
+With cell_s3 extracted, the ss_cold converter run stopped at 2.08 us on "timestep too small", 5 ns after a clock
+edge, while S3's gates and bootstrap bottom plates were falling at a turn-off. The same deck with rshunt=1e12 stopped
+at 3.13 us at the same point of the clock period, and with reltol=3e-4 it ran through its whole 3.4 us (18.4
+CPU-minutes). The converter bench now uses reltol 3e-4 at ss_cold only, where the tt and ff_hot runs went through
+at 1e-3, and says so beside the option.
+
+## Gate stress grew with the larger kick capacitor
+
+The 6 um kick capacitor that the drawn S3 needed (see "Kick capacitor too small once S3 was drawn") first went into
+every driver, and the converter's largest driver gate voltage rose from about 1.05 to 1.15 VIN at tt (1.18 VIN in
+the wake), all in S1 and S2. The bigger kick lifts K further above the top plate at turn-off, and K then lags the
+top plate as ONBL pulls the bottom plate down. With the kick capacitor a parameter, a trial converter run at tt with
+3 um in S1 and 3.5 um in S2 came to 1.064 VIN, now set by S3's own drivers, and S1 and S2 still built their rails.
+We kept 3.5 um and 4 um, which give each driver about the kick that S3's gets, for margin at the other corners. In the runs at the three corners the row stands at 1.055 to
+1.073 VIN in the converter and 1.078 to 1.089 VIN in the wake. Below 1.0 is out of reach for this driver, since its
+off state holds K and the top plate at VIN against a gate at VSS, so any coupling at all is over.
+
+## Efficiency at ff_hot
+
+At ff_hot the ratio alone caps the efficiency at 72.7%. The first cut, with the controller from OpenSTA, gave
+57.2%. With the leaner controller on transistors (14.6 uW) the converter came to 59.7%, and scaling the kick
+capacitors down in S1 and S2 saved 0.2 uW of gate drive for 59.8%. The losses beside the ratio are 15.9 uW of gate
+drive, 5.1 uW of comparator and clock and 14.6 uW of controller, so the row needs about 0.6 uW more from any of
+them. The controller's fire group (phase and tally registers) and the clock path are the places left to look.
+
+## Power-down current at ff_hot
+
+With the controller's static power-down state simulated on the kit's transistors at 85 C (case R3) the power-down
+current is 3.13 uA against 2 uA: 1.39 uA is the controller's 201 cells leaking at ff and 85 C, and 1.74 uA the
+analog part, most of it the off power switches whose plates sit between the rails (about 400 um of switch width per
+macro). The kit has one threshold voltage for its standard cells, so the controller needs a domain of its own that
+is switched off in power-down, with only the EN synchroniser and the clock gate left on. That is not built.
+
+## Controller over its budget
+
+On the kit's transistors at tt the controller drew 14.4 uW at 11 fires in 16 on two segments and 5.6 uW at one fire
+in 16. The second EN synchroniser stage now clocks only when the two stages differ, the control group's clock enable
+stays low in steady regulation, and the phase and tally registers see the comparator only at fires and tally
+clears, which brought it to 10.9 uW and 4.8 uW (budgets 5 and 3 uW). Split by group at no load, the decision counter
+takes about 1.85 uW, the two clock-gate latches 0.75 uW, the EN synchroniser 0.4 uW, the clock inverter 0.3 uW and
+the input pins 0.45 uW, so 3 uW is out of reach while a 4-bit counter runs on every clock.

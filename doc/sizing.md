@@ -43,11 +43,16 @@ VSS, so their figure is the raised-source one.
 
 ## Chosen sizes
 
-| Stage | Flying capacitor a cell | Units of 5 pF | Total, 4 segments x 2 cells | Switches (W, L = 0.13 um) | R at ss_cold | Bootstrap capacitor |
+| Stage | Flying capacitor a cell | Units of 5 pF | Total, 4 segments x 2 cells | Switches (W, L = 0.13 um) | Bootstrap capacitor | Kick capacitor |
 |---|---|---|---|---|---|---|
-| S1 | 10 pF | 2 | 80 pF | PMOS 5 um to VIN, NMOS 1.5 um to VSS, floating NMOS 2.2 um | 543, 521, 594 ohm | 55 fF (6.1 um square) |
-| S2 | 20 pF | 4 | 160 pF | NMOS 3 um to VSS, floating NMOS 4.5 um | 260, about 255 ohm | 110 fF (8.6 um square) |
-| S3 | 40 pF | 8 | 320 pF | PMOS 20 um to VIN, floating NMOS 9 um | 136, 145 to 154 ohm | 220 fF (12.1 um square) |
+| S1 | 10 pF | 2 | 80 pF | PMOS 6.5 um to VIN, NMOS 2 um to VSS, floating NMOS 2.8 um | 82 fF (7.4 um square) | 3.5 um square |
+| S2 | 20 pF | 4 | 160 pF | NMOS 4 um to VSS, floating NMOS 5.5 um | 78 fF (7.2 um square) | 4 um square |
+| S3 | 40 pF | 8 | 320 pF | PMOS 26 um (4 fingers) to VIN, floating NMOS 11 um (2 fingers) | 294 fF (14 um square) | 6 um square |
+
+The switches were first sized for a drive of VIN and grew when the drive came down to about 0.85 VIN (rail switches
+through capacitive dividers, floating ones through bootstrap capacitors of about five times their load). S3's
+bootstrap and kick capacitors grew once the cell was drawn, because its gate, top-plate and K wiring add 8 to 14 fF
+each. Each segment's V1 and V2 also carry a 2 pF MIM hold capacitor.
 
 The unit capacitor is a cap_cmim of 57.74 um square (5.0 pF at 1.5 fF/um^2, 4.5 pF at the cap_bcs corner).
 
@@ -57,13 +62,18 @@ At 200 uA that is 33 mV of drop from the 675 mV no-load level, and the output ca
 190 ohm, half of the 375 ohm that the headroom allows.
 
 A bootstrap capacitor shares its charge with the switch gate and with the parasitics of its top plate (the n-wells of
-three small PMOS devices and the wiring). We made it about 15 gate capacitances with the measured 1.48 fF/um, which
-leaves the gate at 0.88 to 0.92 VIN above its reference in the converter runs (switch_on_vgs_min).
+three small PMOS devices and the wiring). We made it about five times that load. The smallest on-state VGS of a
+floating switch over the converter runs (switch_on_vgs_min, which includes the first nanoseconds of each on phase)
+is 0.91 V at tt, 0.60 V at ss_cold and 1.01 V at ff_hot.
 
 ## Gate drive and dead time
 
-Each phase of a stage pair is driven by one `phase_buffer`, whose three outputs come one inverter apart: ONB first,
-then ON, then ONBL. A bootstrap driver pulls its gate down on ONB and lets go of the reference only on ONBL, so the
-gate is already low when the bottom plate of its capacitor is pulled to VSS. The non-overlap generator gives 1.6 to
-3.7 ns of dead time across the corners and crossings it was run at (benches/nonoverlap.sp), with current-starved
-inverters whose starving gates sit at the rails.
+Each phase of a stage pair is driven by one `phase_buffer`, whose outputs come one inverter apart: ONB first, then
+ON, then ONBL, with BON (the boost enable) after ONBL. At turn-off ONB kicks the driver's node K up through the kick
+capacitor, which opens the top-plate switch and closes a switch from the gate to the bottom plate, so the power
+switch opens at once. ONBL then pulls the bottom plate to VSS and the gate follows it, never below it. At turn-on ONB
+kicks K down, the top-plate switch lifts the gate, and BON puts the bottom plate onto the reference once the gate is
+up. Rail switches are driven through a capacitor from ONB or ON with a reset stack that holds the gate at its rail
+while the switch is off. The non-overlap generator gives 1.7 to 3.4 ns of dead time across the corners, crossings
+and mismatch samples it was run at (benches/nonoverlap.sp), with current-starved inverters whose starving gates sit
+at the rails.
