@@ -92,7 +92,7 @@ VREF, and the count falls to one segment before READY.
 |---|---|---|
 | Efficiency window of 2.5 us against 5.2 us, same run | 65.153% against 65.144%, same output mean and ripple | converter bench at tt with STACKCAP_WINDOW=5e-6 STACKCAP_STOP=5.9e-6, sim, before the last change of the kick capacitors in S1 and S2 |
 | Ripple at 1.28 V, tt (review case R4) | 19.1 mV, one segment on 53% of clocks, mean 0.598 V | converter bench with `--at vdd=1.28`, sim, same cells as the line above; the bench's 2.5 us window missed its second fire by 50 ns, so the figures were taken over 0.825 to 3.275 us of its waveform |
-| Wake into 10 nF at ss_cold | FIG_WAKE10N | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim |
+| Wake into 10 nF at ss_cold | 9.01 us to within 3%, READY at 10.63 us, VOUT peak 0.602 V, largest gate voltage 1.10 VIN, lowest n+ node -0.283 V. Against 1.64 us at 1 nF, the wake grows by about 0.82 us per nF, the time the precharge (about 0.7 mA at ss_cold) takes to lift the load capacitor to 0.6 V | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim |
 | Crossings of every block | every block works at every crossing; gate stress above VIN as at the corners | doc/crossings.md, benches/crossings.py |
 
 ## Sign-off
@@ -126,7 +126,7 @@ ERROR in either configuration.
 |---|---|---|
 | VIN | supply | 1.08 to 1.32 V, the only supply |
 | VSS | ground | |
-| VOUT | output | regulated 0.6 V, 0 to 200 uA, 1 nF outside |
+| VOUT | output | regulated 0.6 V, 0 to 200 uA, 1 nF outside; a straight line through the 1 nF and 10 nF wakes at ss_cold keeps the wake within 5 us up to about 5 nF |
 | VREF | input | 0.6 V reference, sampled by the comparator |
 | CLK | input | 20 MHz, VIN levels |
 | EN | input | high runs, low is power-down; must be low while VIN ramps |
