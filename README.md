@@ -64,9 +64,10 @@ power-down state at ff_hot and 85 C (powerdown bench). The runs are the CI run o
 | Controller power in regulation | 5 uW budget at tt | 11.3 uW | 7.9 uW | 14.6 uW | converter, CI |
 | No-load quiescent current | at most 10 uA at tt | 5.99 uA | | | quiescent, CI |
 | Power-down input current, unloaded | at most 2 uA at ff_hot | | | **3.13 uA** | powerdown, CI |
-| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | FIG_OFFSET | | comparator, CI |
-| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | FIG_DEAD_SS | FIG_DEAD_FF | nonoverlap, CI |
-| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | 3.04 to 3.40 ns | 1.71 to 1.89 ns | nonoverlap, sim |
+| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | 7.4 mV worst, 0.4 mV best | | comparator, CI |
+| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | nonoverlap, CI (tt from sim) |
+| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.39 ns | shortest 1.71 ns | nonoverlap, CI |
+| Comparator decision at 1 mV (own row) | at most 15 ns | | 4.34 ns | | comparator, CI |
 | S3 pair output resistance at full rate | at most 450 ohm | 319 ohm | 411 ohm | 287 ohm | s3_pair (stackcap_s3), CI |
 
 Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts, as is
@@ -150,6 +151,6 @@ ERROR in either configuration.
 
 A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
 models. The converter run starts from a regulated state and runs 3.25 us, and the wake run stops 1.5 us after READY.
-In the sim runs named above the converter took 16.0 CPU-minutes at tt, 19.3 at ss_cold and 14.8 at ff_hot, each
-including 2.2 to 2.6 minutes of controller replay, and a wake run about 17 to 18. CI runs the benches in parallel,
-and .ci/run prints the CPU time of every run, the total and the wall time.
+In the CI run the converter took 17.4 CPU-minutes at tt, 20.0 at ss_cold and 15.3 at ff_hot, each including 2.4 to
+2.5 minutes of controller replay, and a wake run 18.0 to 18.7. The whole of CI took 25 minutes of wall time and
+164.9 CPU-minutes on 8 cores, as .ci/run printed, which also lists the CPU time of every run.
