@@ -72,8 +72,8 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
      - The stress rule "at most VIN across any two terminals" cannot hold, since an on floating NMOS has its gate about
        2 V above its grounded body.
      - minor
-     - The rule is |VGS|, |VGD| and |VDS| at most VIN. Junctions are stated apart.
-     - stress_vgs_max, stress_vgd_max, stress_vds_max and n_node_min of the converter and wake benches
+     - The rule is that the magnitudes of VGS, VGD and VDS stay at most VIN. Junctions are stated apart.
+     - gate_stress_ratio, vds_max_over_vin_mv and n_node_min of the converter and wake benches
    * - 10
      - V1 and V2 float on about 100 fF in every dead time. At ss_cold a fire drops V1 from 0.49 to 0.36 V and V2 from
        0.20 to 0.07 V within 1.5 ns, and the 'timestep too small' stops at ss_cold and ff_hot fall on such fires.
