@@ -185,7 +185,10 @@ At ff_hot the ratio alone caps the efficiency at 72.7%. The first cut, with the 
 57.2%. With the leaner controller on transistors (14.6 uW) the converter came to 59.7%, and scaling the kick
 capacitors down in S1 and S2 saved 0.2 uW of gate drive for 59.8%. The losses beside the ratio are 15.9 uW of gate
 drive, 5.1 uW of comparator and clock and 14.6 uW of controller, so the row needs about 0.6 uW more from any of
-them. The controller's fire group (phase and tally registers) and the clock path are the places left to look.
+them. The controller's fire group (phase and tally registers) and the clock path are the places left to look. One
+trial outside the project, the ff_hot converter deck with the core clock buffer halved (sg13g2_buf_2 for
+sg13g2_buf_4), stopped on "timestep too small" at 0.55 us with reltol 1e-3 and gave no figure, so the ff_hot run's
+margin at that tolerance is thin, and a change there has to be run with reltol 3e-4 as at ss_cold.
 
 ## Power-down current at ff_hot
 
