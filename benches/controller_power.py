@@ -679,21 +679,16 @@ def main():
     cases = arguments.only or ["regulation", "no_load", "powerdown"]
     period = 50e-9
 
-    if "regulation" in cases:
+    # case: firing one decision in every, clocks, measured clocks, segments
+    patterns = {"regulation": (2, 64, (16, 48), 2), "no_load": (20, 64, (10, 50), 1)}
+    for case, (every, clocks, (first, last), segments) in patterns.items():
+        if case not in cases:
+            continue
         header, vdd = corner_header("tt", folder)
-        time, clk, en, below = pattern_run(2, 64, vdd)
-        power, details = replay_power(time, clk, en, below, 16 * period, 48 * period, header, vdd,
-                                      folder / "regulation", segments=2)
-        print(f"regulation_tt_uw = {power * 1e6:.3f}")
-        print(f"# controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
-              f"phase toggles {details['phase_toggles']}, preamble {details['preamble_s'] * 1e6:.2f} us, "
-              f"cpu {details['cpu_seconds']:.0f} s")
-    if "no_load" in cases:
-        header, vdd = corner_header("tt", folder)
-        time, clk, en, below = pattern_run(20, 64, vdd)
-        power, details = replay_power(time, clk, en, below, 10 * period, 50 * period, header, vdd,
-                                      folder / "no_load", segments=1)
-        print(f"no_load_tt_uw = {power * 1e6:.3f}")
+        time, clk, en, below = pattern_run(every, clocks, vdd)
+        power, details = replay_power(time, clk, en, below, first * period, last * period, header, vdd,
+                                      folder / case, segments=segments)
+        print(f"{case}_tt_uw = {power * 1e6:.3f}")
         print(f"# controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
               f"phase toggles {details['phase_toggles']}, preamble {details['preamble_s'] * 1e6:.2f} us, "
               f"cpu {details['cpu_seconds']:.0f} s")

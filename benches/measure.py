@@ -331,30 +331,19 @@ def device_role(device):
     return "logic"
 
 
-def gate_stress(vectors, devices, vin, roles, t0=0.0):
-    """Largest |VGS| or |VGD| over vin among devices of the given roles after t0, with the device that sets it."""
+def gate_stress(vectors, devices, vin, roles=None, t0=0.0):
+    """Largest |VGS| or |VGD| over vin among devices of the given roles (all with None) after t0, with the device
+    that sets it."""
     if vin <= 0:
         raise MeasureError("the supply must be positive")
-    time = vector(vectors, "time")
-    keep = time >= t0
-    if not keep.any():
+    if not (vector(vectors, "time") >= t0).any():
         raise MeasureError("no points after the start")
-
-    def level(node):
-        return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, node)[keep]
-
-    worst = (-1.0, "")
-    for device in devices:
-        path, _, drain, gate, source, *_ = device
-        if device_role(device) not in roles:
-            continue
-        g = level(gate)
-        value = float(max(np.max(np.abs(g - level(source))), np.max(np.abs(g - level(drain)))))
-        if value > worst[0]:
-            worst = (value, path)
-    if not worst[1]:
+    chosen = [device for device in devices if roles is None or device_role(device) in roles]
+    if not chosen:
         raise MeasureError(f"no device of role {sorted(roles)}")
-    return worst[0] / vin, worst[1]
+    worst = device_stress(vectors, chosen, t0)
+    gate = worst["vgs"] if worst["vgs"][0] >= worst["vgd"][0] else worst["vgd"]
+    return gate[0] / vin, gate[1]
 
 
 def losses(vin, iin_train, iin_aux, vout, iout, ratio=5 / 8):

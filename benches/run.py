@@ -142,7 +142,7 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         enable = f"pwl(0 0 {rise} 0 {rise + 0.2e-9} {{vdd}})"
     levels = {"vref": 0.6}
     # VREF's decoupling starts charged, since VREF comes through 5 kohm onto about 50 pF.
-    for decap in re.findall(r"(?im)^(xvref_decap\d+)\s+vref\s+vss\s+cap_cmim", TOP.read_text()):
+    for decap in re.findall(r"(?im)^(xvref_decap\d+)\s+vref\s+vss\s+cap_cmim", netlist_text):
         levels[f"xtop.{decap.lower()}.1"] = 0.6
     if setting["start"] == "regulated":
         levels.update(start_levels(netlist_text, vdd))

@@ -61,9 +61,7 @@ def main():
         # Every judged device counts in its own group, so the role names of the converter bench don't apply here.
         for group, name in ((power, "gate_stress_ratio"), (logic, "logic_stress_ratio")):
             if group:
-                worst = measure.device_stress(waves, group, options.start)
-                ratio = max(worst["vgs"][0], worst["vgd"][0]) / vdd
-                where = worst["vgs"][1] if worst["vgs"][0] >= worst["vgd"][0] else worst["vgd"][1]
+                ratio, where = measure.gate_stress(waves, group, vdd, None, options.start)
                 print(f"{name} = {ratio:.4f}")
                 print(f"# largest gate voltage at {where}")
         worst = measure.device_stress(waves, power, options.start)
