@@ -131,7 +131,7 @@ wiring (1,114 ohm at ss_cold extracted with 8.8 um, 405 ohm with 14 um).
 
 ## Precharge overshoot while the rails built
 
-The first wake from a discharged macro at tt carried VOUT to 0.89 V, because the precharge PMOS stayed on for the
+The first wake from a discharged macro at tt (wake bench, schematic) carried VOUT to 0.89 V, because the precharge PMOS stayed on for the
 whole rail build (20 clocks), while at tt it reaches 0.6 V in about 0.5 us. The comparator's decisions were only
 acted on in the PRECHARGE state. The precharge now follows the comparator on every clock until S3 starts, so VOUT
 waits near VREF however long the rails take. In the next wake run at tt VOUT peaked at 0.63 V.
@@ -172,7 +172,7 @@ at 1e-3, and says so beside the option.
 
 The 6 um kick capacitor that the drawn S3 needed (see "Kick capacitor too small once S3 was drawn") first went into
 every driver, and the converter's largest driver gate voltage rose from about 1.05 to 1.15 VIN at tt (1.18 VIN in
-the wake), all in S1 and S2. The bigger kick lifts K further above the top plate at turn-off, and K then lags the
+the wake), all in S1 and S2 (converter and wake benches, schematic with cell_s3 extracted). The bigger kick lifts K further above the top plate at turn-off, and K then lags the
 top plate as ONBL pulls the bottom plate down. With the kick capacitor a parameter, a trial converter run at tt with
 3 um in S1 and 3.5 um in S2 came to 1.064 VIN, now set by S3's own drivers, and S1 and S2 still built their rails.
 We kept 3.5 um and 4 um, which give each driver about the kick that S3's gets, for margin at the other corners. In the runs at the three corners the row stands at 1.055 to
@@ -181,7 +181,8 @@ off state holds K and the top plate at VIN against a gate at VSS, so any couplin
 
 ## Efficiency at ff_hot
 
-At ff_hot the ratio alone caps the efficiency at 72.7%. The first cut, with the controller from OpenSTA, gave
+At ff_hot the ratio alone caps the efficiency at 72.7%. The figures here are the converter bench at ff_hot, with
+cell_s3 extracted from the drawn cell on. The first cut, all schematic, with the controller from OpenSTA, gave
 57.2%. With the leaner controller on transistors (14.6 uW) the converter came to 59.7%, and scaling the kick
 capacitors down in S1 and S2 saved 0.2 uW of gate drive for 59.8%. The losses beside the ratio are 15.9 uW of gate
 drive, 5.1 uW of comparator and clock and 14.6 uW of controller, so the row needs about 0.6 uW more from any of
@@ -206,3 +207,11 @@ stays low in steady regulation, and the phase and tally registers see the compar
 clears, which brought it to 10.9 uW and 4.8 uW (budgets 5 and 3 uW). Split by group at no load, the decision counter
 takes about 1.85 uW, the two clock-gate latches 0.75 uW, the EN synchroniser 0.4 uW, the clock inverter 0.3 uW and
 the input pins 0.45 uW, so 3 uW is out of reach while a 4-bit counter runs on every clock.
+
+## Efficiency window missed at 1.28 V
+
+The converter bench at tt and 1.28 V (outside CI) started on two segments, and the controller dropped to one
+0.6 us into the run. The 2.5 us window then had to start after that, and with fires every 0.2 us its closing fire
+fell 50 ns after the end of the 3.4 us run, so the bench printed no figures. The regulated start now begins with the
+segment count that the controller settles on at each corner (one at tt), and the window starts after 0.45 us, so the
+closing fire falls inside a 3.25 us run at every corner. The record at 1.28 V was read from that run's waveform.

@@ -64,7 +64,7 @@ At 200 uA that is 33 mV of drop from the 675 mV no-load level, and the output ca
 A bootstrap capacitor shares its charge with the switch gate and with the parasitics of its top plate (the n-wells of
 three small PMOS devices and the wiring). We made it about five times that load. The smallest on-state VGS of a
 floating switch over the converter runs (switch_on_vgs_min, which includes the first nanoseconds of each on phase)
-is 0.91 V at tt, 0.60 V at ss_cold and 1.01 V at ff_hot.
+is 0.91 V at tt, 0.60 V at ss_cold and 1.01 V at ff_hot (converter bench in CI, schematic with cell_s3 extracted).
 
 ## Gate drive and dead time
 
