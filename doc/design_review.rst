@@ -157,11 +157,12 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
        leakage would be entered far too low.
      - serious
      - The powerdown bench simulates the synthesized controller's static power-down state on the kit's transistors
-       at ff_hot and 85 C. That leakage (1.84 uW) is large enough to break the row, which is open.
+       at ff_hot and 85 C. That leakage (1.84 uW, powerdown bench in CI) is large enough to break the row, which is
+       open.
      - powerdown bench prints controller_leakage_uw
    * - R4
      - Dropping a segment only below 5 fires of 16 lets the count settle where ripple is about 42 mV.
      - serious
      - The controller drops a segment below 6 fires of 16 and adds one above 12, which still cannot hunt. At 1.28 V and
        tt the count settled on one segment firing on 53% of clocks, with 19.1 mV of ripple.
-     - controller testbench; converter bench at tt and 1.28 V, outside CI
+     - controller testbench; converter bench at tt and 1.28 V, outside CI (schematic with cell_s3 extracted)
