@@ -151,6 +151,6 @@ ERROR in either configuration.
 
 A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
 models. The converter run starts from a regulated state and runs 3.25 us, and the wake run stops 1.5 us after READY.
-In the CI run the converter took 17.4 CPU-minutes at tt, 20.0 at ss_cold and 15.3 at ff_hot, each including 2.4 to
-2.5 minutes of controller replay, and a wake run 18.0 to 18.7. The whole of CI took 25 minutes of wall time and
-164.9 CPU-minutes on 8 cores, as .ci/run printed, which also lists the CPU time of every run.
+In the last CI run the converter took 17.4 CPU-minutes at tt, 20.3 at ss_cold and 15.7 at ff_hot, each including
+2.3 to 2.8 minutes of controller replay, and a wake run 17.8 to 19.2. The whole of CI took 23 minutes of wall time
+and 166.1 CPU-minutes on 8 cores, as .ci/run printed, which also lists the CPU time of every run.
