@@ -1,7 +1,7 @@
 * bootstrap gate driver for a floating sg13_lv_nmos power switch
 * G rides at REF plus the charge of the capacitor while the phase is on, and follows the bottom plate down to VSS
 * at turn-off. Unboosted (BOOSTB high), the bottom plate stays at VSS and G reaches about 0.85 VIN.
-.subckt bootstrap VIN VSS P ONB ONBL BON BOOSTB REF G cbw=8u wg=1u wt=0.5u ckw=6u
+.subckt bootstrap VIN VSS P ONB ONBL BON BOOSTB REF G cbw=8u wg=1u wt=0.5u ckw=6u wr=0.6u
 
 * bootstrap capacitor, about 5.7 times the gate and top-plate load for 0.85 VIN of drive
 xcb top bottom cap_cmim w={cbw} l={cbw}
@@ -12,8 +12,8 @@ xmbottom bottom ONBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xmunboost bottom BOOSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * lift onto the reference once the gate is up and ONBL has let the bottom plate go, while boosted
-xmref bottom G ref_mid VSS sg13_lv_nmos w=0.6u l=0.13u
-xmbon ref_mid BON REF VSS sg13_lv_nmos w=0.6u l=0.13u
+xmref bottom G ref_mid VSS sg13_lv_nmos w={wr} l=0.13u
+xmbon ref_mid BON REF VSS sg13_lv_nmos w={wr} l=0.13u
 
 * top plate onto the gate while K is low
 xmtop G K top top sg13_lv_pmos w={wt} l=0.13u

@@ -32,6 +32,8 @@ xdbot VIN VSS ON2 ONB2 ONBL2 gbot ground_drive cdw=4.1u
 * bootstrap drivers, 82 fF against 14 fF of gate and top plate
 * The kick capacitor is scaled to the smaller Mgate and Mtop for the same kick as in S3, since a larger one lifts K
 * further above the falling top plate at turn-off.
-xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=7.4u wg=0.6u wt=0.3u ckw=3.5u
-xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V1 gmidp bootstrap cbw=7.4u wg=0.6u wt=0.3u ckw=3.5u
+* The lift devices are narrow so that K, held only weakly to the bottom plate, keeps up when the first boost of a
+* wake lifts the plate under a switch that is already on.
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=7.4u wg=0.6u wt=0.3u ckw=3.5u wr=0.3u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V1 gmidp bootstrap cbw=7.4u wg=0.6u wt=0.3u ckw=3.5u wr=0.3u
 .ends cell_s1
