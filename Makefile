@@ -34,13 +34,16 @@ $(BUILD)/plots/converter_tt.png: doc/plot_converter.py
 	mkdir -p $(BUILD)/plots
 	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@
 
-# S3 cell layout
+# drawn cells
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := cell_s3 nonoverlap phase_buffer_s3
 
-layout: $(BUILD)/layout/cell_s3.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/cell_s3.gds: layout/cell_s3.tcl
+$(BUILD)/layout/nonoverlap.gds $(BUILD)/layout/phase_buffer_s3.gds: layout/row.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)
-	$(MAGIC) layout/cell_s3.tcl > $(BUILD)/layout.log 2>&1 && test -s $@ || (tail -20 $(BUILD)/layout.log; false)
+	$(MAGIC) $< > $(BUILD)/layout_$*.log 2>&1 && test -s $@ || (tail -20 $(BUILD)/layout_$*.log; false)
 
 unit:
 	python3 -m pytest -q tests

@@ -18,8 +18,8 @@ xbclock phase clock_in logic 0 sg13g2_buf_1
 
 * controls: S3 running and boosted, S1 and S2 idle, no hold
 xphases vin 0 phase logic 0 0 logic 0 p1 p2 q1 q2 r1 r2 nonoverlap
-xdrivea vin 0 p1 0 onba ona onbla bona phase_buffer wonb=6u
-xdriveb vin 0 p2 0 onbb onb onblb bonb phase_buffer wonb=6u
+xdrivea vin 0 p1 0 onba ona onbla bona phase_buffer_s3
+xdriveb vin 0 p2 0 onbb onb onblb bonb phase_buffer_s3
 
 * the pair in antiphase
 xs3a vin 0 vout v2 p1 onba ona onbla bona p2 onbb onb onblb bonb 0 cell_s3

@@ -9,8 +9,8 @@ xdrive1a VIN VSS q1 BOOSTB12 onb1a on1a onbl1a bon1a phase_buffer wonb=2u
 xdrive1b VIN VSS q2 BOOSTB12 onb1b on1b onbl1b bon1b phase_buffer wonb=2u
 xdrive2a VIN VSS r1 BOOSTB12 onb2a on2a onbl2a bon2a phase_buffer wonb=1.2u
 xdrive2b VIN VSS r2 BOOSTB12 onb2b on2b onbl2b bon2b phase_buffer wonb=1.2u
-xdrive3a VIN VSS p1 BOOSTB3 onb3a on3a onbl3a bon3a phase_buffer wonb=6u
-xdrive3b VIN VSS p2 BOOSTB3 onb3b on3b onbl3b bon3b phase_buffer wonb=6u
+xdrive3a VIN VSS p1 BOOSTB3 onb3a on3a onbl3a bon3a phase_buffer_s3
+xdrive3b VIN VSS p2 BOOSTB3 onb3b on3b onbl3b bon3b phase_buffer_s3
 
 * stages in antiphase pairs
 xs1a VIN VSS V1 q1 onb1a on1a onbl1a bon1a q2 onb1b on1b onbl1b bon1b BOOSTB12 cell_s1
