@@ -1,6 +1,9 @@
-"""Generates doc/cell_s3_layout.png from build/layout/cell_s3.gds (make layout) with the kit's layer colours.
+"""Generates doc/CELL_layout.png from build/layout/CELL.gds (make layout) with the kit's layer colours.
 
-    klayout -zz -r layout/plot_layout.py
+    klayout -zz -rd cell=nonoverlap -r layout/plot_layout.py
+
+The cell defaults to cell_s3, which keeps its 900 by 640 pixels. Other cells are 900 pixels wide at their own
+aspect ratio.
 """
 
 import os
@@ -8,8 +11,9 @@ import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build/layout/cell_s3.gds")
-PNG = os.path.join(ROOT, "doc/cell_s3_layout.png")
+CELL = globals().get("cell", "cell_s3")
+GDS = os.path.join(ROOT, f"build/layout/{CELL}.gds")
+PNG = os.path.join(ROOT, f"doc/{CELL}_layout.png")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -20,5 +24,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 900, 640)
+
+box = view.active_cellview().cell.dbbox()
+height = 640 if CELL == "cell_s3" else max(200, min(900, round(900 * box.height() / box.width())))
+view.save_image(PNG, 900, height)
 print(f"wrote {os.path.relpath(PNG, ROOT)}")

@@ -134,10 +134,13 @@ proc route {lower_order upper_order power {apart {}}} {
     }
 
     # tracks, and a check that two nets on one track stay apart
+    # Supply tracks run the whole width, as rails for the level above.
+    set all [concat {*}[dict values $spans]]
     set drawn [dict create]
     foreach key [dict keys $spans] {
         lassign [dict get $tracks $key] ty width
         set xs [dict get $spans $key]
+        if {[lindex [split $key ,] 1] in $power} {set xs $all}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $drawn $ty]} {

@@ -31,7 +31,9 @@ once VOUT is above VREF, its first four toggles unboosted, and READY rises after
 
 The last-stage cell (cell_s3: eight 5 pF units, four switches and their drivers) is drawn in Magic from the kit's
 device generators by layout/cell_s3.tcl, and every whole-converter run simulates its extracted netlist. The other
-blocks are simulated from their schematics.
+blocks are simulated from their schematics there. The non-overlap generator and the S3 phase buffer
+(phase_buffer_s3) are drawn as well, and the S3 pair bench runs on all three extracted. Their areas, wiring and the
+dead time they give are in [doc/sizing.md](doc/sizing.md#drawn-blocks).
 
 ![cell_s3 layout](doc/cell_s3_layout.png)
 
@@ -68,7 +70,7 @@ power-down state at ff_hot and 85 C (powerdown bench). The runs are the CI run o
 | Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | nonoverlap, CI (tt from sim) |
 | Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.39 ns | shortest 1.71 ns | nonoverlap, CI |
 | Comparator decision at 1 mV (own row) | at most 15 ns | | 4.34 ns | | comparator, CI |
-| S3 pair output resistance at full rate | at most 450 ohm | 319 ohm | 411 ohm | 287 ohm | s3_pair (stackcap_s3), CI |
+| S3 pair output resistance at full rate, three drawn blocks extracted | at most 450 ohm | 320 ohm | 421 ohm | 287 ohm | s3_pair (stackcap_s3), `signoff run` outside CI |
 
 Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts, as is
 every part of the specification that is not built yet. Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio
@@ -99,10 +101,10 @@ VREF, and the count falls to one segment before READY.
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the build machine, which the project needs and
-does not contain. `signoff run signoff/stackcap_s3.toml` runs DRC, LVS and extraction of the drawn cell_s3 and its
-output-resistance row at the three locked corners, and `signoff run signoff/stackcap.toml` runs every other bench at
-those corners with cell_s3 extracted, the 20-sample mismatch runs, and the planted faults, and holds each figure to
-its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+does not contain. `signoff run signoff/stackcap_s3.toml` runs DRC, LVS and extraction of the three drawn blocks and
+the S3 pair's output-resistance row on them at the three locked corners, and `signoff run signoff/stackcap.toml`
+runs every other bench at those corners with cell_s3 extracted, the 20-sample mismatch runs, and the planted faults,
+and holds each figure to its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
 ## Use
@@ -110,7 +112,7 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
-| `make layout` | draws cell_s3 into build/layout/cell_s3.gds with Magic |
+| `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
 | `make logic` | the controller's testbench and reset test in Icarus Verilog |
 | `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
@@ -138,7 +140,7 @@ ERROR in either configuration.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
-| layout/ | the Magic script that draws cell_s3 and the script that plots it |
+| layout/ | the Magic scripts of the drawn blocks, their row helpers and the script that plots a layout |
 | benches/ | ngspice decks, `run.py` with `measure.py` for the whole-converter benches, the controller replay and the crossings |
 | rtl/ | the controller and its co-simulation wrapper |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |

@@ -215,3 +215,36 @@ The converter bench at tt and 1.28 V (outside CI) started on two segments, and t
 fell 50 ns after the end of the 3.4 us run, so the bench printed no figures. The regulated start now begins with the
 segment count that the controller settles on at each corner (one at tt), and the window starts after 0.45 us, so the
 closing fire falls inside a 3.25 us run at every corner. The record at 1.28 V was read from that run's waveform.
+
+## Wire loads refused by LVS
+
+The first LVS run of phase_buffer_s3 failed because its schematic held the four cparasitic wire loads of
+phase_buffer, which signoff takes as ideal elements that cannot be drawn. A drawn cell's wiring comes from
+extraction, so phase_buffer_s3 and nonoverlap lost their wire loads. signoff/stackcap.toml still simulates the
+nonoverlap schematic, which is now lighter: its dead time at tt fell from 2.24 to 2.34 ns to 2.06 to 2.14 ns
+(`signoff sim signoff/stackcap.toml nonoverlap --corner tt --samples 0`).
+
+## Supply stripes joined to the tap strips
+
+To take the long supply stubs out of the row, every drain or source stripe on a cluster's body net now runs down
+into the tap strip. The first try failed DRC on Metal2 area (M2.d), because those stripes lost the stub that had made
+the generator's via pad large enough, and on a Metal1 notch (M1.b). It also failed LVS, where the last stripe of a
+cluster ended beyond the tap's Metal1 and stayed open. The stripes now cross the whole tap strip, the tap's Metal1
+runs to the cluster's end, and each such stripe and each tap via gets a Metal2 pad.
+
+## Drawn non-overlap generator lengthens the dead time
+
+The first drawing of nonoverlap, one row with a Metal3 track per net and side, put 10.7 fF of wiring on m1, 9.7 fF
+on d1 and 22.6 and 28.8 fF on d1b and d2b, where the schematic had estimated 2, 2 and 4 fF. With that layout
+extracted, the non-overlap bench at tt gave 3.03 to 3.23 ns of dead time against 2.24 to 2.34 ns on the schematic.
+Three changes brought the wiring down. The timing nodes take the tracks next to the row with 1.2 um to the next
+track. The supply stripes go straight into the tap strips, so no long supply stubs run beside them. Side 2 is drawn
+as the mirror image of side 1 about the output gates, which makes d1b and d2b run equal lengths. That left 7.5, 6.8
+and 16.6 to 18.7 fF and a dead time of 2.67 to 2.81 ns at tt and 3.82 to 4.01 ns at ss_cold (the extracted netlist in
+a copy of stackcap.toml outside the project), where the row allows 4 ns. Wider track spacing (1.5 um) changed no node
+by more than 0.3 fF, since most of the wiring is the tracks' own capacitance to the substrate, about 0.15 fF per um.
+
+It stays open. The layout is kept out of the whole-converter runs until the dead time has margin at ss_cold. The
+next steps are a two-row drawing of the loop, PMOS over NMOS, which should about halve the track lengths, or, once the
+layout goes into signoff/stackcap.toml, smaller load devices (xcm and xcd) that put the extracted dead time back in
+the middle of the window.

@@ -77,3 +77,60 @@ up. Rail switches are driven through a capacitor from ONB or ON with a reset sta
 while the switch is off. The non-overlap generator gives 1.7 to 3.4 ns of dead time across the corners, crossings
 and mismatch samples it was run at (benches/nonoverlap.sp), with current-starved inverters whose starving gates sit
 at the rails.
+
+## Drawn blocks
+
+Three blocks are drawn in Magic from the kit's device generators: cell_s3 (layout/cell_s3.tcl), the non-overlap
+generator (layout/nonoverlap.tcl) and the S3 phase buffer (layout/phase_buffer_s3.tcl). `make layout` writes their
+GDS into build/layout, and `signoff run signoff/stackcap_s3.toml` checks DRC and LVS on all three and runs the S3
+pair bench on their extracted netlists. The whole-converter configuration (signoff/stackcap.toml) still takes only
+cell_s3 from its layout.
+
+| Cell | Area | Extracted wiring capacitance | Devices |
+|---|---|---|---|
+| cell_s3 | 42,298 um^2 | 715 fF | 8 MIM units, 4 switches, 3 bootstrap drivers, top drive |
+| nonoverlap | 7,734 um^2 (158 x 49 um) | 371 fF | 70 MOS, the kit's standard cells of the schematic drawn as their transistors |
+| phase_buffer_s3 | 439 um^2 (24 x 18 um) | 41 fF | 10 MOS |
+
+Area and wiring are signoff's figures (area_um2, wiring_fF) from the stackcap_s3 run. The two small blocks share the
+helpers in layout/row.tcl. Each is one row of PMOS and NMOS clusters over their tap strips. Every net has a Metal3
+track above the row for its gates and one below for its drains and sources, and a Metal4 jumper joins the two where
+a net has both. Supply stripes run straight into the tap strips, and the VIN and VSS tracks run the full width as
+rails. Every port is labelled on its Metal3 track.
+
+![nonoverlap layout](nonoverlap_layout.png)
+
+![phase_buffer_s3 layout](phase_buffer_s3_layout.png)
+
+The pictures are made by `klayout -zz -rd cell=CELL -r layout/plot_layout.py` after `make layout`.
+
+phase_buffer has one size per stage (wonb of 1.2, 2 and 6 um), and a drawn cell has one. The S3 size is therefore a
+cell of its own, phase_buffer_s3, with the devices of phase_buffer at wonb=6u. segment.sp and s3_pair.sp use it, and
+the S1 and S2 buffers stay on the parameterised schematic until they are drawn.
+
+The two sides of the non-overlap loop are drawn by the same procedure, every device in the same orientation. Side 2
+is the mirror image of side 1 about the output gates, so the cross-coupled nodes d1b and d2b run the same distance
+(their tracks sit at different heights, hence the 2 fF between them). The inner nodes of both sides share one track
+each. The extracted wiring of the timing nodes is:
+
+| Node | Side 1 | Side 2 | Schematic estimate before drawing |
+|---|---|---|---|
+| m (starved fall) | 7.5 fF | 7.5 fF | 2 fF |
+| d (starved rise) | 6.8 fF | 6.7 fF | 2 fF |
+| d1b, d2b (cross-coupled) | 16.6 fF | 18.7 fF | 4 fF |
+
+The dead time grows with that wiring. In the non-overlap bench (benches/nonoverlap.sp, `--samples 0`) it is:
+
+| Netlist of nonoverlap | tt | ss_cold |
+|---|---|---|
+| Schematic with its former wire loads (stackcap.toml, before drawing) | 2.24 to 2.34 ns | 3.13 to 3.31 ns (CI) |
+| Schematic without wire loads (stackcap.toml now) | 2.06 to 2.14 ns | |
+| Extracted layout | 2.67 to 2.81 ns | 3.82 to 4.01 ns |
+
+The extracted run used a copy of stackcap.toml that gives nonoverlap its layout, outside the project. At ss_cold the
+longest dead time sits on the 4 ns row (4.008 ns), with nothing left for mismatch, so the layout cannot go into the
+whole-converter runs as it is (doc/failures.md).
+
+The S3 pair's output resistance moves little. With cell_s3 extracted and the other two blocks from their
+schematics it was 319.1 ohm at tt, 410.8 ohm at ss_cold and 286.8 ohm at ff_hot. With all three extracted it is
+319.8, 421.0 and 287.0 ohm, against the 450 ohm row. ss_cold is also where the extracted dead time grew most.
