@@ -12,18 +12,18 @@ source [file join [file dirname [info script]] row.tcl]
 # inner nets of both sides share tracks, so the two halves of the dead time see the same devices and wiring.
 proc side {k input cross order} {
     set p [list \
+        [list xp${k}s 0.3 0.5 p${k}s VSS VIN] \
         [list xp${k}a 0.5 0.13 m$k $input VIN] \
         [list xp${k}b 0.5 0.13 m$k RUN VIN] \
         [list xp${k}c 0.5 0.13 m$k $cross VIN] \
-        [list xp${k}s 0.3 0.5 p${k}s VSS VIN] \
-        [list xp${k}d 0.5 0.13 d$k m$k p${k}s] \
+        [list xp${k}e 0.3 0.13 d${k}b d$k VIN] \
         [list xcd$k 2 1 VIN d$k VIN] \
-        [list xp${k}e 0.3 0.13 d${k}b d$k VIN]]
+        [list xp${k}d 0.5 0.13 d$k m$k p${k}s]]
     set n [list \
         [list xn${k}d 0.3 0.13 d$k m$k VSS] \
-        [list xn${k}e 0.8 0.13 d${k}b d$k VSS] \
-        [list xcm$k 2 1 VSS m$k VSS] \
         [list xn${k}c 0.8 0.13 m$k $cross n${k}c] \
+        [list xcm$k 2 1 VSS m$k VSS] \
+        [list xn${k}e 0.8 0.13 d${k}b d$k VSS] \
         [list xn${k}b 0.8 0.13 n${k}c RUN n${k}b] \
         [list xn${k}a 0.8 0.13 n${k}b $input n${k}s] \
         [list xn${k}s 0.3 0.5 n${k}s VIN VSS]]

@@ -1,4 +1,4 @@
-# Row helpers for the small blocks: MOS clusters over tap strips, one Metal3 track per net and side, Metal4 jumpers
+# Row helpers for the small drawn blocks, sourced by their layout scripts
 
 set pins {}
 set jumped {}
@@ -61,9 +61,9 @@ proc cluster {type body devices} {
         rect m1 [expr {$gx - 0.13}] [expr {$height - 0.23}] [expr {$gx + 0.13}] [expr {$height + 0.5}]
         via via1 $gx [expr {$height + 0.3}]
         pin $gate upper $gx [expr {$height + 0.3}] m2
-        set x [expr {$urx + 0.6}]
+        set x [expr {$urx + 0.45}]
     }
-    set end [expr {$x - 0.6}]
+    set end [expr {$x - 0.45}]
 
     # tap strip
     if {$type eq "sg13_lv_pmos"} {
@@ -109,9 +109,9 @@ proc route {lower_order upper_order power {apart {}}} {
         set nets [lmap key [lsort [dict keys $spans $side,*]] {lindex [split $key ,] 1}]
         set order [set ${side}_order]
         set listed [concat {*}$order]
-        set entries [concat [lmap entry $order {expr {[dict exists $spans $side,[lindex $entry 0]] ? $entry : [continue]}}] \
-            [lmap net $nets {expr {$net in $listed ? [continue] : [list $net]}}]]
-        set $side $entries
+        set present [lmap entry $order {expr {[dict exists $spans $side,[lindex $entry 0]] ? $entry : [continue]}}]
+        set rest [lmap net $nets {expr {$net in $listed ? [continue] : [list $net]}}]
+        set $side [concat $present $rest]
     }
     foreach key [dict keys $spans upper,*] {
         set net [lindex [split $key ,] 1]

@@ -104,8 +104,8 @@ The project is judged by `signoff`, a sign-off command installed on the build ma
 does not contain. `signoff run signoff/stackcap_s3.toml` runs DRC, LVS and extraction of the three drawn blocks and
 the S3 pair's output-resistance row on them at the three locked corners, and `signoff run signoff/stackcap.toml`
 runs every other bench at those corners with cell_s3 extracted, the 20-sample mismatch runs, and the planted faults,
-and holds each figure to its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+and holds each figure to its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 

@@ -222,7 +222,10 @@ The first LVS run of phase_buffer_s3 failed because its schematic held the four 
 phase_buffer, which signoff takes as ideal elements that cannot be drawn. A drawn cell's wiring comes from
 extraction, so phase_buffer_s3 and nonoverlap lost their wire loads. signoff/stackcap.toml still simulates the
 nonoverlap schematic, which is now lighter: its dead time at tt fell from 2.24 to 2.34 ns to 2.06 to 2.14 ns
-(`signoff sim signoff/stackcap.toml nonoverlap --corner tt --samples 0`).
+(`signoff sim signoff/stackcap.toml nonoverlap --corner tt --samples 0`). Its rows still hold, but the shortest dead
+time of the 20 mismatch samples at ff_hot fell from 1.71 ns (CI) to 1.55 ns against 1.5 ns (`signoff sim
+signoff/stackcap.toml nonoverlap --corner ff_hot,ss_cold`), so the drawn layout, with its longer dead time, should
+replace the schematic there soon.
 
 ## Supply stripes joined to the tap strips
 
@@ -234,17 +237,24 @@ runs to the cluster's end, and each such stripe and each tap via gets a Metal2 p
 
 ## Drawn non-overlap generator lengthens the dead time
 
-The first drawing of nonoverlap, one row with a Metal3 track per net and side, put 10.7 fF of wiring on m1, 9.7 fF
-on d1 and 22.6 and 28.8 fF on d1b and d2b, where the schematic had estimated 2, 2 and 4 fF. With that layout
-extracted, the non-overlap bench at tt gave 3.03 to 3.23 ns of dead time against 2.24 to 2.34 ns on the schematic.
-Three changes brought the wiring down. The timing nodes take the tracks next to the row with 1.2 um to the next
-track. The supply stripes go straight into the tap strips, so no long supply stubs run beside them. Side 2 is drawn
-as the mirror image of side 1 about the output gates, which makes d1b and d2b run equal lengths. That left 7.5, 6.8
-and 16.6 to 18.7 fF and a dead time of 2.67 to 2.81 ns at tt and 3.82 to 4.01 ns at ss_cold (the extracted netlist in
-a copy of stackcap.toml outside the project), where the row allows 4 ns. Wider track spacing (1.5 um) changed no node
-by more than 0.3 fF, since most of the wiring is the tracks' own capacitance to the substrate, about 0.15 fF per um.
+The first drawing of nonoverlap, one row with a Metal3 track per net and side, put 10.7 fF of wiring on m1, 9.7 fF on
+d1 and 22.6 and 28.8 fF on d1b and d2b, where the schematic had estimated 2, 2 and 4 fF. With that layout extracted,
+the non-overlap bench at tt gave 3.03 to 3.23 ns of dead time against 2.24 to 2.34 ns on the schematic, and 3.96 to
+4.15 ns at ss_cold once the first changes below were in, over the 4 ns row.
 
-It stays open. The layout is kept out of the whole-converter runs until the dead time has margin at ss_cold. The
-next steps are a two-row drawing of the loop, PMOS over NMOS, which should about halve the track lengths, or, once the
-layout goes into signoff/stackcap.toml, smaller load devices (xcm and xcd) that put the extracted dead time back in
-the middle of the window.
+The wiring grows with track length, about 0.2 fF per um of track with the largest share to the substrate, so the
+fixes shorten the tracks and the stubs. The supply stripes go straight into the tap strips, so no long supply stubs
+run beside the signal ones. The lower tracks start right under the tap strips. The timing nodes take the tracks next
+to the row, and within each side the devices on m and d sit next to the jumpers between the PMOS and NMOS clusters.
+Side 2 is the mirror image of side 1 about the output gates, which makes d1b and d2b run the same distance. Devices
+are 0.45 um apart rather than 0.6 um. Wider spacing between tracks (1.5 um) changed no node by more than 0.3 fF and
+was not kept.
+
+That left 6.6 to 6.7 fF on m and d and 17 to 19 fF on d1b and d2b, and a dead time of 2.59 to 2.74 ns at tt and 3.74
+to 3.93 ns at ss_cold (the extracted netlist in a copy of stackcap.toml outside the project). We expect the
+capacitance on d1b and d2b to matter less than that on m and d, because the rise of the far side's d-node b starts
+both the turn-off of one output and the starved turn-on of the other, so its delay cancels from the dead time. The
+margin at ss_cold is thin, so the layout stays out of the whole-converter runs. A two-row drawing of the loop (PMOS
+over NMOS) would shorten the tracks of m and d, by about half in our estimate. The other way is to let the layout
+into signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle
+of the window again.

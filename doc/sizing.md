@@ -89,8 +89,8 @@ cell_s3 from its layout.
 | Cell | Area | Extracted wiring capacitance | Devices |
 |---|---|---|---|
 | cell_s3 | 42,298 um^2 | 715 fF | 8 MIM units, 4 switches, 3 bootstrap drivers, top drive |
-| nonoverlap | 7,734 um^2 (158 x 49 um) | 371 fF | 70 MOS, the kit's standard cells of the schematic drawn as their transistors |
-| phase_buffer_s3 | 439 um^2 (24 x 18 um) | 41 fF | 10 MOS |
+| nonoverlap | 7,235 um^2 (148 x 49 um) | 364 fF | 70 MOS, the kit's standard cells of the schematic drawn as their transistors |
+| phase_buffer_s3 | 414 um^2 (23 x 18 um) | 41 fF | 10 MOS |
 
 Area and wiring are signoff's figures (area_um2, wiring_fF) from the stackcap_s3 run. The two small blocks share the
 helpers in layout/row.tcl. Each is one row of PMOS and NMOS clusters over their tap strips. Every net has a Metal3
@@ -115,17 +115,17 @@ each. The extracted wiring of the timing nodes is:
 
 | Node | Side 1 | Side 2 | Schematic estimate before drawing |
 |---|---|---|---|
-| m (starved fall) | 7.5 fF | 7.5 fF | 2 fF |
-| d (starved rise) | 6.8 fF | 6.7 fF | 2 fF |
-| d1b, d2b (cross-coupled) | 16.6 fF | 18.7 fF | 4 fF |
+| m (starved fall) | 6.6 fF | 6.7 fF | 2 fF |
+| d (starved rise) | 6.6 fF | 6.7 fF | 2 fF |
+| d1b, d2b (cross-coupled) | 16.8 fF | 18.9 fF | 4 fF |
 
 The dead time grows with that wiring. In the non-overlap bench (benches/nonoverlap.sp, `--samples 0`) it is:
 
 | Netlist of nonoverlap | tt | ss_cold |
 |---|---|---|
 | Schematic with its former wire loads (stackcap.toml, before drawing) | 2.24 to 2.34 ns | 3.13 to 3.31 ns (CI) |
-| Schematic without wire loads (stackcap.toml now) | 2.06 to 2.14 ns | |
-| Extracted layout | 2.67 to 2.81 ns | 3.82 to 4.01 ns |
+| Schematic without wire loads (stackcap.toml now) | 2.06 to 2.14 ns | 2.88 to 3.06 ns |
+| Extracted layout | 2.59 to 2.74 ns | 3.74 to 3.93 ns |
 
 The extracted run used a copy of stackcap.toml that gives nonoverlap its layout, outside the project. At ss_cold the
 longest dead time sits on the 4 ns row (4.008 ns), with nothing left for mismatch, so the layout cannot go into the
