@@ -39,7 +39,6 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 DRAWN := cell_s3 nonoverlap phase_buffer_s3
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
-$(BUILD)/layout/cell_s3.gds: layout/cell_s3.tcl
 $(BUILD)/layout/nonoverlap.gds $(BUILD)/layout/phase_buffer_s3.gds: layout/row.tcl
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)

@@ -251,10 +251,11 @@ are 0.45 um apart rather than 0.6 um. Wider spacing between tracks (1.5 um) chan
 was not kept.
 
 That left 6.6 to 6.7 fF on m and d and 17 to 19 fF on d1b and d2b, and a dead time of 2.59 to 2.74 ns at tt and 3.74
-to 3.93 ns at ss_cold (the extracted netlist in a copy of stackcap.toml outside the project). We expect the
-capacitance on d1b and d2b to matter less than that on m and d, because the rise of the far side's d-node b starts
-both the turn-off of one output and the starved turn-on of the other, so its delay cancels from the dead time. The
-margin at ss_cold is thin, so the layout stays out of the whole-converter runs. A two-row drawing of the loop (PMOS
-over NMOS) would shorten the tracks of m and d, by about half in our estimate. The other way is to let the layout
-into signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle
-of the window again.
+to 3.93 ns at ss_cold (the extracted netlist in a copy of stackcap.toml outside the project). Over 20 mismatch
+samples at ss_cold the longest is 4.06 ns, and 5 samples are over the 4 ns row. We expect the capacitance on d1b and
+d2b to matter less than that on m and d, because the rise of the far side's d-node b starts both the turn-off of one
+output and the starved turn-on of the other, so its delay cancels from the dead time. The layout stays out of the
+whole-converter runs until the mismatch row holds with it. A two-row drawing of the loop (PMOS over NMOS) would
+shorten the tracks of m and d, by about half in our estimate. The other way is to let the layout into
+signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle of the
+window again.

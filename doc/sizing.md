@@ -119,17 +119,19 @@ each. The extracted wiring of the timing nodes is:
 | d (starved rise) | 6.6 fF | 6.7 fF | 2 fF |
 | d1b, d2b (cross-coupled) | 16.8 fF | 18.9 fF | 4 fF |
 
-The dead time grows with that wiring. In the non-overlap bench (benches/nonoverlap.sp, `--samples 0`) it is:
+The dead time grows with that wiring. The non-overlap bench (benches/nonoverlap.sp) gives:
 
-| Netlist of nonoverlap | tt | ss_cold |
-|---|---|---|
-| Schematic with its former wire loads (stackcap.toml, before drawing) | 2.24 to 2.34 ns | 3.13 to 3.31 ns (CI) |
-| Schematic without wire loads (stackcap.toml now) | 2.06 to 2.14 ns | 2.88 to 3.06 ns |
-| Extracted layout | 2.59 to 2.74 ns | 3.74 to 3.93 ns |
+| Netlist of nonoverlap | tt | ss_cold | ff_hot | 20 mismatch samples |
+|---|---|---|---|---|
+| Schematic with its former wire loads, before drawing | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | 3.39 ns longest, 1.71 ns shortest |
+| Schematic without wire loads, as stackcap.toml has it now | 2.06 to 2.14 ns | 2.90 to 3.06 ns | 1.59 to 1.70 ns | 3.14 ns longest, 1.55 ns shortest |
+| Extracted layout | 2.59 to 2.74 ns | 3.74 to 3.93 ns | 2.00 to 2.13 ns | **4.06 ns** longest (5 samples over 4 ns), 1.93 ns shortest |
 
-The extracted run used a copy of stackcap.toml that gives nonoverlap its layout, outside the project. At ss_cold the
-longest dead time sits on the 4 ns row (4.008 ns), with nothing left for mismatch, so the layout cannot go into the
-whole-converter runs as it is (doc/failures.md).
+The first line is a `signoff sim` run at tt and the CI run at the other two corners. The other lines are `signoff
+sim` runs of stackcap.toml's nonoverlap bench, the last one in a copy of stackcap.toml that gives nonoverlap its
+layout, kept outside the project. The mismatch samples are taken at ss_cold for the longest and ff_hot for the
+shortest dead time, as the rows do. With its layout the generator would miss the mismatch row at ss_cold, so the
+layout stays out of the whole-converter runs for now (doc/failures.md).
 
 The S3 pair's output resistance moves little. With cell_s3 extracted and the other two blocks from their
 schematics it was 319.1 ohm at tt, 410.8 ohm at ss_cold and 286.8 ohm at ff_hot. With all three extracted it is
