@@ -255,7 +255,6 @@ to 3.93 ns at ss_cold (the extracted netlist in a copy of stackcap.toml outside 
 samples at ss_cold the longest is 4.06 ns, and 5 samples are over the 4 ns row. We expect the capacitance on d1b and
 d2b to matter less than that on m and d, because the rise of the far side's d-node b starts both the turn-off of one
 output and the starved turn-on of the other, so its delay cancels from the dead time. The layout stays out of the
-whole-converter runs until the mismatch row holds with it. A two-row drawing of the loop (PMOS over NMOS) would
-shorten the tracks of m and d, by about half in our estimate. The other way is to let the layout into
+whole-converter runs until the mismatch row holds with it. The fix we propose is to let the layout into
 signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle of the
-window again.
+window again, because in our estimate a denser drawing of the loop would still leave several femtofarads on m and d.
