@@ -67,16 +67,18 @@ power-down state at ff_hot and 85 C (powerdown bench). The runs are the CI run o
 | No-load quiescent current | at most 10 uA at tt | 5.99 uA | | | quiescent, CI |
 | Power-down input current, unloaded | at most 2 uA at ff_hot | | | **3.13 uA** | powerdown, CI |
 | Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | 7.4 mV worst, 0.4 mV best | | comparator, CI |
-| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | nonoverlap, CI (tt from sim) |
-| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.39 ns | shortest 1.71 ns | nonoverlap, CI |
+| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.06 to 2.14 ns | 2.90 to 3.06 ns | 1.59 to 1.70 ns | nonoverlap, sim |
+| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.14 ns | shortest 1.55 ns | nonoverlap, sim |
 | Comparator decision at 1 mV (own row) | at most 15 ns | | 4.34 ns | | comparator, CI |
-| S3 pair output resistance at full rate, three drawn blocks extracted | at most 450 ohm | 320 ohm | 421 ohm | 287 ohm | s3_pair (stackcap_s3), `signoff run` outside CI |
+| S3 pair output resistance at full rate, three drawn blocks extracted | at most 450 ohm | 320 ohm | 420 ohm | 287 ohm | s3_pair (stackcap_s3), `signoff run` outside CI |
 
 Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts, as is
 every part of the specification that is not built yet. Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio
 itself, and the converter bench prints the rest of its losses (gate drive 15.9 uW, comparator and clock 5.1 uW,
 controller 14.6 uW). The gate stress is set by the bootstrap drivers' turn-off, where the kicked node K lags the top
 plate as it falls by about VIN, so every driver sits a few percent above VIN (doc/failures.md keeps the attempts).
+The dead times are those of the non-overlap schematic without the wire loads it lost when it was drawn, and the
+converter figures were run before that change (doc/sizing.md gives both).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
 

@@ -133,6 +133,11 @@ layout, kept outside the project. The mismatch samples are taken at ss_cold for 
 shortest dead time, as the rows do. With its layout the generator would miss the mismatch row at ss_cold, so the
 layout stays out of the whole-converter runs for now (doc/failures.md).
 
+The whole converter still simulates both blocks from their schematics, now without wire loads. The converter bench
+(`signoff sim signoff/stackcap.toml converter`) moved little against the CI figures in the README. At tt the
+efficiency is 65.55% (65.4% in CI), the ripple 14.96 mV and the largest gate voltage 1.065 VIN. At ff_hot the
+efficiency is 59.90% (59.8% in CI), still short of 60%, the ripple 20.72 mV and the largest gate voltage 1.057 VIN.
+
 The S3 pair's output resistance moves little. With cell_s3 extracted and the other two blocks from their
 schematics it was 319.1 ohm at tt, 410.8 ohm at ss_cold and 286.8 ohm at ff_hot. With all three extracted it is
-319.8, 421.0 and 287.0 ohm, against the 450 ohm row. ss_cold is also where the extracted dead time grew most.
+319.7, 420.4 and 287.0 ohm, against the 450 ohm row. ss_cold is also where the extracted dead time grew most.
