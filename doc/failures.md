@@ -215,3 +215,46 @@ The converter bench at tt and 1.28 V (outside CI) started on two segments, and t
 fell 50 ns after the end of the 3.4 us run, so the bench printed no figures. The regulated start now begins with the
 segment count that the controller settles on at each corner (one at tt), and the window starts after 0.45 us, so the
 closing fire falls inside a 3.25 us run at every corner. The record at 1.28 V was read from that run's waveform.
+
+## Wire loads refused by LVS
+
+The first LVS run of phase_buffer_s3 failed because its schematic held the four cparasitic wire loads of
+phase_buffer, which signoff takes as ideal elements that cannot be drawn. A drawn cell's wiring comes from
+extraction, so phase_buffer_s3 and nonoverlap lost their wire loads. signoff/stackcap.toml still simulates the
+nonoverlap schematic, which is now lighter: its dead time at tt fell from 2.24 to 2.34 ns to 2.06 to 2.14 ns
+(`signoff sim signoff/stackcap.toml nonoverlap --corner tt --samples 0`). Its rows still hold, but the shortest dead
+time of the 20 mismatch samples at ff_hot fell from 1.71 ns (CI) to 1.55 ns against 1.5 ns (`signoff sim
+signoff/stackcap.toml nonoverlap --corner ff_hot,ss_cold`), so the drawn layout, with its longer dead time, should
+replace the schematic there soon.
+
+## Supply stripes joined to the tap strips
+
+To take the long supply stubs out of the row, every drain or source stripe on a cluster's body net now runs down
+into the tap strip. The first try failed DRC on Metal2 area (M2.d), because those stripes lost the stub that had made
+the generator's via pad large enough, and on a Metal1 notch (M1.b). It also failed LVS, where the last stripe of a
+cluster ended beyond the tap's Metal1 and stayed open. The stripes now cross the whole tap strip, the tap's Metal1
+runs to the cluster's end, and each such stripe and each tap via gets a Metal2 pad.
+
+## Drawn non-overlap generator lengthens the dead time
+
+The first drawing of nonoverlap, one row with a Metal3 track per net and side, put 10.7 fF of wiring on m1, 9.7 fF on
+d1 and 22.6 and 28.8 fF on d1b and d2b, where the schematic had estimated 2, 2 and 4 fF. With that layout extracted,
+the non-overlap bench at tt gave 3.03 to 3.23 ns of dead time against 2.24 to 2.34 ns on the schematic, and 3.96 to
+4.15 ns at ss_cold once the first changes below were in, over the 4 ns row.
+
+The wiring grows with track length, about 0.2 fF per um of track with the largest share to the substrate, so the
+fixes shorten the tracks and the stubs. The supply stripes go straight into the tap strips, so no long supply stubs
+run beside the signal ones. The lower tracks start right under the tap strips. The timing nodes take the tracks next
+to the row, and within each side the devices on m and d sit next to the jumpers between the PMOS and NMOS clusters.
+Side 2 is the mirror image of side 1 about the output gates, which makes d1b and d2b run the same distance. Devices
+are 0.45 um apart rather than 0.6 um. Wider spacing between tracks (1.5 um) changed no node by more than 0.3 fF and
+was not kept.
+
+That left 6.6 to 6.7 fF on m and d and 17 to 19 fF on d1b and d2b, and a dead time of 2.59 to 2.74 ns at tt and 3.74
+to 3.93 ns at ss_cold (the extracted netlist in a copy of stackcap.toml outside the project). Over 20 mismatch
+samples at ss_cold the longest is 4.06 ns, and 5 samples are over the 4 ns row. We expect the capacitance on d1b and
+d2b to matter less than that on m and d, because the rise of the far side's d-node b starts both the turn-off of one
+output and the starved turn-on of the other, so its delay cancels from the dead time. The layout stays out of the
+whole-converter runs until the mismatch row holds with it. The fix we propose is to let the layout into
+signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle of the
+window again, because in our estimate a denser drawing of the loop would still leave several femtofarads on m and d.
