@@ -41,10 +41,12 @@ RELTOL = {("converter", "ss_cold"): 3e-4}
 SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 
 # Each bench: how it starts, its EN waveform (rise, fall), load, run length and measured part.
-# The converter window is 2.5 us between firing edges of the same phase, the controller slice 16 clocks of it.
+# The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
+# the run stops once the window has closed, so its stop is only a limit. The controller slice is 16 clocks of the
+# window.
 BENCHES = {
-    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.25e-6, settle=0.45e-6, window=2.5e-6,
-                      slice=0.8e-6),
+    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.6e-6, settle=0.25e-6, window=2.5e-6,
+                      slice=0.8e-6, slice_after=0.45e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load=True, stop=7e-6, after_ready=1.5e-6),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load=False, stop=1.6e-6, settle=0.8e-6),
     "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=0.8e-6),
@@ -134,6 +136,25 @@ def split_top(text):
     return top
 
 
+def closing_fires(vdd, window, stop):
+    """Control lines that run on from the settle time to the first rise of PHASE0_D, then for at least window, then
+    to the next rise of PHASE0_D and 5 ns past it, so the efficiency window closes on a fire of the same phase.
+
+    A resume after the run has reached its stop time would start the run again, so every step checks the time."""
+    level = f"{vdd / 2:g}"
+    steps = [f"v(phase0_d) < {level}", f"v(phase0_d) > {level}", "v(elapsed) > $&close_time",
+             f"v(phase0_d) < {level}", f"v(phase0_d) > {level}", "v(elapsed) > $&close_time"]
+    lines = []
+    for index, condition in enumerate(steps):
+        if index == 2:
+            lines.append(f"let close_time = time[length(time) - 1] + {window + 1e-9:g}")
+        elif index == 5:
+            lines.append("let close_time = time[length(time) - 1] + 5e-9")
+        lines += ["let now = time[length(time) - 1]", f"if now < {stop * 0.999:g}", "  delete all",
+                  f"  stop when {condition}", "  resume", "end"]
+    return lines
+
+
 def deck(name, setting, vdd, corner, devices, netlist_text):
     rise, fall = setting["enable"]
     if rise is None:
@@ -153,6 +174,9 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
     if setting["start"] == "regulated":
         arguments += f' "+regulated={SEGMENTS[corner] if setting["load"] else 1}"'
     control = [f"tran 1n {setting['stop']:g} uic"]
+    if "window" in setting:
+        control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
+                   *closing_fires(vdd, setting["window"], setting["stop"])]
     if "after_ready" in setting:
         # Stop a little after READY, so the run ends once the wake criterion has had time to hold.
         control = [f"stop when v(ready) > {vdd / 2:g}", *control,
@@ -163,7 +187,7 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
                    "  stop when v(elapsed) > $&end_time",
                    "  resume",
                    "end"]
-    saved = ["time", "i(vsupply)", "i(vaux)", "i(vsense)", "vin", "vout", "elapsed", "clk", "xtop.clk_core", "en", "ready",
+    saved = ["time", "i(vsupply)", "i(vaux)", "i(vsense)", "vin", "vout", "elapsed", "clk", *(["phase0_d"] if "window" in setting else []), "xtop.clk_core", "en", "ready",
              "xtop.below", "clk_d", "en_d", "below_d", *(f"xtop.{signal}" for signal in STATUS if signal not in ("ready", "boost12", "boost3", "precharge")),
              "xtop.boostb12", "xtop.boostb3", "xtop.gprecharge",
              *(f"xtop.xseg{segment}.{rail}" for segment in range(4) for rail in ("v1", "v2"))]
@@ -209,6 +233,9 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         # S3 turn-off (2.08 us, and 3.13 us with rshunt=1e12) and ran through at 3e-4. ngspice sets trtol back to 1
         # with XSPICE devices, so none is given.
         f".options method=gear reltol={RELTOL.get((name, corner), 1e-3):g} abstol=1e-10",
+        # KLU in place of Sparse 1.3 for the converter bench: it factors the matrix (about 5,600 equations) in a third
+        # of the time, with the same iterations. The other benches have not been run with it.
+        *([".options klu"] if name == "converter" else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -294,7 +321,11 @@ def report(name, setting, vdd, devices, folder):
     if name == "converter":
         fires = measure.crossings(t, measure.vector(waves, "xtop.phase0"), vdd / 2, +1)
         t0, t1 = measure.firing_window(fires, setting["settle"], setting["window"])
-        power = replay(waves, t0, min(t1, t0 + setting["slice"]), vdd, folder, SEGMENTS[os.environ["SIGNOFF_CORNER"]])
+        # The replay slice keeps its start at the first fire after 0.45 us. Its 16 clocks are not a whole number of
+        # firing patterns, so the controller's figure moves with the start (11.32 uW from 0.575 us and 10.94 uW from
+        # 0.275 us at tt).
+        begin = fires[fires >= max(t0, setting["slice_after"])][0]
+        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder, SEGMENTS[os.environ["SIGNOFF_CORNER"]])
         print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
         mean_iout, mean_iin = measure.mean(t, iout, t0, t1), measure.mean(t, iin, t0, t1)

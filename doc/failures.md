@@ -23,6 +23,45 @@ and gave 13,000 points a microsecond; a 2 ns step lets the truncation error set 
 with less than 1% change in supply current). The phase buffers moved out of the cells into one `phase_buffer` for
 each phase of a stage pair, which took out 192 transistors.
 
+In CI the converter run still took 17.4 CPU-minutes at tt and 20.3 at ss_cold, against budgets of 15 and 20. The
+tt run (schematic with cell_s3 extracted, 3.25 us) spent 771 of its 932 s of analysis in device evaluation and 111 s
+in factoring the matrix (5,598 equations) with Sparse 1.3. A quarter of its 20,669 timepoints were rejected, all on
+the truncation error, since itl4=40 left the count unchanged in a 0.6 us trial. Saving fewer nodes gains nothing,
+because every saved node of segment 0 is a terminal that the stress figures read.
+
+Two changes went in. The deck asks for KLU, which factors the same iterations in a third of the time. The efficiency
+window now starts at the first rise of phase 0 after 0.25 us rather than 0.45 us, since segment 0's rails are at
+their cycle levels by then, and the run stops 5 ns after the first rise of phase 0 that closes 2.5 us. `stop when`
+conditions on PHASE0_D find that fire at every corner, where a fixed stop had to leave room for the longest gap
+between fires. The controller replay still starts at the first fire after 0.45 us, so its figure does not move. The
+figures below are `signoff sim` runs with cell_s3 extracted. CPU time on this shared machine varies by up to 20%
+with its load (the same tt deck took 791 s and 652 s of analysis for the same 67,289 iterations), so the iteration
+counts are given too.
+
+| Corner | Before, CPU-minutes (ngspice + replay) | After | Iterations before, after |
+|---|---|---|---|
+| tt | 17.9 (15.55 + 2.36, sim) | 13.3 (10.90 + 2.40) | 76,727 to 67,289 |
+| ss_cold | 20.3 (CI) | 17.2 (14.84 + 2.38) | 89,287 after |
+| ff_hot | 15.7 (CI) | 12.9 (10.40 + 2.45) | 61,666 after |
+
+| Figure at tt | Before (3.25 us, window from 0.575 us) | After (2.83 us, window from 0.275 us) |
+|---|---|---|
+| Efficiency | 65.403% | 65.413% |
+| Output mean, ripple | 0.59626 V, 14.966 mV | 0.59629 V, 14.966 mV |
+| Controller power | 11.319 uW | 11.319 uW |
+| gate_stress_ratio, logic_stress_ratio | 1.0634, 1.0811 | 1.0632, 1.0811 |
+| VDS over VIN, lowest n+ node | 11.42 mV, -0.2284 V | 11.42 mV, -0.2284 V |
+| Smallest on-state VGS | 0.9063 V | 0.9063 V |
+
+At ss_cold the run gave 68.421%, 0.59855 V, 20.825 mV, 1.0734, 36.2 mV and -0.2676 V, and at ff_hot 59.828%,
+0.59972 V, 20.769 mV, 1.0548, 5.58 mV and -0.1735 V, the same as the CI figures in the README to their printed
+digits. The first KLU run, still with the fixed stop at 3.25 us, ended on "timestep too small" at 3.052 us at tt,
+2.5 ns after a rising clock edge like the stops under "Timestep too small at ss_cold and ff_hot". The new stop comes
+before that point, and ss_cold and ff_hot ran through, but any change of the numerics can bring such a stop back.
+
+Replaying the ff_hot slice with KLU (outside CI, the replay's deck is not the bench's) gave the same 14.617 uW in
+1.92 CPU-minutes against 2.45 with Sparse 1.3.
+
 ## Controller power far over its budget
 
 OpenSTA gives the first controller 21 uW at tt in regulation at 200 uA, against a budget of 4 uW. A lone kit
