@@ -58,6 +58,8 @@ At ss_cold the run gave 68.421%, 0.59855 V, 20.825 mV, 1.0734, 36.2 mV and -0.26
 digits. The first KLU run, still with the fixed stop at 3.25 us, ended on "timestep too small" at 3.052 us at tt,
 2.5 ns after a rising clock edge like the stops under "Timestep too small at ss_cold and ff_hot". The new stop comes
 before that point, and ss_cold and ff_hot ran through, but any change of the numerics can bring such a stop back.
+A transient step of 2 ns in place of 1 ns (so a largest step of 2 ns) took only 1% fewer iterations a microsecond at
+tt and stopped the same way at 2.2025 us, so the step stays at 1 ns.
 
 Replaying the ff_hot slice with KLU (outside CI, the replay's deck is not the bench's) gave the same 14.617 uW in
 1.92 CPU-minutes against 2.45 with Sparse 1.3.
