@@ -25,11 +25,11 @@ xn1c m1 d2b n1c VSS sg13_lv_nmos w=0.8u l=0.13u ; last to arrive, next to the ou
 xn1b n1c RUN n1b VSS sg13_lv_nmos w=0.8u l=0.13u ; stack well above the starving device
 xn1a n1b PHASE n1s VSS sg13_lv_nmos w=0.8u l=0.13u
 xn1s n1s VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; starving, sets the first half of the dead time
-xcm1 VSS m1 VSS VSS sg13_lv_nmos w=2u l=1u ; load, inverted over the falling ramp
+xcm1 VSS m1 VSS VSS sg13_lv_nmos w=1.7u l=1u ; load, inverted over the falling ramp
 xp1s p1s VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u ; starving, sets the second half of the dead time
 xp1d d1 m1 p1s VIN sg13_lv_pmos w=0.5u l=0.13u ; stronger than the starving device
 xn1d d1 m1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; turn-off needs no delay
-xcd1 VIN d1 VIN VIN sg13_lv_pmos w=2u l=1u ; load, inverted over the rising ramp
+xcd1 VIN d1 VIN VIN sg13_lv_pmos w=1.7u l=1u ; load, inverted over the rising ramp
 xp1e d1b d1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; weak, so the threshold sits low on the slow ramp
 xn1e d1b d1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
@@ -41,11 +41,11 @@ xn2c m2 d1b n2c VSS sg13_lv_nmos w=0.8u l=0.13u
 xn2b n2c RUN n2b VSS sg13_lv_nmos w=0.8u l=0.13u
 xn2a n2b phase_b n2s VSS sg13_lv_nmos w=0.8u l=0.13u
 xn2s n2s VIN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xcm2 VSS m2 VSS VSS sg13_lv_nmos w=2u l=1u
+xcm2 VSS m2 VSS VSS sg13_lv_nmos w=1.7u l=1u
 xp2s p2s VSS VIN VIN sg13_lv_pmos w=0.3u l=0.5u
 xp2d d2 m2 p2s VIN sg13_lv_pmos w=0.5u l=0.13u
 xn2d d2 m2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcd2 VIN d2 VIN VIN sg13_lv_pmos w=2u l=1u
+xcd2 VIN d2 VIN VIN sg13_lv_pmos w=1.7u l=1u
 xp2e d2b d2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xn2e d2b d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 

@@ -17,12 +17,12 @@ proc side {k input cross order} {
         [list xp${k}b 0.5 0.13 m$k RUN VIN] \
         [list xp${k}c 0.5 0.13 m$k $cross VIN] \
         [list xp${k}e 0.3 0.13 d${k}b d$k VIN] \
-        [list xcd$k 2 1 VIN d$k VIN] \
+        [list xcd$k 1.7 1 VIN d$k VIN] \
         [list xp${k}d 0.5 0.13 d$k m$k p${k}s]]
     set n [list \
         [list xn${k}d 0.3 0.13 d$k m$k VSS] \
         [list xn${k}c 0.8 0.13 m$k $cross n${k}c] \
-        [list xcm$k 2 1 VSS m$k VSS] \
+        [list xcm$k 1.7 1 VSS m$k VSS] \
         [list xn${k}e 0.8 0.13 d${k}b d$k VSS] \
         [list xn${k}b 0.8 0.13 n${k}c RUN n${k}b] \
         [list xn${k}a 0.8 0.13 n${k}b $input n${k}s] \

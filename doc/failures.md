@@ -299,3 +299,26 @@ output and the starved turn-on of the other, so its delay cancels from the dead 
 whole-converter runs until the mismatch row holds with it. The fix we propose is to let the layout into
 signoff/stackcap.toml and shrink the load devices xcm and xcd until the extracted dead time sits in the middle of the
 window again, because in our estimate a denser drawing of the loop would still leave several femtofarads on m and d.
+
+The layout now replaces the schematic in signoff/stackcap.toml, with xcm and xcd cut from 2 um to 1.7 um in both
+the schematic and the script. With nonoverlap and phase_buffer_s3 extracted, the non-overlap bench gives 2.36 to
+2.48 ns at tt, 3.38 to 3.57 ns at ss_cold and 1.79 to 1.92 ns at ff_hot, and over 20 mismatch samples 3.26 to
+3.69 ns at ss_cold and 1.75 to 1.96 ns at ff_hot (`signoff sim signoff/stackcap.toml nonoverlap`, one run a corner).
+
+## Drain-source stress at the first boost of a wake
+
+The wake at ff_hot put 97 mV more than VIN across Mk_up of an S1 driver (`signoff sim signoff/stackcap.toml wake
+--corner ff_hot`, schematic with cell_s3 extracted). It happens once, when BOOSTB12 falls at the first PRECHARGE
+decision. For the half of S1 that is on at that edge, the bottom plate of each driver is lifted onto its reference
+while the switch is already on, so Mref, whose gate is the full gate voltage, lifts it within about 0.2 ns. K is held
+to the bottom plate only through the weak Mkdown, and lags by about 0.25 V while the top plate rides 1.13 V above the
+bottom plate. At an ordinary boosted turn-on K has just been kicked down from VIN and starts above the bottom plate,
+so it keeps up.
+
+Mref and Mbon went from 0.6 um to 0.3 um in S1 and S3 (a new bootstrap parameter wr, 0.6 um by default, so S2 keeps
+its size). This halves the lift's speed. In one segment's power train at ff_hot with BOOSTB12 falling at an edge (a
+bench outside the project), the S1 figure fell from 67 to 14 mV over VIN, and the drive 5 ns into the phase was
+unchanged. In the wake at ff_hot the figure went to 70.8 mV with only S1 changed, now at S3's first boost, and to
+35.7 mV with S3 changed too (cell_s3 redrawn, DRC and LVS clean). The converter at ff_hot gave 59.83% efficiency and
+5.7 mV, as before. The largest gate voltage over the wake rose from 1.078 to 1.081 VIN.
+
