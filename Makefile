@@ -19,8 +19,8 @@ $(BUILD)/ctrl/ctrl.vvp: $(RTL)
 	mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -o $@ $(RTL)
 
-synth: $(BUILD)/ctrl/stackcap_ctrl.v
-$(BUILD)/ctrl/stackcap_ctrl.v: rtl/stackcap_ctrl.sv flow/synth.tcl
+synth: $(BUILD)/ctrl/stackcap_core.v
+$(BUILD)/ctrl/stackcap_core.v: rtl/stackcap_ctrl.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
 
 logic: rtl

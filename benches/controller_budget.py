@@ -99,7 +99,7 @@ def main():
 
     if arguments.powerdown:
         down_header, down_vdd = cp.corner_header("ff_hot", folder)
-        leakage = cp.static_powerdown(down_header, down_vdd, folder / "powerdown")
+        leakage, _ = cp.static_powerdown(down_header, down_vdd, folder / "powerdown")
         print(f"powerdown_ff_hot_nw = {leakage * 1e9:.3f}")
     return 1 if failed else 0
 

@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = [KIT / "libs.tech/ngspice/osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi")]
-NETLIST = ROOT / "build/ctrl/stackcap_ctrl.v"
+NETLIST = ROOT / "build/ctrl/stackcap_core.v"
+POWER_GATE = ROOT / "cells/power_gate.sp"
+CORE = "stackcap_core"
 
 INPUTS = ("clk", "en", "below")
 OUTPUT_LOAD = 5e-15
@@ -49,6 +51,7 @@ class PowerError(Exception):
 def cell_pins(spice_text):
     """Pin order of every .subckt in a SPICE library, by cell name."""
     pins = {}
+    spice_text = re.sub(r"\n[ \t]*\+", " ", spice_text)
     for line in re.findall(r"(?im)^\s*\.subckt\s+(.+)$", spice_text):
         words = line.split()
         pins[words[0]] = [word for word in words[1:] if "=" not in word]
@@ -77,7 +80,7 @@ def _net(text):
     return match[1] + (match[2].replace(" ", "") if match[2] else "")
 
 
-def read_netlist(verilog_text, module="stackcap_ctrl"):
+def read_netlist(verilog_text, module=CORE):
     """Ports (bit by bit, in order), instances and aliases of a flat Yosys netlist."""
     text = re.sub(r"/\*.*?\*/", "", verilog_text, flags=re.S)
     text = re.sub(r"//[^\n]*", "", text)
@@ -130,7 +133,7 @@ def finder(parent):
     return root
 
 
-def spice_subckt(verilog_text, library_pins, module="stackcap_ctrl"):
+def spice_subckt(verilog_text, library_pins, module=CORE):
     """The netlist as a SPICE .subckt on the kit's cells, ports in their Verilog order, then VDD and VSS."""
     ports, instances, aliases = read_netlist(verilog_text, module)
 
@@ -248,7 +251,7 @@ class LogicNetlist:
     before any of them moved, and the round repeats, so ripple counters and gated
     clocks take their turns in order."""
 
-    def __init__(self, verilog_text, liberty_text, module="stackcap_ctrl"):
+    def __init__(self, verilog_text, liberty_text, module=CORE):
         ports, instances, aliases = read_netlist(verilog_text, module)
         parent = {}
         root = finder(parent)
@@ -374,6 +377,17 @@ def initial_conditions(logic, vdd, prefix="xctrl"):
     return lines
 
 
+def gate_conditions(released, vdd, clock=False):
+    """.ic lines for the power gate's reset synchroniser, both stages set while the core runs and clear while it is
+    off."""
+    level = int(released)
+    lines = []
+    for name in ("xsync0", "xsync1"):
+        for node, value in STORAGE["sg13g2_dfrbpq_1"](level, int(clock), level).items():
+            lines.append(f".ic v(xctrl.xgate.{name}.{node})={vdd * value:g}")
+    return lines
+
+
 # Stimulus
 
 def transitions(t, v, threshold):
@@ -440,7 +454,7 @@ def preamble(segments, enable_high, period):
 
 # Deck
 
-def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=()):
+def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE):
     inputs = [name for name, direction in ports if direction == "input"]
     outputs = [name for name, direction in ports if direction == "output"]
     if sorted(inputs) != sorted(INPUTS):
@@ -450,6 +464,7 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
         "* stackcap controller on the kit's transistors",
         f".include {header}",
         f".include {STDCELLS}",
+        f".include {gate}",
         subckt,
         "* supplies: the controller, the input buffers, and unloaded copies of the buffers",
         f"vctrl vdd_ctrl 0 {vdd:g}",
@@ -475,6 +490,8 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
         f"meas tran i_ctrl avg i(vctrl) from={begin:.6e} to={end:.6e}",
         f"meas tran i_buf avg i(vbuf) from={begin:.6e} to={end:.6e}",
         f"meas tran i_copy avg i(vcopy) from={begin:.6e} to={end:.6e}",
+        f"meas tran rail_mean avg v(xctrl.rail) from={begin:.6e} to={end:.6e}",
+        f"meas tran rail_min min v(xctrl.rail) from={begin:.6e} to={end:.6e}",
         f"meas tran probe_min min v({probes[0]}) from={begin:.6e} to={end:.6e}" if probes else "",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -511,11 +528,39 @@ def simulate(folder, text, wanted):
     return found
 
 
-def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS):
-    for path in (netlist, stdcells):
+def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
+    """The controller as a .subckt stackcap_ctrl: the synthesized core on its own rail behind the power gate.
+
+    The ports are the core's less reset_n, then VDD and VSS, and every current of the core comes from VDD through
+    the header. A deck reads the core's rail as v(xctrl.rail)."""
+    for path in (netlist, stdcells, gate):
         if not Path(path).is_file():
             raise PowerError(f"{path} is missing")
-    return spice_subckt(Path(netlist).read_text(), cell_pins(Path(stdcells).read_text()))
+    core, core_ports = spice_subckt(Path(netlist).read_text(), cell_pins(Path(stdcells).read_text()))
+    names = [name for name, _ in core_ports]
+    if "reset_n" not in names:
+        raise PowerError("the core has no reset_n input")
+    ports = [(name, direction) for name, direction in core_ports if name != "reset_n"]
+
+    gate_pins = cell_pins(Path(gate).read_text()).get("power_gate")
+    if not gate_pins:
+        raise PowerError(f"{gate} holds no .subckt power_gate")
+    fixed = {"VIN": "VDD", "VSS": "VSS", "VDD_CORE": "rail", "CLK": "clk", "EN": "en", "RESET_N": "reset_n"}
+    nets = [fixed.get(pin) or re.sub(r"^phase(\d)$", r"phase_\1", pin.lower()) for pin in gate_pins]
+    outputs = {name for name, direction in ports if direction == "output"}
+    unclamped = outputs - set(nets)
+    unknown = [net for net in nets if net not in outputs and net not in fixed.values()]
+    if unclamped or unknown:
+        raise PowerError(f"power_gate and the core disagree: outputs {sorted(unclamped)} have no clamp, "
+                         f"pins {unknown} meet no core output")
+
+    wrapper = [
+        ".subckt stackcap_ctrl " + " ".join(name for name, _ in ports) + " VDD VSS",
+        "xgate " + " ".join(nets) + " power_gate",
+        f"xcore {' '.join(names)} rail VSS {CORE}",
+        ".ends",
+    ]
+    return core + "\n".join(wrapper) + "\n", ports
 
 
 # Replays
@@ -580,22 +625,26 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     # transistor run starts a quarter clock before it ends, with the clock low and
     # every register set by initial conditions. A register the logic can't place
     # sends the preamble to the transistors too.
-    start, conditions = 0.0, []
-    logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial else None
+    # With EN high the core is out of reset from the start of the preamble, and the logic simulation of the core
+    # alone stands for it. With EN low the core is off, and its few clocks run on the transistors.
+    start, conditions = 0.0, gate_conditions(enable_high, vdd)
+    logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial and enable_high else None
     if logic and all(cell in STORAGE for cell, _, _ in logic.instances if logic.cells[cell]["state"]):
         settled = [when + offset for when in falls if splice < when <= t0 - period / 2]
         start = (settled[-1] if settled else length - period / 2) + period / 4
+        logic.set_inputs({"reset_n": 1})
         logic.run(changes, start)
-        conditions = initial_conditions(logic, vdd)
+        conditions += initial_conditions(logic, vdd, prefix="xctrl.xcore")
     stimulus = {name: pwl(False, edges, vdd, start, stop, shift=start) for name, edges in changes.items()}
     window = (t0 + offset - start, t1 + offset - start)
     text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions)
-    found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "probe_min"])
+    found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "rail_mean", "rail_min", "probe_min"])
 
     table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
     inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
     details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
-               "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd}
+               "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
+               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"]}
     if enable_high:
         if found["probe_min"] < threshold:
             raise PowerError("READY was not high through the slice; the replay did not reach regulation")
@@ -605,7 +654,9 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
 
 
 def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=1e-6):
-    """Supply power of the controller at rest in power-down, in watts, with the clock stopped low."""
+    """Supply power of the controller at rest in power-down, in watts, with the clock stopped low, and its details.
+
+    The run starts with the core's header off and its reset held, which is where the power gate leaves it."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     period = 50e-9
@@ -617,37 +668,79 @@ def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=
         "below": pwl(False, decisions, vdd, 0.0, stop),
     }
     subckt, ports = netlist_subckt(netlist)
-    text = deck(subckt, ports, header, vdd, stimulus, stop, (stop - measure, stop), ["clock_on"])
-    found = simulate(folder, text, ["i_ctrl", "probe_min"])
+    text = deck(subckt, ports, header, vdd, stimulus, stop, (stop - measure, stop), ["clock_on"],
+                gate_conditions(False, vdd))
+    found = simulate(folder, text, ["i_ctrl", "rail_mean", "probe_min"])
     if found["probe_min"] > vdd / 2:
         raise PowerError("clock_on was still high in power-down")
-    return -found["i_ctrl"] * vdd
+    details = {"rail_v": found["rail_mean"], "cpu_seconds": found["cpu_seconds"]}
+    return -found["i_ctrl"] * vdd, details
 
 
 def controller_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST):
     """Mean power over the slice and the static power-down leakage at the same corner, in watts."""
     folder = Path(folder)
     power, details = replay_power(time, clk, en, below, t0, t1, header, vdd, folder / "replay", segments, netlist)
-    leakage = static_powerdown(header, vdd, folder / "static", netlist)
+    leakage, _ = static_powerdown(header, vdd, folder / "static", netlist)
     return power, leakage, details
 
 
 # Figures for the record
 
 CORNERS = {
-    "tt": ("mos_tt", 27, 1.2),
-    "ss_cold": ("mos_ss", -20, 1.08),
-    "ff_hot": ("mos_ff", 85, 1.32),
+    "tt": ("mos_tt", "cap_typ", 27, 1.2),
+    "ss_cold": ("mos_ss", "cap_bcs", -20, 1.08),
+    "ff_hot": ("mos_ff", "cap_wcs", 85, 1.32),
 }
 
 
 def corner_header(corner, folder):
-    section, temperature, vdd = CORNERS[corner]
+    section, capacitors, temperature, vdd = CORNERS[corner]
+    models = KIT / "libs.tech/ngspice/models"
     path = Path(folder) / f"header_{corner}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {corner}\n.lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib {section}\n"
-                    f".temp {temperature}\n.param vdd={vdd}\n")
+    path.write_text(f"* {corner}\n.lib {models}/cornerMOSlv.lib {section}\n.lib {models}/cornerMOShv.lib {section}\n"
+                    f".lib {models}/cornerCAP.lib {capacitors}\n.temp {temperature}\n.param vdd={vdd}\n")
     return path, vdd
+
+
+def header_switch(header, vdd, folder, gate=POWER_GATE, drop=0.05):
+    """On-resistance of the power gate's header at a small drop, and its off current with the core's rail at 0 V.
+
+    Two copies of the power gate, one with EN high and one with EN low, each with its core rail held by a source."""
+    if not Path(header).is_file():
+        raise PowerError(f"no corner header at {header}")
+    pins = cell_pins(Path(gate).read_text()).get("power_gate")
+    if not pins:
+        raise PowerError(f"{gate} holds no .subckt power_gate")
+
+    def instance(name, enable, rail):
+        nets = {"VIN": "vin", "VSS": "0", "VDD_CORE": rail, "CLK": "0", "EN": enable, "RESET_N": f"{name}_reset_n"}
+        return f"x{name} " + " ".join(nets.get(pin, "0") for pin in pins) + " power_gate"
+
+    text = "\n".join([
+        "* header of the controller's power gate",
+        f".include {header}",
+        f".include {STDCELLS}",
+        f".include {gate}",
+        f"vin vin 0 {vdd:g}",
+        instance("on", "vin", "rail_on"),
+        f"von rail_on 0 {vdd - drop:g}",
+        instance("off", "0", "rail_off"),
+        "voff rail_off 0 0",
+        ".control",
+        "pre_osdi " + " ".join(str(path) for path in OSDI),
+        "set num_threads=1",
+        "tran 1n 200n",
+        "meas tran i_on avg i(von) from=100n to=200n",
+        "meas tran i_off avg i(voff) from=100n to=200n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    found = simulate(folder, text, ["i_on", "i_off"])
+    if found["i_on"] <= 0:
+        raise PowerError("the header carried no current with EN high")
+    return drop / found["i_on"], found["i_off"]
 
 
 def sampled_run(bits, vdd, period=50e-9):
@@ -673,10 +766,12 @@ def main():
     import argparse
     parser = argparse.ArgumentParser(description="controller power on the kit's transistors, for the record")
     parser.add_argument("--folder", default=str(ROOT / "build/controller_power"))
-    parser.add_argument("--only", choices=["regulation", "no_load", "powerdown"], action="append")
+    parser.add_argument("--only", choices=["regulation", "no_load", "powerdown", "header"], action="append")
+    parser.add_argument("--corner", choices=list(CORNERS), default="tt", help="corner of the two replays")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
-    cases = arguments.only or ["regulation", "no_load", "powerdown"]
+    cases = arguments.only or ["regulation", "no_load", "powerdown", "header"]
+    corner = arguments.corner
     period = 50e-9
 
     # case: firing one decision in every, clocks, measured clocks, segments
@@ -684,18 +779,26 @@ def main():
     for case, (every, clocks, (first, last), segments) in patterns.items():
         if case not in cases:
             continue
-        header, vdd = corner_header("tt", folder)
+        header, vdd = corner_header(corner, folder)
         time, clk, en, below = pattern_run(every, clocks, vdd)
         power, details = replay_power(time, clk, en, below, first * period, last * period, header, vdd,
-                                      folder / case, segments=segments)
-        print(f"{case}_tt_uw = {power * 1e6:.3f}")
+                                      folder / f"{case}_{corner}", segments=segments)
+        print(f"{case}_{corner}_uw = {power * 1e6:.3f}")
         print(f"# controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
-              f"phase toggles {details['phase_toggles']}, preamble {details['preamble_s'] * 1e6:.2f} us, "
-              f"cpu {details['cpu_seconds']:.0f} s")
+              f"core rail mean {details['rail_mean_v']:.4f} V "
+              f"and least {details['rail_min_v']:.4f} V, phase toggles {details['phase_toggles']}, "
+              f"preamble {details['preamble_s'] * 1e6:.2f} us, cpu {details['cpu_seconds']:.0f} s")
     if "powerdown" in cases:
         header, vdd = corner_header("ff_hot", folder)
-        leakage = static_powerdown(header, vdd, folder / "powerdown")
+        leakage, details = static_powerdown(header, vdd, folder / "powerdown")
         print(f"powerdown_ff_hot_nw = {leakage * 1e9:.3f}")
+        print(f"# core rail {details['rail_v']:.4f} V")
+    if "header" in cases:
+        for name in CORNERS:
+            header, vdd = corner_header(name, folder)
+            resistance, off = header_switch(header, vdd, folder / f"header_{name}")
+            print(f"header_{name}_ohm = {resistance:.1f}")
+            print(f"header_{name}_off_na = {off * 1e9:.4f}")
 
 
 if __name__ == "__main__":

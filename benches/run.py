@@ -278,6 +278,7 @@ def replay(waves, t0, t1, vdd, folder, segments=None):
         t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments)
     print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
     print(f"controller_uw = {power * 1e6:.3f}")
+    print(f"controller_rail_min = {details['rail_min_v']:.4f}")
     print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
     return power
 
@@ -334,9 +335,14 @@ def report(name, setting, vdd, devices, folder):
         print(f"run_end_us = {t[-1] * 1e6:.4f}")
     elif name == "powerdown":
         t0, t1 = setting["settle"], t[-1]
-        leakage = controller_power.static_powerdown(os.environ["SIGNOFF_HEADER"], vdd, folder / "controller")
+        leakage, details = controller_power.static_powerdown(os.environ["SIGNOFF_HEADER"], vdd, folder / "controller")
+        resistance, off = controller_power.header_switch(os.environ["SIGNOFF_HEADER"], vdd, folder / "header")
         current = measure.mean(t, iin, t0, t1) + leakage / vdd
         print(f"controller_leakage_uw = {leakage * 1e6:.4f}")
+        print(f"core_rail_off = {details['rail_v']:.4f}")
+        print(f"header_on_ohm = {resistance:.1f}")
+        print(f"header_off_na = {off * 1e9:.4f}")
+        print(f"iin_analog_ua = {measure.mean(t, iin, t0, t1) * 1e6:.4f}")
         print(f"iin_ua = {current * 1e6:.4f}")
     elif name == "quiescent":
         t0, t1 = setting["settle"], t[-1]

@@ -1,4 +1,6 @@
-# Synthesis of stackcap_ctrl to the kit's standard cells (yosys -c flow/synth.tcl)
+# Synthesis of the controller's gated core to the kit's standard cells (yosys -c flow/synth.tcl)
+# The always-on part (header, reset synchroniser, clamps) is drawn by hand in cells/power_gate.sp, so only
+# stackcap_core is mapped here and the two domains never share a cell.
 yosys -import
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -6,9 +8,9 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 file mkdir $root/build/ctrl
 
 read_liberty -lib $liberty
-read_slang $root/rtl/stackcap_ctrl.sv --top stackcap_ctrl
-hierarchy -check -top stackcap_ctrl
-synth -top stackcap_ctrl -flatten
+read_slang $root/rtl/stackcap_ctrl.sv --top stackcap_core
+hierarchy -check -top stackcap_core
+synth -top stackcap_core -flatten
 
 dfflibmap -liberty $liberty
 # dfflibmap gives every falling-edge flop its own clock inverter. We merge them
@@ -19,7 +21,7 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 tee -o $root/build/ctrl/synth_stat.txt stat -liberty $liberty
 
-write_verilog -noattr $root/build/ctrl/stackcap_ctrl.v
+write_verilog -noattr $root/build/ctrl/stackcap_core.v
 
 # Figures
 proc count {selection} {

@@ -24,10 +24,10 @@ module stackcap_cosim (
   end
 
   // Regulated start for the converter benches
-  // With +regulated=N the controller begins in REGULATE with N segments and EN
-  // already qualified high, so a bench can start near steady state. The
-  // registers are forced for 1 ps and then keep their values, because a
-  // released variable holds until its next assignment.
+  // With +regulated=N the controller begins in REGULATE with N segments, EN
+  // already qualified high and the core out of reset, so a bench can start near
+  // steady state. The registers are forced for 1 ps and then keep their values,
+  // because a released variable holds until its next assignment.
   int segments;
 
   initial begin
@@ -36,47 +36,49 @@ module stackcap_cosim (
         $display("stackcap_cosim: +regulated=%0d is not 1 to 4", segments);
         $finish;
       end
-      force controller.en_meta = 1'b1;
-      force controller.en_sync = 1'b1;
-      force controller.en_count = 2'd0;
-      force controller.state = 3'b100;
-      force controller.sequence_count = 3'd5;
-      force controller.counting = 1'b1;
-      force controller.active = 3'((1 << (segments - 1)) - 1);
-      force controller.stable_count = 2'd2;
-      force controller.fire_count = 4'd0;
-      force controller.decision_count = 4'd0;
-      force controller.phase = 4'd0;
-      force controller.run = 1'b1;
-      force controller.run2 = 1'b1;
-      force controller.run3 = 1'b1;
-      force controller.hold3 = 1'b0;
-      force controller.boost12 = 1'b1;
-      force controller.boost3 = 1'b1;
-      force controller.precharge = 1'b0;
-      force controller.ready = 1'b1;
-      force controller.clock_on = 1'b1;
+      force controller.reset_sync = 2'b11;
+      force controller.core.en_meta = 1'b1;
+      force controller.core.en_sync = 1'b1;
+      force controller.core.en_count = 2'd0;
+      force controller.core.state = 3'b100;
+      force controller.core.sequence_count = 3'd5;
+      force controller.core.counting = 1'b1;
+      force controller.core.active = 3'((1 << (segments - 1)) - 1);
+      force controller.core.stable_count = 2'd2;
+      force controller.core.fire_count = 4'd0;
+      force controller.core.decision_count = 4'd0;
+      force controller.core.phase = 4'd0;
+      force controller.core.run = 1'b1;
+      force controller.core.run2 = 1'b1;
+      force controller.core.run3 = 1'b1;
+      force controller.core.hold3 = 1'b0;
+      force controller.core.boost12 = 1'b1;
+      force controller.core.boost3 = 1'b1;
+      force controller.core.precharge = 1'b0;
+      force controller.core.ready = 1'b1;
+      force controller.core.clock_on = 1'b1;
       #0.001;
-      release controller.en_meta;
-      release controller.en_sync;
-      release controller.en_count;
-      release controller.state;
-      release controller.sequence_count;
-      release controller.counting;
-      release controller.active;
-      release controller.stable_count;
-      release controller.fire_count;
-      release controller.decision_count;
-      release controller.phase;
-      release controller.run;
-      release controller.run2;
-      release controller.run3;
-      release controller.hold3;
-      release controller.boost12;
-      release controller.boost3;
-      release controller.precharge;
-      release controller.ready;
-      release controller.clock_on;
+      release controller.reset_sync;
+      release controller.core.en_meta;
+      release controller.core.en_sync;
+      release controller.core.en_count;
+      release controller.core.state;
+      release controller.core.sequence_count;
+      release controller.core.counting;
+      release controller.core.active;
+      release controller.core.stable_count;
+      release controller.core.fire_count;
+      release controller.core.decision_count;
+      release controller.core.phase;
+      release controller.core.run;
+      release controller.core.run2;
+      release controller.core.run3;
+      release controller.core.hold3;
+      release controller.core.boost12;
+      release controller.core.boost3;
+      release controller.core.precharge;
+      release controller.core.ready;
+      release controller.core.clock_on;
       $display("stackcap_cosim: regulated start with %0d segments", segments);
     end
   end

@@ -1,16 +1,91 @@
 `timescale 1ns / 1ps
 
-// The stackcap controller wakes the power train stage by stage, regulates it by
+// The stackcap controller in two power domains. The core sits behind a header
+// switch that is on while EN or the core's clock_on is high, so in power-down
+// only the header's gate drive and a two-flop reset synchroniser stay powered from
+// VIN. The core comes up in a random state, so its flops are held in reset until
+// the second rising clock edge after the header turns on, and its outputs are
+// clamped low until then. cells/power_gate.sp is this always-on part on the
+// kit's cells; here it is a model for the benches and the co-simulation.
+
+module stackcap_ctrl (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       below,
+  output logic [3:0] phase,
+  output logic       run,
+  output logic       run1,
+  output logic       run2,
+  output logic       run3,
+  output logic       hold3,
+  output logic       boost12,
+  output logic       boost3,
+  output logic       precharge,
+  output logic       clock_on,
+  output logic       ready
+);
+
+  logic       power_on, reset_n, isolate;
+  logic [1:0] reset_sync;
+  logic [3:0] core_phase;
+  logic       core_run, core_run1, core_run2, core_run3, core_hold3, core_boost12, core_boost3;
+  logic       core_precharge, core_clock_on, core_ready;
+
+  // Header enable
+  assign power_on = en || clock_on;
+
+  // Reset synchroniser
+  // It releases the core on a rising edge, half a clock away from the falling
+  // edges on which every core register switches, so recovery and removal have
+  // 25 ns each way. Its clock stops once the core is released, so it draws
+  // nothing in regulation; the gated clock can only be cut short after the
+  // rising edge that set the second stage.
+  logic sync_clock;
+
+  assign sync_clock = clk && isolate;
+
+  always_ff @(posedge sync_clock or negedge power_on)
+    if (!power_on) reset_sync <= 2'b00;
+    else           reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+  assign isolate = !reset_sync[1];
+
+  stackcap_core core (
+    .clk, .reset_n, .en, .below,
+    .phase(core_phase), .run(core_run), .run1(core_run1), .run2(core_run2), .run3(core_run3),
+    .hold3(core_hold3), .boost12(core_boost12), .boost3(core_boost3), .precharge(core_precharge),
+    .clock_on(core_clock_on), .ready(core_ready)
+  );
+
+  // Isolation clamps
+  assign phase     = core_phase & {4{!isolate}};
+  assign run       = core_run && !isolate;
+  assign run1      = core_run1 && !isolate;
+  assign run2      = core_run2 && !isolate;
+  assign run3      = core_run3 && !isolate;
+  assign hold3     = core_hold3 && !isolate;
+  assign boost12   = core_boost12 && !isolate;
+  assign boost3    = core_boost3 && !isolate;
+  assign precharge = core_precharge && !isolate;
+  assign clock_on  = core_clock_on && !isolate;
+  assign ready     = core_ready && !isolate;
+
+endmodule
+
+// The stackcap controller core wakes the power train stage by stage, regulates it by
 // pulse-density modulation and puts it back to power-down when EN falls. On every
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
 // segment count moves on the share of fires. Only the first EN synchroniser stage,
 // the first stage of the ripple decision counter and two clock-gate latches see
 // every clock. The rest sits in two gated groups, one clocked on fires and tally
-// clears, the other on wake steps, EN changes and segment-count updates.
+// clears, the other on wake steps, EN changes and segment-count updates. The
+// reset puts every register in its power-down state.
 
-module stackcap_ctrl (
+module stackcap_core (
   input  logic       clk,
+  input  logic       reset_n,
   input  logic       en,
   input  logic       below,
   output logic [3:0] phase,
@@ -62,8 +137,9 @@ module stackcap_ctrl (
   // EN synchroniser
   // Only the first stage sees every clock. The second sits in the control group,
   // which is clocked whenever the two stages differ.
-  always_ff @(negedge clk)
-    en_meta <= en;
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) en_meta <= 1'b0;
+    else          en_meta <= en;
 
   // EN qualification
   // EN is acted on at the third consecutive synchronised sample that disagrees
@@ -84,15 +160,20 @@ module stackcap_ctrl (
 
   // Decision counter
   // A ripple counter, so only its first stage sees every clock. It is held clear
-  // outside SETTLE and REGULATE by counting, which comes straight from a flop.
-  always_ff @(negedge clk or negedge counting)
-    if (!counting) decision_count[0] <= 1'b0;
-    else           decision_count[0] <= ~decision_count[0];
+  // outside SETTLE and REGULATE by counting, which comes straight from a flop,
+  // and by the reset.
+  logic count_enable;
+
+  assign count_enable = counting && reset_n;
+
+  always_ff @(negedge clk or negedge count_enable)
+    if (!count_enable) decision_count[0] <= 1'b0;
+    else               decision_count[0] <= ~decision_count[0];
 
   for (genvar i = 1; i < 4; i++) begin : ripple
-    always_ff @(negedge decision_count[i-1] or negedge counting)
-      if (!counting) decision_count[i] <= 1'b0;
-      else           decision_count[i] <= ~decision_count[i];
+    always_ff @(negedge decision_count[i-1] or negedge count_enable)
+      if (!count_enable) decision_count[i] <= 1'b0;
+      else               decision_count[i] <= ~decision_count[i];
   end
 
   assign last_window = (decision_count == 4'd15);
@@ -258,31 +339,54 @@ module stackcap_ctrl (
   stackcap_clock_gate control_gate (.clk, .enable(control_enable), .gated(control_clock));
   stackcap_clock_gate fire_gate    (.clk, .enable(fire_enable),    .gated(fire_clock));
 
-  always_ff @(posedge control_clock) begin
-    en_sync        <= en_meta;
-    state          <= state_next;
-    en_count       <= en_count_next;
-    sequence_count <= sequence_count_next;
-    counting       <= counting_next;
-    active         <= active_next;
-    stable_count   <= stable_count_next;
-    run            <= run_next;
-    run2           <= run2_next;
-    run3           <= run3_next;
-    hold3          <= hold3_next;
-    boost12        <= boost12_next;
-    boost3         <= boost3_next;
-    precharge      <= precharge_next;
-    ready          <= ready_next;
-    clock_on       <= clock_on_next;
-  end
+  // Power-down state, which is also the reset state
+  always_ff @(posedge control_clock or negedge reset_n)
+    if (!reset_n) begin
+      en_sync        <= 1'b0;
+      state          <= OFF;
+      en_count       <= 2'd0;
+      sequence_count <= 3'd0;
+      counting       <= 1'b0;
+      active         <= 3'b111;
+      stable_count   <= 2'd0;
+      run            <= 1'b0;
+      run2           <= 1'b0;
+      run3           <= 1'b0;
+      hold3          <= 1'b0;
+      boost12        <= 1'b0;
+      boost3         <= 1'b0;
+      precharge      <= 1'b0;
+      ready          <= 1'b0;
+      clock_on       <= 1'b0;
+    end else begin
+      en_sync        <= en_meta;
+      state          <= state_next;
+      en_count       <= en_count_next;
+      sequence_count <= sequence_count_next;
+      counting       <= counting_next;
+      active         <= active_next;
+      stable_count   <= stable_count_next;
+      run            <= run_next;
+      run2           <= run2_next;
+      run3           <= run3_next;
+      hold3          <= hold3_next;
+      boost12        <= boost12_next;
+      boost3         <= boost3_next;
+      precharge      <= precharge_next;
+      ready          <= ready_next;
+      clock_on       <= clock_on_next;
+    end
 
   assign run1 = run;
 
-  always_ff @(posedge fire_clock) begin
-    phase      <= phase_next;
-    fire_count <= fire_count_next;
-  end
+  always_ff @(posedge fire_clock or negedge reset_n)
+    if (!reset_n) begin
+      phase      <= 4'd0;
+      fire_count <= 4'd0;
+    end else begin
+      phase      <= phase_next;
+      fire_count <= fire_count_next;
+    end
 
 endmodule
 

@@ -32,6 +32,8 @@ module ctrl_tb;
 
   stackcap_ctrl dut (.*);
 
+`include "power_cycle.svh"
+
   always #(PERIOD / 2) clk_source = ~clk_source;
 
   // Input clock gate of the macro
@@ -75,7 +77,7 @@ module ctrl_tb;
   endtask
 
   function automatic int segments();
-    return 1 + dut.active[1] + dut.active[2] + dut.active[3];
+    return 1 + dut.core.active[1] + dut.core.active[2] + dut.core.active[3];
   endfunction
 
   // Wake monitor
@@ -198,7 +200,8 @@ module ctrl_tb;
       waited++;
     end
     precharge_edge = edges - start;
-    check(precharge_edge == 5, $sformatf("%s: precharge rose %0d edges after EN, expected 5", name, precharge_edge));
+    // one edge more than the wake itself takes, for the core's reset
+    check(precharge_edge == 6, $sformatf("%s: precharge rose %0d edges after EN, expected 6", name, precharge_edge));
     check(!run && !run3 && !hold3, $sformatf("%s: a switch runs in BOOT", name));
 
     while (!run && waited < 40) begin
@@ -207,7 +210,7 @@ module ctrl_tb;
       waited++;
     end
     run_edge = edges - start;
-    check(run_edge == 9, $sformatf("%s: run rose %0d edges after EN, expected 9 (4 of BOOT)", name, run_edge));
+    check(run_edge == 10, $sformatf("%s: run rose %0d edges after EN, expected 10 (4 of BOOT)", name, run_edge));
 
     waited = 0;
     while (!ready && waited < 600) begin
@@ -266,7 +269,9 @@ module ctrl_tb;
     check({run, run1, run2, run3, hold3, boost12, boost3, precharge, ready} == 9'd0,
           $sformatf("%s: an output other than clock_on is still high in power-down", name));
     check(phase == 4'd0, $sformatf("%s: phase registers not reset", name));
-    check(dut.decision_count == 4'd0 && dut.fire_count == 4'd0 && dut.sequence_count == 3'd0 && dut.en_count == 2'd0,
+    check(!dut.power_on && dut.isolate, $sformatf("%s: the core's header is still on in power-down", name));
+    // the core's counters as the header turned off
+    check(powered_down[11:0] == 12'd0 && powered_down[29:27] == 3'd0 && powered_down[31:30] == 2'd0,
           $sformatf("%s: counters not reset before the clock stopped", name));
     idle_edges = edges;
     wait_edges(20);
@@ -300,9 +305,10 @@ module ctrl_tb;
       repeat (8) begin
         @(negedge clk_source);
         #2;
-        check(dut.state == 3'b000 && !precharge && !run, $sformatf("%s: %.0f ns high pulse at +%.0f ns woke the controller", name, widths[w], offsets[o]));
+        check((dut.isolate || dut.core.state == 3'b000) && !precharge && !run, $sformatf("%s: %.0f ns high pulse at +%.0f ns woke the controller", name, widths[w], offsets[o]));
       end
       check(!clock_on, $sformatf("%s: clock_on stayed high after a %.0f ns pulse", name, widths[w]));
+      check(!dut.power_on, $sformatf("%s: the header stayed on after a %.0f ns pulse", name, widths[w]));
       idle_edges = edges;
       wait_edges(4);
       check(edges == idle_edges, $sformatf("%s: clock did not stop after a %.0f ns pulse", name, widths[w]));
@@ -390,13 +396,13 @@ module ctrl_tb;
     // Start from unknown states
     en = 1'b1;
     vout = 0.5;
-    force dut.state = 3'bx;
-    force dut.fire_count = 4'bx;
-    force dut.phase = 4'bx;
+    force dut.core.state = 3'bx;
+    force dut.core.fire_count = 4'bx;
+    force dut.core.phase = 4'bx;
     #(PERIOD);
-    release dut.state;
-    release dut.fire_count;
-    release dut.phase;
+    release dut.core.state;
+    release dut.core.fire_count;
+    release dut.core.phase;
     wait_edges(40);
     check(run, "from an unknown state with EN high the controller did not wake");
     wait_edges(400);
@@ -404,15 +410,18 @@ module ctrl_tb;
     regulate_and_check("regulate after unknown start", 320, 2);
 
     en = 1'b0;
-    force dut.state = 3'bx;
-    force dut.en_count = 2'bx;
-    force dut.active = 3'bx;
+    force dut.core.state = 3'bx;
+    force dut.core.en_count = 2'bx;
+    force dut.core.active = 3'bx;
     #(PERIOD);
-    release dut.state;
-    release dut.en_count;
-    release dut.active;
+    release dut.core.state;
+    release dut.core.en_count;
+    release dut.core.active;
     wait_edges(10);
     check(!run && !clock_on && phase == 4'd0, "from an unknown state with EN low the controller did not reach power-down");
+
+    check(power_ups >= 8 && reset_mismatches == 0,
+          $sformatf("%0d power-ups of the core, %0d left it outside its power-down state", power_ups, reset_mismatches));
 
     $display("S3 starts: %0d after an extra fire, %0d directly", aligned_starts, direct_starts);
     $display("failures = %0d", failures);

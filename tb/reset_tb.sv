@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reset test for stackcap_ctrl: every register starts unknown and EN is the only reset
+// Reset test for stackcap_ctrl: every register starts unknown, EN is the only input that resets, and the core
+// loses its state whenever its header is off
 module reset_tb;
 
   localparam real PERIOD = 50.0;
@@ -15,7 +16,11 @@ module reset_tb;
   int samples = 0;
   logic [15:0] noise = 16'hACE1;
 
+  int failures = 0;
+
   stackcap_ctrl dut (.*);
+
+`include "power_cycle.svh"
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -52,8 +57,18 @@ module reset_tb;
     run_and_sample(300);
     #7 en = 1'b0;
     run_and_sample(20);
+    if (dut.power_on || !dut.isolate || phase != 4'd0) begin
+      failures++;
+      $display("FAIL at %0t ns: the core is still powered 20 clocks after EN fell", $time);
+    end
+
+    // Wake after a power gating cycle
     #3 en = 1'b1;
     run_and_sample(120);
+    if (!run) begin
+      failures++;
+      $display("FAIL at %0t ns: no wake after a power gating cycle", $time);
+    end
     #19 en = 1'b0;
     #40 en = 1'b1;
     run_and_sample(40);
@@ -62,6 +77,8 @@ module reset_tb;
 
     $display("reset samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("power-ups = %0d", power_ups);
+    $display("failures = %0d", failures + reset_mismatches + (power_ups < 2));
     $finish;
   end
 

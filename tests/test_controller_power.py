@@ -29,7 +29,7 @@ def test_cell_pins_keep_the_subckt_order():
 def test_instances_follow_the_library_pin_order():
     text, ports = small()
     lines = text.splitlines()
-    assert lines[0] == ".subckt stackcap_ctrl clk en q q_copy state_1 state_0 VDD VSS"
+    assert lines[0] == ".subckt stackcap_core clk en q q_copy state_1 state_0 VDD VSS"
     assert ports == [("clk", "input"), ("en", "input"), ("q", "output"), ("q_copy", "output"),
                      ("state_1", "output"), ("state_0", "output")]
     assert "x1 n_0 clk VDD VSS sg13g2_inv_1" in lines
@@ -71,11 +71,48 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     with pytest.raises(PowerError, match="no module"):
         power.spice_subckt("module other(a); input a; endmodule", pins)
     with pytest.raises(PowerError, match="no kit cell"):
-        power.spice_subckt("module stackcap_ctrl(a); input a; wire a; endmodule", pins)
+        power.spice_subckt("module stackcap_core(a); input a; wire a; endmodule", pins)
     with pytest.raises(PowerError, match="no .subckt"):
         power.cell_pins("* nothing here\n")
     with pytest.raises(PowerError, match="missing"):
         power.netlist_subckt(tmp_path / "absent.v", CASES / "small_cells.spice")
+
+
+# power gate around the core
+
+GATE = """* a power gate in the project's pin style, devices left out
+.subckt power_gate VIN VSS VDD_CORE CLK EN RESET_N Q
++ Q_COPY STATE_1 STATE_0
+.ends power_gate
+"""
+
+
+def gated_core(tmp_path, gate_text=GATE):
+    netlist = (CASES / "small_netlist.v").read_text()
+    netlist = netlist.replace("module stackcap_core(clk, en,", "module stackcap_core(clk, reset_n, en,")
+    netlist = netlist.replace("  input en;", "  input reset_n;\n  wire reset_n;\n  input en;")
+    (tmp_path / "core.v").write_text(netlist)
+    (tmp_path / "gate.sp").write_text(gate_text)
+    return power.netlist_subckt(tmp_path / "core.v", CASES / "small_cells.spice", tmp_path / "gate.sp")
+
+
+def test_core_sits_on_its_own_rail_behind_the_gate(tmp_path):
+    text, ports = gated_core(tmp_path)
+    lines = text.splitlines()
+    assert ports == [("clk", "input"), ("en", "input"), ("q", "output"), ("q_copy", "output"),
+                     ("state_1", "output"), ("state_0", "output")]
+    start = lines.index(".subckt stackcap_ctrl clk en q q_copy state_1 state_0 VDD VSS")
+    assert lines[start + 1] == "xgate VDD VSS rail clk en reset_n q q_copy state_1 state_0 power_gate"
+    assert lines[start + 2] == "xcore clk reset_n en q q_copy state_1 state_0 rail VSS stackcap_core"
+
+
+def test_every_core_output_needs_a_clamp(tmp_path):
+    with pytest.raises(PowerError, match="no clamp"):
+        gated_core(tmp_path, GATE.replace(" STATE_0", ""))
+    with pytest.raises(PowerError, match="meet no core output"):
+        gated_core(tmp_path, GATE.replace(" STATE_0", " STATE_0 EXTRA"))
+    with pytest.raises(PowerError, match="no reset_n"):
+        power.netlist_subckt(CASES / "small_netlist.v", CASES / "small_cells.spice", tmp_path / "gate.sp")
 
 
 # stimulus

@@ -13,6 +13,11 @@ the load needs. A wake from power-down builds the rails stage by stage: S1 alone
 while S3 is held in one phase and a current-limited PMOS precharges VOUT under the comparator's control. S3 starts
 once VOUT is above VREF, its first four toggles unboosted, and READY rises after the segment count has settled.
 
+The controller has two power domains. Its core sits on a rail of its own behind a thick-oxide header switch, which
+is on while EN or the core's clock_on is high. In power-down only the header's gate drive, a two-flop reset
+synchroniser and the clamps that hold the core's outputs low stay on VIN (cells/power_gate.sp). The core is held in
+reset until the second rising clock edge after the header turns on, which adds one clock to the wake.
+
 ```
         VIN ─┬──────────────────────────────────────────────────────────────┐
              │   segment 0..3 (independent RSC, private V1 and V2)          │
@@ -41,7 +46,8 @@ Every figure below is a transistor simulation through `signoff`, with the blocks
 from its extracted layout (capacitance only), and the controller co-simulated from its RTL. Where a row includes the
 controller, its power comes from the synthesized netlist replayed on the kit's standard-cell transistors over 16
 clocks of the same run's own clock, EN and comparator decision (converter and quiescent benches), or from its static
-power-down state at ff_hot and 85 C (powerdown bench). The runs are the CI run of `signoff run` (CI), or the
+power-down state at ff_hot and 85 C (powerdown bench), in both cases with the core drawing from VIN through its
+header. The runs are the CI run of `signoff run` (CI), or the
 `signoff sim` runs of the same benches on the same cells (sim), as the last column says. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -20 C, slow MOS, worst resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 
