@@ -769,7 +769,7 @@ def main():
     parser.add_argument("--only", choices=["regulation", "no_load", "powerdown", "header"], action="append")
     parser.add_argument("--corner", choices=list(CORNERS), default="tt", help="corner of the two replays")
     arguments = parser.parse_args()
-    folder = Path(arguments.folder)
+    folder = Path(arguments.folder).resolve()
     cases = arguments.only or ["regulation", "no_load", "powerdown", "header"]
     corner = arguments.corner
     period = 50e-9
@@ -798,7 +798,7 @@ def main():
             header, vdd = corner_header(name, folder)
             resistance, off = header_switch(header, vdd, folder / f"header_{name}")
             print(f"header_{name}_ohm = {resistance:.1f}")
-            print(f"header_{name}_off_na = {off * 1e9:.4f}")
+            print(f"header_{name}_off_na = {off * 1e9:.3g}")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ header. The runs are the CI run of `signoff run` (CI), or the
 | Smallest on-state VGS of a floating switch | | 0.91 V | 0.60 V | 1.01 V | converter, CI |
 | Controller power in regulation | 5 uW budget at tt | 11.3 uW | 7.9 uW | 14.6 uW | converter, CI |
 | No-load quiescent current | at most 10 uA at tt | 5.99 uA | | | quiescent, CI |
-| Power-down input current, unloaded | at most 2 uA at ff_hot | | | **3.13 uA** | powerdown, CI |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.80 uA | powerdown, sim |
 | Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | 7.4 mV worst, 0.4 mV best | | comparator, CI |
 | Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | nonoverlap, CI (tt from sim) |
 | Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.39 ns | shortest 1.71 ns | nonoverlap, CI |

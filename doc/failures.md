@@ -194,10 +194,35 @@ margin at that tolerance is thin, and a change there has to be run with reltol 3
 ## Power-down current at ff_hot
 
 With the controller's static power-down state simulated on the kit's transistors at 85 C (case R3) the power-down
-current is 3.13 uA against 2 uA: 1.39 uA is the controller's 201 cells leaking at ff and 85 C, and 1.74 uA the
+current was 3.13 uA against 2 uA: 1.39 uA was the controller's 201 cells leaking at ff and 85 C, and 1.74 uA the
 analog part, most of it the off power switches whose plates sit between the rails (about 400 um of switch width per
-macro). The kit has one threshold voltage for its standard cells, so the controller needs a domain of its own that
-is switched off in power-down, with only the EN synchroniser and the clock gate left on. That is not built.
+macro). The leaner controller, our first attempt, could not fix it, because the kit has one threshold voltage for its
+standard cells.
+
+The second attempt switches the controller's core off in power-down. The core (203 cells and 35 flops, now with an
+asynchronous reset to its power-down state) sits on its own rail behind a 40 um sg13_hv_pmos header, which is on while
+EN or the core's clock_on is high, and a 5.4 pF MIM capacitor on that rail carries the clock-edge current. Only the
+header's gate drive, a two-flop reset synchroniser whose clock stops once the core is released, and 14 NMOS clamps
+that hold the core's outputs low stay on VIN (cells/power_gate.sp). The core leaves reset at the second rising clock
+edge after the header turns on, so the wake takes one clock longer. The figures below are `signoff sim` runs on the
+schematic with cell_s3 extracted, except the header's own figures, which come from
+`python3 benches/controller_power.py --only header`.
+
+| Figure | Result | Run |
+|---|---|---|
+| Power-down input current at ff_hot | 1.80 uA (1.74 uA analog, 0.057 uA controller) | powerdown bench |
+| Header on-resistance at a 50 mV drop | 435 ohm at tt, 700 ohm at ss_cold, 334 ohm at ff_hot | controller_power.py |
+| Header off current, core rail at 0 V | 0.38 nA at ff_hot (an sg13_lv_pmos of the same width leaks 136 nA) | controller_power.py |
+| Controller in regulation at tt, from VIN | 9.49 uW, core rail at least 1.148 V | converter bench |
+| Controller at ss_cold, one fire in two on two segments | 7.68 uW, core rail at least 1.025 V at 1.08 V | controller_power.py --only regulation --corner ss_cold |
+| Converter at tt | VOUT 0.596 V, efficiency 66.1%, ripple 15.0 mV, gate stress 1.063 | converter bench |
+| Wake at tt | 1.384 us to within 3%, READY at 2.975 us (1.33 and 2.93 us before) | wake bench |
+
+The row is met, but the replay got slower. The controller replay of the converter bench at tt took 6.67 CPU-minutes
+against 2.3 before. With an ideal 5.4 pF capacitor in place of the kit's MIM (a trial, not kept) a replay of one fire
+in two at tt took 321 s against 485 s with the MIM, so most of the cost is the MIM model's 55 mohm series node. Without
+a capacitor the rail fell to 1.03 V at tt, and the replay of the converter's slice stopped on
+'timestep too small' at the clock input buffer, both with the 40 um header and with an 80 um one.
 
 ## Controller over its budget
 
