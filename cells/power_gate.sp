@@ -8,14 +8,14 @@ xpower power_on power_off VIN VSS sg13g2_inv_1
 
 * header
 * Thick oxide, because at ff_hot an sg13_lv_pmos of this width leaks 136 nA off and this one 0.4 nA. 40 um gives
-* about 700 ohm at ss_cold, ten times what the core's mean current needs. The clock-edge peaks come from the
-* decoupling capacitor, which can sit over the core.
+* about 700 ohm at ss_cold, a 5 mV drop at the core's mean current. The clock-edge peaks come from the decoupling
+* capacitor (5.4 pF, which can sit over the core), so the rail dips by about 60 mV at an edge at tt.
 xheader VDD_CORE power_off VIN VIN sg13_hv_pmos w=40u l=0.45u ng=8
 xdecap VDD_CORE VSS cap_cmim w=60u l=60u
 
 * reset synchroniser
 * Clocked on the rising edge, so the core leaves reset half a clock away from its own falling-edge registers. Its
-* clock stops once the core is released, which saves the two flops' 0.8 uW in regulation.
+* clock stops once the core is released, so the two flops take no clock power in regulation.
 xtie one VIN VSS sg13g2_tiehi
 xsync_clock sync_clock CLK isolate VIN VSS sg13g2_and2_1
 xsync0 first sync_clock one power_on VIN VSS sg13g2_dfrbpq_1
