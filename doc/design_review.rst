@@ -157,8 +157,9 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
        leakage would be entered far too low.
      - serious
      - The powerdown bench simulates the synthesized controller's static power-down state on the kit's transistors
-       at ff_hot and 85 C. That leakage (1.84 uW, powerdown bench in CI) is large enough to break the row, which is
-       open.
+       at ff_hot and 85 C. That leakage (1.84 uW, powerdown bench in CI) broke the row, so the controller's core now
+       sits behind a thick-oxide header that is off in power-down (doc/failures.md). The controller then leaks
+       75 nW and the row reads 1.80 uA (powerdown bench, sim).
      - powerdown bench prints controller_leakage_uw
    * - R4
      - Dropping a segment only below 5 fires of 16 lets the count settle where ripple is about 42 mV.
