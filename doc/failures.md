@@ -222,7 +222,12 @@ The row is met, but the replay got slower. The controller replay of the converte
 against 2.3 before. With an ideal 5.4 pF capacitor in place of the kit's MIM (a trial, not kept) a replay of one fire
 in two at tt took 321 s against 485 s with the MIM, so most of the cost is the MIM model's 55 mohm series node. Without
 a capacitor the rail fell to 1.03 V at tt, and the replay of the converter's slice stopped on
-'timestep too small' at the clock input buffer, both with the 40 um header and with an 80 um one.
+'timestep too small' at the clock input buffer, both with the 40 um header and with an 80 um one. We also tried a
+gate capacitor in place of the MIM. A thin-oxide sg13_lv_nmos of about 5 pF (80 by 5 um) ran the converter's slice at
+tt in 2.77 CPU-minutes with the rail at least 1.146 V, but it leaks about 1.3 uA from the rail at ff_hot, which the
+header bench showed as a lower on-current. A thick-oxide sg13_hv_nmos of the same value (240 by 5 um) stopped the
+converter bench's replay at tt on 'timestep too small' at the same clock input buffer. The MIM stays until the
+replay's time is settled.
 
 ## Controller over its budget
 
