@@ -217,6 +217,7 @@ schematic with cell_s3 extracted, except the header's own figures, which come fr
 | Controller at ss_cold, one fire in two on two segments | 7.68 uW, core rail at least 1.025 V at 1.08 V | controller_power.py --only regulation --corner ss_cold |
 | Converter at tt | VOUT 0.596 V, efficiency 66.1%, ripple 15.0 mV, gate stress 1.063 | converter bench |
 | Wake at tt | 1.384 us to within 3%, READY at 2.975 us (1.33 and 2.93 us before) | wake bench |
+| No-load quiescent current at tt | 5.49 uA, controller 3.62 uW | quiescent bench |
 
 The row is met, but the replay got slower. The controller replay of the converter bench at tt took 6.67 CPU-minutes
 against 2.3 before. With an ideal 5.4 pF capacitor in place of the kit's MIM (a trial, not kept) a replay of one fire
