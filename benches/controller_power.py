@@ -483,6 +483,8 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     lines += list(conditions)
     lines += [
         ".options method=gear reltol=1e-3",
+        # KLU, because the core's decoupling MIM (with the kit's series node) makes the replay factor often
+        ".options klu",
         ".control",
         "pre_osdi " + " ".join(str(path) for path in OSDI),
         "set num_threads=1",

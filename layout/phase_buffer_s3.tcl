@@ -21,7 +21,7 @@ cluster sg13_lv_nmos VSS {
     {xbon_n1 0.3 0.13 BON ONBL VSS}
     {xbon_n2 0.3 0.13 BON BOOSTB VSS}}
 
-route {VSS VIN ONB ON ONBL BON} {P ONB ON ONBL BOOSTB} {VIN VSS}
+route {VSS ONBL VIN ONB ON BON} {P ONB ON BOOSTB ONBL} {VIN VSS} {ONBL}
 ports {VIN VSS P BOOSTB ONB ON ONBL BON} {VIN VSS}
 
 select top cell

@@ -1,0 +1,23 @@
+# stackcap_core through the stock OpenROAD flow for ihp-sg13g2
+
+export DESIGN_NAME = stackcap_core
+export DESIGN_NICKNAME = stackcap
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(STACKCAP_ROOT)/rtl/stackcap_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(STACKCAP_ROOT)/flow/constraint.sdc
+
+# slow and fast Liberty, timed together
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.65
+
+# The kit's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Decap cells go in only before detailed routing, so the fill after it is plain.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

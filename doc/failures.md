@@ -353,3 +353,13 @@ unchanged. In the wake at ff_hot the figure went to 70.8 mV with only S1 changed
 35.7 mV with S3 changed too (cell_s3 redrawn, DRC and LVS clean). The converter at ff_hot gave 59.83% efficiency and
 5.7 mV, as before. The largest gate voltage over the wake rose from 1.078 to 1.081 VIN.
 
+## ONBL kicked above VIN in the drawn S3 phase buffer
+
+With phase_buffer_s3 extracted into the converter at tt, the largest gate voltage rose from 1.063 to 1.098 VIN, at
+Mbottom of S3's bottom-switch driver. Its gate ONBL overshot to 1.285 V when ON rose, because the first layout ran the
+ON and ONBL tracks side by side (3.9 fF between them against 2.5 fF from ONBL to VSS) and ONBL is held high only by
+a 0.8 um PMOS. The schematic had 3 fF of wire load on ONBL, which hid this. ONBL now runs next to VSS below the row
+and next to the quiet BOOSTB above it, 1.2 um from its neighbours, which took the coupling to ON down to 1.6 fF, and
+the converter at tt is back at 1.0625 VIN (`signoff sim signoff/stackcap.toml converter --corner tt`). The drawn
+blocks' wiring also raised the gate-drive loss at tt from 17.6 to 19.5 uW.
+
