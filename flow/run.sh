@@ -26,13 +26,13 @@ results="$work/results/ihp-sg13g2/stackcap/base"
 logs="$work/logs/ihp-sg13g2/stackcap/base"
 STACKCAP_ROOT="$root" STACKCAP_RESULTS="$results" FLOW_HOME="$flow_home" \
   openroad -exit "$root/flow/sta.tcl" > "$work/sta.log" 2>&1 || { tail -n 20 "$work/sta.log" >&2; exit 1; }
-grep -E '^(flow\.|# )' "$work/sta.log"
+grep -E '^(setup_slack_ns|hold_slack_ns|# )' "$work/sta.log"
 
 python3 - "$logs" <<'PYTHON'
 import json, sys
 route = json.load(open(f"{sys.argv[1]}/5_2_route.json"))
 final = json.load(open(f"{sys.argv[1]}/6_report.json"))
-print(f"flow.route_violations = {route['detailedroute__route__drc_errors']}")
-print(f"flow.area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
-print(f"flow.die_area_um2 = {final['finish__design__die__area']:.1f}")
+print(f"route_violations = {route['detailedroute__route__drc_errors']}")
+print(f"area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
+print(f"die_area_um2 = {final['finish__design__die__area']:.1f}")
 PYTHON

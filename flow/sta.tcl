@@ -33,8 +33,8 @@ proc worst {corner delay} {
 
 set setup [expr {min([worst slow max], [worst fast max])}]
 set hold [expr {min([worst slow min], [worst fast min])}]
-puts "flow.setup_slack_ns = [format %.3f $setup]"
-puts "flow.hold_slack_ns = [format %.3f $hold]"
+puts "setup_slack_ns = [format %.3f $setup]"
+puts "hold_slack_ns = [format %.3f $hold]"
 foreach corner {slow fast} {
     puts "# $corner: setup [format %.3f [worst $corner max]] ns, hold [format %.3f [worst $corner min]] ns"
 }
