@@ -353,6 +353,10 @@ unchanged. In the wake at ff_hot the figure went to 70.8 mV with only S1 changed
 35.7 mV with S3 changed too (cell_s3 redrawn, DRC and LVS clean). The converter at ff_hot gave 59.83% efficiency and
 5.7 mV, as before. The largest gate voltage over the wake rose from 1.078 to 1.081 VIN.
 
+The S3 change was reverted. The CI run of that commit gave the S3 pair 464.75 ohm at ss_cold, over its 450 ohm row,
+because the slower lift leaves S3's gates lower early in each phase when the drive is weakest. S3 keeps 0.6 um, so
+the wake at ff_hot stays at about 70.8 mV over VIN and the row stays open.
+
 ## ONBL kicked above VIN in the drawn S3 phase buffer
 
 With phase_buffer_s3 extracted into the converter at tt, the largest gate voltage rose from 1.063 to 1.098 VIN, at
