@@ -13,8 +13,9 @@ read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 # Worst slack over every endpoint but the D pins of the clock-gate latches
-# Those latches are transparent while clk is high and borrow time, so OpenSTA gives their D pins no slack of their
-# own. The borrowed path goes on to the clock-gating check at the gate's output, which is timed as an endpoint.
+# Those latches are transparent while clk is high and borrow time, so OpenSTA gives their D pins a slack of 0 while
+# the borrow is within its limit. The borrowed path goes on to the clock-gating check at the gate's output, which is
+# timed as an endpoint. A negative slack at a latch D pin, a borrow past its limit, still counts.
 proc worst {corner delay} {
     set worst 1e9
     set count 0
@@ -23,7 +24,7 @@ proc worst {corner delay} {
     foreach line [split $report "\n"] {
         if {[regexp {^(\S+)\s+\((\S+)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)} $line -> pin cell required actual slack]} {
             incr count
-            if {[string match sg13g2_dl* $cell] && [string match */D $pin] && $delay eq "max"} continue
+            if {[string match sg13g2_dl* $cell] && [string match */D $pin] && $delay eq "max" && $slack >= 0} continue
             set worst [expr {min($worst, $slack)}]
         }
     }
@@ -31,10 +32,14 @@ proc worst {corner delay} {
     return $worst
 }
 
-set setup [expr {min([worst slow max], [worst fast max])}]
-set hold [expr {min([worst slow min], [worst fast min])}]
+set corners [dict create]
+foreach corner {slow fast} {
+    dict set corners $corner [list [worst $corner max] [worst $corner min]]
+}
+set setup [expr {min([lindex [dict get $corners slow] 0], [lindex [dict get $corners fast] 0])}]
+set hold [expr {min([lindex [dict get $corners slow] 1], [lindex [dict get $corners fast] 1])}]
 puts "setup_slack_ns = [format %.3f $setup]"
 puts "hold_slack_ns = [format %.3f $hold]"
-foreach corner {slow fast} {
-    puts "# $corner: setup [format %.3f [worst $corner max]] ns, hold [format %.3f [worst $corner min]] ns"
+dict for {corner slacks} $corners {
+    puts "# $corner: setup [format %.3f [lindex $slacks 0]] ns, hold [format %.3f [lindex $slacks 1]] ns"
 }
