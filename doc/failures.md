@@ -367,3 +367,8 @@ and next to the quiet BOOSTB above it, 1.2 um from its neighbours, which took th
 the converter at tt is back at 1.0625 VIN (`signoff sim signoff/stackcap.toml converter --corner tt`). The drawn
 blocks' wiring also raised the gate-drive loss at tt from 17.6 to 19.5 uW.
 
+
+S3's lift devices then went to 0.45 um, between the two. The S3 pair passes its row at every corner (434 ohm at
+ss_cold, 320 ohm at tt and 287 ohm at ff_hot, `signoff run signoff/stackcap_s3.toml`, cell_s3 redrawn, DRC and LVS
+clean). The wake gives 30.8 mV over VIN at ff_hot and 43.4 mV at ss_cold, with the lowest n+ node at -0.292 V at
+ss_cold (`signoff sim signoff/stackcap.toml wake` at each corner). The converter at ff_hot stays at 59.998%.
