@@ -27,6 +27,7 @@ xsbot N gbot V2 VSS sg13_lv_nmos w=11u l=0.13u ng=2
 xdtop VIN VSS P1 ON1 ONB1 gtop supply_drive cdw=11.8u
 
 * bootstrap drivers, 300 fF against about 55 fF of gate, top plate and their drawn wiring
+* Lift devices at 0.45 um keep S3's first boost within VIN + 50 mV at ff_hot; 0.3 um took the pair over 450 ohm at ss_cold.
 xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u
 xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u
 xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u

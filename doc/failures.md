@@ -354,8 +354,8 @@ unchanged. In the wake at ff_hot the figure went to 70.8 mV with only S1 changed
 5.7 mV, as before. The largest gate voltage over the wake rose from 1.078 to 1.081 VIN.
 
 The S3 change was reverted. The CI run of that commit gave the S3 pair 464.75 ohm at ss_cold, over its 450 ohm row,
-because the slower lift leaves S3's gates lower early in each phase when the drive is weakest. S3 keeps 0.6 um, so
-the wake at ff_hot stays at about 70.8 mV over VIN and the row stays open.
+because the slower lift leaves S3's gates lower early in each phase when the drive is weakest. S3 went back to 0.6 um, which left
+the wake at ff_hot at about 70.8 mV over VIN.
 
 ## ONBL kicked above VIN in the drawn S3 phase buffer
 
