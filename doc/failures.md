@@ -357,6 +357,11 @@ The S3 change was reverted. The CI run of that commit gave the S3 pair 464.75 oh
 because the slower lift leaves S3's gates lower early in each phase when the drive is weakest. S3 went back to 0.6 um, which left
 the wake at ff_hot at about 70.8 mV over VIN.
 
+S3's lift devices then went to 0.45 um, between the two. The S3 pair passes its row at every corner (434 ohm at
+ss_cold, 320 ohm at tt and 287 ohm at ff_hot, `signoff run signoff/stackcap_s3.toml`, cell_s3 redrawn, DRC and LVS
+clean). The wake gives 30.8 mV over VIN at ff_hot and 43.4 mV at ss_cold, with the lowest n+ node at -0.292 V at
+ss_cold (`signoff sim signoff/stackcap.toml wake` at each corner). The converter at ff_hot stays at 59.998%.
+
 ## ONBL kicked above VIN in the drawn S3 phase buffer
 
 With phase_buffer_s3 extracted into the converter at tt, the largest gate voltage rose from 1.063 to 1.098 VIN, at
@@ -366,9 +371,3 @@ a 0.8 um PMOS. The schematic had 3 fF of wire load on ONBL, which hid this. ONBL
 and next to the quiet BOOSTB above it, 1.2 um from its neighbours, which took the coupling to ON down to 1.6 fF, and
 the converter at tt is back at 1.0625 VIN (`signoff sim signoff/stackcap.toml converter --corner tt`). The drawn
 blocks' wiring also raised the gate-drive loss at tt from 17.6 to 19.5 uW.
-
-
-S3's lift devices then went to 0.45 um, between the two. The S3 pair passes its row at every corner (434 ohm at
-ss_cold, 320 ohm at tt and 287 ohm at ff_hot, `signoff run signoff/stackcap_s3.toml`, cell_s3 redrawn, DRC and LVS
-clean). The wake gives 30.8 mV over VIN at ff_hot and 43.4 mV at ss_cold, with the lowest n+ node at -0.292 V at
-ss_cold (`signoff sim signoff/stackcap.toml wake` at each corner). The converter at ff_hot stays at 59.998%.

@@ -83,8 +83,8 @@ at the rails.
 Three blocks are drawn in Magic from the kit's device generators: cell_s3 (layout/cell_s3.tcl), the non-overlap
 generator (layout/nonoverlap.tcl) and the S3 phase buffer (layout/phase_buffer_s3.tcl). `make layout` writes their
 GDS into build/layout, and `signoff run signoff/stackcap_s3.toml` checks DRC and LVS on all three and runs the S3
-pair bench on their extracted netlists. The whole-converter configuration (signoff/stackcap.toml) still takes only
-cell_s3 from its layout.
+pair bench on their extracted netlists. The whole-converter configuration (signoff/stackcap.toml) takes all three
+from their layouts.
 
 | Cell | Area | Extracted wiring capacitance | Devices |
 |---|---|---|---|
@@ -124,20 +124,16 @@ The dead time grows with that wiring. The non-overlap bench (benches/nonoverlap.
 | Netlist of nonoverlap | tt | ss_cold | ff_hot | 20 mismatch samples |
 |---|---|---|---|---|
 | Schematic with its former wire loads, before drawing | 2.24 to 2.34 ns | 3.13 to 3.31 ns | 1.75 to 1.84 ns | 3.39 ns longest, 1.71 ns shortest |
-| Schematic without wire loads, as stackcap.toml has it now | 2.06 to 2.14 ns | 2.90 to 3.06 ns | 1.59 to 1.70 ns | 3.14 ns longest, 1.55 ns shortest |
-| Extracted layout | 2.59 to 2.74 ns | 3.74 to 3.93 ns | 2.00 to 2.13 ns | **4.06 ns** longest (5 samples over 4 ns), 1.93 ns shortest |
+| Schematic without wire loads | 2.06 to 2.14 ns | 2.90 to 3.06 ns | 1.59 to 1.70 ns | 3.14 ns longest, 1.55 ns shortest |
+| Extracted layout, load devices at 2 um | 2.59 to 2.74 ns | 3.74 to 3.93 ns | 2.00 to 2.13 ns | **4.06 ns** longest (5 samples over 4 ns), 1.93 ns shortest |
+| Extracted layout, load devices at 1.7 um (now) | 2.36 to 2.48 ns | 3.38 to 3.57 ns | 1.79 to 1.92 ns | 3.69 ns longest, 1.75 ns shortest |
 
 The first line is a `signoff sim` run at tt and the CI run at the other two corners. The other lines are `signoff
-sim` runs of stackcap.toml's nonoverlap bench, the last one in a copy of stackcap.toml that gives nonoverlap its
-layout, kept outside the project. The mismatch samples are taken at ss_cold for the longest and ff_hot for the
-shortest dead time, as the rows do. With its layout the generator would miss the mismatch row at ss_cold, so the
-layout stays out of the whole-converter runs for now (doc/failures.md).
-
-The whole converter still simulates both blocks from their schematics, now without wire loads. The converter bench
-(`signoff sim signoff/stackcap.toml converter`) moved little against the CI figures in the README. At tt the
-efficiency is 65.55% (65.4% in CI), the ripple 14.96 mV and the largest gate voltage 1.065 VIN. At ff_hot the
-efficiency is 59.90% (59.8% in CI), still short of 60%, the ripple 20.72 mV and the largest gate voltage 1.057 VIN.
+sim` runs of stackcap.toml's nonoverlap bench, the last one before the load devices xcm and xcd were cut from 2 um
+to 1.7 um. The mismatch samples are taken at ss_cold for the longest and ff_hot for the shortest dead time, as the
+rows do. The whole converter runs on the last line's netlist (doc/failures.md keeps the steps).
 
 The S3 pair's output resistance moves little. With cell_s3 extracted and the other two blocks from their
 schematics it was 319.1 ohm at tt, 410.8 ohm at ss_cold and 286.8 ohm at ff_hot. With all three extracted it is
-319.7, 420.4 and 287.0 ohm, against the 450 ohm row. ss_cold is also where the extracted dead time grew most.
+319.7, 420.4 and 287.0 ohm, against the 450 ohm row. ss_cold is also where the extracted dead time grew most. With
+S3's lift devices at 0.45 um (doc/failures.md) it is 320, 434 and 287 ohm (`signoff run signoff/stackcap_s3.toml`).
