@@ -8,8 +8,9 @@ export TMPDIR := /tmp
 PDK_ROOT ?= /opt/pdk
 
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
+MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
-.PHONY: all rtl synth unit logic converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
+.PHONY: all rtl synth unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
 all: converter $(BUILD)/plots/converter_tt.png
 
@@ -25,6 +26,11 @@ $(BUILD)/ctrl/stackcap_core.v: rtl/stackcap_ctrl.sv flow/synth.tcl
 
 logic: rtl
 	bash tb/run.sh
+
+# real-number model of the macro with its scenario bench
+model: $(BUILD)/model/model.vvp
+$(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
+	python3 benches/model_sim.py --build $(BUILD)/model
 
 # benches, one corner at a time while designing
 converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout

@@ -1,76 +1,42 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench for stackcap_ctrl around a discrete-time plant
+// Self-checking bench for stackcap_ctrl around the real-number model of the macro
 module ctrl_tb;
 
   localparam real PERIOD = 50.0;
-  localparam real VIN    = 1.2;
-  localparam real VREF   = 0.6;
-  localparam real COUT   = 1e-9;
-
-  // Plant settings
-  // A toggle of one segment moves VOUT a fraction of the way to its no-load
-  // level, which gives about 10 mV at 0.6 V for the nominal power train. The
-  // precharge PMOS is a current source from VIN.
-  real segment_fraction;
-  real load_current;
-  real precharge_current;
-  real vout;
 
   logic clk_source = 1'b0;
   logic en = 1'b0;
-  logic below = 1'b0;
-  logic gate_latched;
+  logic below;
   logic clk;
+  real  vout;
 
   logic [3:0] phase;
   logic run, run1, run2, run3, hold3, boost12, boost3, precharge, clock_on, ready;
 
   int failures = 0;
   int edges = 0;
-  int fires = 0;
 
   stackcap_ctrl dut (.*);
+
+  stackcap_clock_input clock_input (.clk(clk_source), .en, .clock_on, .gated(clk));
+
+  // The model runs with its typical parameters unless a case below sets one
+  stackcap_model model (.clk, .phase, .run, .run3, .precharge, .clock_on, .below, .vout);
 
 `include "power_cycle.svh"
 
   always #(PERIOD / 2) clk_source = ~clk_source;
 
-  // Input clock gate of the macro
-  // An unknown clock_on is taken as open, which is the power-up case that needs
-  // the clock. With clock_on low every register is already at rest.
-  always_latch
-    if (!clk_source) gate_latched = (clock_on !== 1'b0) | en;
-
-  assign clk = clk_source & gate_latched;
-
   always @(negedge clk) edges++;
 
-  // Plant
-  logic [3:0] last_phase = 4'd0;
-
-  always @(negedge clk_source) begin
-    vout = vout - load_current * PERIOD * 1e-9 / COUT;
-    if (precharge) vout = vout + precharge_current * PERIOD * 1e-9 / COUT;
-    if (vout > VIN) vout = VIN;
-    #1;
-    if (run3) begin
-      for (int i = 0; i < 4; i++)
-        if (phase[i] != last_phase[i]) vout = vout + segment_fraction * (VIN * 5.0 / 8.0 - vout);
-      if (phase != last_phase) fires++;
-    end
-    last_phase = phase;
-  end
-
-  always @(posedge clk_source) #5 below = (vout < VREF);
-
   // Checks
-  task automatic check(input bit condition, input string message);
+  function automatic void check(input bit condition, input string message);
     if (!condition) begin
       failures++;
       $display("FAIL at %0t ns: %s", $time, message);
     end
-  endtask
+  endfunction
 
   task automatic wait_edges(input int count);
     repeat (count) @(negedge clk_source);
@@ -225,32 +191,66 @@ module ctrl_tb;
     $display("%s: %0d precharge fires, READY after %0d S3 fires", name, precharge_fires, s3_fires);
   endtask
 
+  // Segment count from the model's parameters
+  // A fire of n segments lifts VOUT by n seg_g (seg_vnl - v_fire) / cload, and a
+  // current load I takes I T / cload a clock, so n segments fire on a share
+  // I T / (n seg_g (seg_vnl - v_fire)) of the clocks. The fire lands half a clock
+  // after a decision below VREF, which puts v_fire about one clock's droop below
+  // VREF. A window of 16 decisions drops a segment after 5 fires or fewer and adds
+  // one after 13 or more, and a window holds about a fire more or less than the
+  // mean. We therefore take a mean of 5.5 or less as a drop, 12.5 or more as an
+  // add and 7 to 11 as a hold (either bound is void at one or four segments). A
+  // mean in between cannot be predicted and fails.
+  function automatic real fire_share(input int count, input real current);
+    real droop;
+    droop = current * PERIOD * 1e-9 / model.cload;
+    return current * PERIOD * 1e-9 / (count * model.seg_g * (model.seg_vnl - (model.vref - droop)));
+  endfunction
+
+  function automatic int settled_segments(input string name, input int start, input real current);
+    int count;
+    real fires;
+    count = start;
+    forever begin
+      fires = 16.0 * fire_share(count, current);
+      if (count > 1 && fires <= 5.5) count--;
+      else if (count < 4 && fires >= 12.5) count++;
+      else begin
+        check((count == 1 || fires >= 7.0) && (count == 4 || fires <= 11.0),
+              $sformatf("%s: %.2f fires a window at %0d segments is too close to a threshold", name, fires, count));
+        return count;
+      end
+    end
+  endfunction
+
   // Run in regulation and count changes of the segment count
+  // The mean and ripple come from the model's exact integral and extremes of VOUT.
   task automatic regulate_and_check(input string name, input int clocks, input int expected_segments);
-    int changes, last_segments, start_fires;
-    real vmin, vmax, vsum;
+    int changes, last_segments;
+    longint start_fires;
+    real start_integral, start_time, mean, ripple;
     changes = 0;
-    vmin = 10.0;
-    vmax = -10.0;
-    vsum = 0.0;
     last_segments = segments();
-    start_fires = fires;
+    model.clear_extremes();
+    start_integral = model.vout_integral;
+    start_time = $realtime * 1e-9;
+    start_fires = model.fire_count;
     repeat (clocks) begin
       @(negedge clk_source);
       #3;
       if (segments() != last_segments) changes++;
       last_segments = segments();
-      vmin = (vout < vmin) ? vout : vmin;
-      vmax = (vout > vmax) ? vout : vmax;
-      vsum += vout;
       check(ready && run3 && boost12 && !hold3 && !precharge, $sformatf("%s: left regulation", name));
     end
+    model.update();
+    mean = (model.vout_integral - start_integral) / ($realtime * 1e-9 - start_time);
+    ripple = (model.vout_max - model.vout_min) * 1e3;
     $display("%s: segments %0d, changes %0d, fire density %.2f, vout mean %.4f V, ripple %.1f mV",
-             name, segments(), changes, real'(fires - start_fires) / clocks, vsum / clocks,
-             (vmax - vmin) * 1e3);
+             name, segments(), changes, real'(model.fire_count - start_fires) / clocks, mean, ripple);
     check(segments() == expected_segments, $sformatf("%s: settled at %0d segments, expected %0d", name, segments(), expected_segments));
     check(changes == 0, $sformatf("%s: segment count changed %0d times in steady load", name, changes));
-    check(vsum / clocks > 0.59 && vsum / clocks < 0.62, $sformatf("%s: output mean %.4f V out of range", name, vsum / clocks));
+    // within 0.6 V +- 3%, and no more than 10 mV low
+    check(mean > 0.59 && mean < 0.618, $sformatf("%s: output mean %.4f V out of range", name, mean));
   endtask
 
   // Drop EN and check power-down
@@ -324,7 +324,23 @@ module ctrl_tb;
     check(!ready, $sformatf("%s: a low pulse of three clocks was ignored", name));
   endtask
 
+  task automatic set_precharge(input real scale);
+    model.update();
+    model.pre_i0 = 1.1e-3 * scale;
+    model.pre_i1 = 0.9e-3 * scale;
+  endtask
+
+  // Supply change in power-down
+  // The no-load level scales with VIN from its typical 0.745 V at 1.2 V.
+  task automatic set_supply(input real level);
+    model.update();
+    model.vin = level;
+    model.seg_vnl = 0.745 * level / 1.2;
+  endtask
+
   initial begin
+    int expected;
+
     if ($test$plusargs("vcd")) begin
       $dumpfile("build/ctrl/ctrl_tb.vcd");
       $dumpvars(0, ctrl_tb.dut);
@@ -332,21 +348,22 @@ module ctrl_tb;
 
     aligned_starts = 0;
     direct_starts = 0;
-    segment_fraction = 0.0625;
-    load_current = 200e-6;
-    precharge_current = 1e-3;
-    vout = 0.0;
+    model.set_load(200e-6, 0.0);
+    model.set_vout(0.0);
 
     // Power-up with EN low
     wait_edges(6);
     check(!run && !clock_on && !ready && !precharge, "power-up with EN low must end in power-down");
 
     // Nominal wake at 200 uA from a discharged output
+    // One segment fires on about 9.4 of 16 clocks and two on 4.7, so the count
+    // falls from four to one.
     wake_and_check("wake 200uA");
-    regulate_and_check("regulate 200uA", 1600, 2);
+    expected = settled_segments("200uA", 4, 200e-6);
+    regulate_and_check("regulate 200uA", 1600, expected);
 
     glitch_low_in_regulation("glitch low");
-    regulate_and_check("after glitches", 320, 2);
+    regulate_and_check("after glitches", 320, expected);
 
     long_low_pulse("long low pulse");
     wait_edges(120);
@@ -355,47 +372,77 @@ module ctrl_tb;
     power_down_and_check("power-down");
     glitch_high_in_power_down("glitch high");
 
-    // Re-wake with the output still charged, light load, one segment
-    load_current = 20e-6;
+    // Re-wake with the output still charged, light load
+    // One segment fires on about one clock in 16
+    model.set_load(20e-6, 0.0);
     wake_and_check("re-wake 20uA");
-    regulate_and_check("regulate 20uA", 1600, 1);
+    regulate_and_check("regulate 20uA", 1600, settled_segments("20uA", 4, 20e-6));
     power_down_and_check("power-down 20uA");
 
     // Slow precharge, so the precharge ends on either phase
     for (int k = 0; k < 4; k++) begin
-      load_current = 200e-6;
-      precharge_current = 0.45e-3 + k * 0.02e-3;
-      vout = 0.0;
+      model.set_load(200e-6, 0.0);
+      model.set_vout(0.0);
+      set_precharge(0.42 + k * 0.02);
       wake_and_check($sformatf("slow precharge %0d", k));
-      regulate_and_check($sformatf("regulate after slow precharge %0d", k), 320, 2);
+      regulate_and_check($sformatf("regulate after slow precharge %0d", k), 320, expected);
       power_down_and_check($sformatf("power-down after slow precharge %0d", k));
     end
-    precharge_current = 1e-3;
+    set_precharge(1.0);
 
     // Weak power train, four segments needed
-    load_current = 200e-6;
-    segment_fraction = 0.019;
-    vout = 0.0;
+    // At 23 pF a fire of four segments lifts VOUT by 14 mV, so they fire on about
+    // 11 of 16 clocks, and three would need 15.
+    model.set_load(200e-6, 0.0);
+    model.seg_g = 23e-12;
+    model.set_vout(0.0);
     wake_and_check("wake weak");
-    regulate_and_check("regulate weak", 1600, 4);
+    regulate_and_check("regulate weak", 1600, settled_segments("weak", 4, 200e-6));
 
-    // Load step within regulation
-    load_current = 20e-6;
-    segment_fraction = 0.0625;
+    // Load steps within regulation, from four segments down to one and back
+    model.set_load(20e-6, 0.0);
+    model.seg_g = 110e-12;
     wait_edges(400);
-    regulate_and_check("step to 20uA", 800, 1);
-    load_current = 200e-6;
+    regulate_and_check("step to 20uA", 800, settled_segments("step to 20uA", 4, 20e-6));
+    model.set_load(200e-6, 0.0);
     wait_edges(400);
-    regulate_and_check("step to 200uA", 800, 2);
+    regulate_and_check("step to 200uA", 800, settled_segments("step to 200uA", 1, 200e-6));
+
+    // Light load, one fire in about 160 clocks
+    model.set_load(2e-6, 0.0);
+    wait_edges(400);
+    regulate_and_check("step to 2uA", 1600, settled_segments("step to 2uA", 1, 2e-6));
     power_down_and_check("power-down after steps");
 
     check(aligned_starts > 0 && direct_starts > 0,
           $sformatf("S3 started %0d times after an extra fire and %0d times directly; both must occur",
                     aligned_starts, direct_starts));
 
+    // Low supply
+    // At 1.08 V one segment lifts VOUT by only 8.9 mV against 10 mV of load a
+    // clock, so 200 uA needs two, which fire on about 9 of 16 clocks.
+    set_supply(1.08);
+    model.set_load(20e-6, 0.0);
+    wake_and_check("wake 1.08V 20uA");
+    regulate_and_check("regulate 1.08V 20uA", 800, settled_segments("1.08V 20uA", 4, 20e-6));
+    model.set_load(200e-6, 0.0);
+    wait_edges(400);
+    regulate_and_check("regulate 1.08V 200uA", 1600, settled_segments("1.08V 200uA", segments(), 200e-6));
+    power_down_and_check("power-down 1.08V");
+
+    // High supply
+    // At 1.32 V one segment lifts VOUT by 25 mV, so it carries 200 uA on about 6 of
+    // 16 clocks, and the count falls to one.
+    set_supply(1.32);
+    wake_and_check("wake 1.32V 200uA");
+    wait_edges(200);
+    regulate_and_check("regulate 1.32V 200uA", 1600, settled_segments("1.32V 200uA", 4, 200e-6));
+    power_down_and_check("power-down 1.32V");
+    set_supply(1.2);
+
     // Start from unknown states
     en = 1'b1;
-    vout = 0.5;
+    model.set_vout(0.5);
     force dut.core.state = 3'bx;
     force dut.core.fire_count = 4'bx;
     force dut.core.phase = 4'bx;
@@ -407,7 +454,7 @@ module ctrl_tb;
     check(run, "from an unknown state with EN high the controller did not wake");
     wait_edges(400);
     check(ready, "from an unknown state with EN high READY did not rise");
-    regulate_and_check("regulate after unknown start", 320, 2);
+    regulate_and_check("regulate after unknown start", 320, expected);
 
     en = 1'b0;
     force dut.core.state = 3'bx;

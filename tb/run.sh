@@ -6,7 +6,8 @@ root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 build="$root/build/ctrl"
 mkdir -p "$build"
 
-iverilog -g2012 -I "$root/tb" -o "$build/ctrl_tb.vvp" "$root/rtl/stackcap_ctrl.sv" "$root/tb/ctrl_tb.sv"
+iverilog -g2012 -I "$root/tb" -o "$build/ctrl_tb.vvp" "$root/rtl/stackcap_ctrl.sv" \
+  "$root/model/stackcap_model.sv" "$root/model/stackcap_macro.sv" "$root/tb/ctrl_tb.sv"
 iverilog -g2012 -I "$root/tb" -o "$build/reset_tb.vvp" "$root/rtl/stackcap_ctrl.sv" "$root/tb/reset_tb.sv"
 
 # Each bench runs from the root, because ctrl_tb writes its optional VCD there.

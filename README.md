@@ -122,7 +122,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
-| `make logic` | the controller's testbench and reset test in Icarus Verilog |
+| `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
+| `make model` | builds the real-number model's scenario bench into build/model |
+| `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake or sweep), parameters and settings as name=value |
 | `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
 | `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
 
@@ -151,6 +153,7 @@ ERROR in either configuration.
 | layout/ | the Magic scripts of the drawn blocks, their row helpers and the script that plots a layout |
 | benches/ | ngspice decks, `run.py` with `measure.py` for the whole-converter benches, the controller replay and the crossings |
 | rtl/ | the controller and its co-simulation wrapper |
+| model/ | the real-number model of the macro, the macro around it and its scenario bench |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |
 | flow/ | synthesis of the controller |
 | signoff/ | the two configurations, the locked limits and the pending list |
