@@ -504,20 +504,27 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     return "\n".join(line for line in lines if line is not None) + "\n"
 
 
-def simulate(folder, text, wanted):
-    """Runs a deck in its folder and returns the measures named in wanted."""
+def simulate(folder, text, wanted, stem="controller", transient_start=False):
+    """Runs a deck in its folder as stem.sp and returns the measures named in wanted.
+
+    With transient_start, a run whose operating point failed every stepping and came from ngspice's transient start
+    instead is accepted, and found["transient_start"] says so."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "controller.sp").write_text(text)
-    with open(folder / "controller.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "controller.sp"], cwd=folder, stdout=output,
+    (folder / f"{stem}.sp").write_text(text)
+    with open(folder / f"{stem}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / "controller.log").read_text(errors="replace")
+    log = (folder / f"{stem}.log").read_text(errors="replace")
     # gmin stepping may fail on the way to an operating point that source stepping then finds
+    tolerated = r"(?i)gmin stepping failed"
+    started = re.search(r"(?im)^Note: Transient op finished successfully", log) is not None
+    if transient_start and started:
+        tolerated = r"(?i)(gmin|source) stepping failed"
     trouble = [line for line in re.findall(r"(?im)^.*(?:error|timestep too small|aborted|failed).*$", log)
-               if not re.search(r"(?i)gmin stepping failed", line)]
+               if not re.search(tolerated, line)]
     if process.returncode or trouble:
         raise PowerError(f"ngspice failed in {folder} ({process.returncode}): {trouble[:3]}")
     found = {}
@@ -527,6 +534,7 @@ def simulate(folder, text, wanted):
             raise PowerError(f"ngspice printed no {name} in {folder}")
         found[name] = float(match[1])
     found["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    found["transient_start"] = started
     return found
 
 
@@ -655,10 +663,12 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     return details["controller_w"] + details["inputs_w"], details
 
 
-def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=1e-6):
+def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=1e-6, transient_start=False):
     """Supply power of the controller at rest in power-down, in watts, with the clock stopped low, and its details.
 
-    The run starts with the core's header off and its reset held, which is where the power gate leaves it."""
+    The run starts with the core's header off and its reset held, which is where the power gate leaves it. At ss_cold
+    every stepping to the operating point failed, and transient_start accepts ngspice's transient start there: the
+    core is unpowered and its reset held, so six clocks and the settle time put it at rest wherever it starts."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     period = 50e-9
@@ -672,10 +682,11 @@ def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=
     subckt, ports = netlist_subckt(netlist)
     text = deck(subckt, ports, header, vdd, stimulus, stop, (stop - measure, stop), ["clock_on"],
                 gate_conditions(False, vdd))
-    found = simulate(folder, text, ["i_ctrl", "rail_mean", "probe_min"])
+    found = simulate(folder, text, ["i_ctrl", "rail_mean", "probe_min"], transient_start=transient_start)
     if found["probe_min"] > vdd / 2:
         raise PowerError("clock_on was still high in power-down")
-    details = {"rail_v": found["rail_mean"], "cpu_seconds": found["cpu_seconds"]}
+    details = {"rail_v": found["rail_mean"], "cpu_seconds": found["cpu_seconds"],
+               "transient_start": found["transient_start"]}
     return -found["i_ctrl"] * vdd, details
 
 

@@ -90,34 +90,38 @@ def segment_devices(netlist_text):
     return measure.flatten(netlist_text, "segment", "xtop.xseg0", segment_ports(0))
 
 
-def start_levels(netlist_text, vdd):
-    """Initial node voltages of a regulated start, for every segment.
+def segment_levels(netlist_text, vin, vout, prefix, ports):
+    """Initial node voltages of one segment at phase 0, under its instance path prefix.
 
     A kit MIM capacitor has a 55 mohm resistor in front of its capacitance, so the capacitor's own inner node
     (instance.1) needs the level of its first plate too, or it starts empty whatever the plates say."""
+    wanted = {f"{prefix}.{node}": volts for node, volts in flying_levels(vin, vout).items()}
+    known = {node for device in measure.flatten(netlist_text, "segment", prefix, ports) for node in device[2:6]}
+    plates = measure.flatten(netlist_text, "segment", prefix, ports, ("cap_cmim",), 2)
+    known |= {node for plate in plates for node in plate[2:4]}
+    # An extracted cell is flat, so a driver's node xbmidn.top is its net xbmidn_top.
+    for node in [node for node in wanted if node not in known]:
+        cell = measure.CELL.match(node)
+        flat = f"{cell[1]}.{node[len(cell[1]) + 1:].replace('.', '_')}" if cell else node
+        if flat in known:
+            wanted[flat] = wanted.pop(node)
+    missing = sorted(set(wanted) - known)
+    if missing:
+        fail(f"the regulated start names nodes that the netlist lacks: {missing[:4]}")
+    levels = dict(wanted)
+    for path, _, plus, minus, _ in plates:
+        if plus in wanted:
+            levels[f"{path}.1"] = wanted[plus]
+        elif plus == ports["vin"]:
+            levels[f"{path}.1"] = vin
+    return levels
+
+
+def start_levels(netlist_text, vdd):
+    """Initial node voltages of a regulated start, for every segment."""
     levels = {}
     for segment in range(4):
-        prefix = f"xtop.xseg{segment}"
-        wanted = {f"{prefix}.{node}": volts for node, volts in flying_levels(vdd, 0.6).items()}
-        known = {node for device in measure.flatten(netlist_text, "segment", prefix, segment_ports(segment))
-                 for node in device[2:6]}
-        plates = measure.flatten(netlist_text, "segment", prefix, segment_ports(segment), ("cap_cmim",), 2)
-        known |= {node for plate in plates for node in plate[2:4]}
-        # An extracted cell is flat, so a driver's node xbmidn.top is its net xbmidn_top.
-        for node in [node for node in wanted if node not in known]:
-            cell = measure.CELL.match(node)
-            flat = f"{cell[1]}.{node[len(cell[1]) + 1:].replace('.', '_')}" if cell else node
-            if flat in known:
-                wanted[flat] = wanted.pop(node)
-        missing = sorted(set(wanted) - known)
-        if missing:
-            fail(f"the regulated start names nodes that the netlist lacks: {missing[:4]}")
-        levels.update(wanted)
-        for path, _, plus, minus, _ in plates:
-            if plus in wanted:
-                levels[f"{path}.1"] = wanted[plus]
-            elif plus == "vin":
-                levels[f"{path}.1"] = vdd
+        levels.update(segment_levels(netlist_text, vdd, 0.6, f"xtop.xseg{segment}", segment_ports(segment)))
     return levels
 
 
