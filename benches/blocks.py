@@ -136,8 +136,8 @@ def segment_instance(index, nodes, phase_input, vdd, netlist_text, vout):
 # runs
 
 def segment_run(header, netlist, vdd, folder, netlist_text):
-    """Output level, input and output charge per toggle, and the spread of the output charge per period, at the two
-    output levels.
+    """Output level, input and output charge per toggle, and the spread of the output charge per toggle from period
+    to period, at the two output levels.
 
     Both levels are copies in one deck, since they share every edge and so every timepoint. VOUT is held by a
     source through 1 ohm onto the load capacitor, because a bare source stopped the run on 'timestep too small'."""
@@ -161,16 +161,17 @@ def segment_run(header, netlist, vdd, folder, netlist_text):
     measured = int(np.floor(t[-1] / PHASE_PERIOD + 1e-6)) - SETTLE_PERIODS
     if measured not in (MEASURE_PERIODS, LONGER_MEASURE_PERIODS):
         raise BlockError(f"the segment run ended after {t[-1] * 1e9:.1f} ns, inside its window")
-    t1 = t0 + measured * PHASE_PERIOD
+    # The run's last timepoint can fall a rounding error short of its stop time.
+    edges = t0 + PHASE_PERIOD * np.arange(measured + 1)
+    edges[-1] = t1 = min(edges[-1], t[-1])
     points = []
     for index in range(2):
         supply, output = -measure.vector(waves, f"i(vsupply{index})"), measure.vector(waves, f"i(vout{index})")
-        periods = np.array([measure.integral(t, output, t0 + k * PHASE_PERIOD, t0 + (k + 1) * PHASE_PERIOD)
-                            for k in range(measured)])
+        periods = np.array([measure.integral(t, output, begin, end) for begin, end in zip(edges[:-1], edges[1:])])
         points.append({"vout": measure.mean(t, measure.vector(waves, f"vout{index}"), t0, t1),
                        "q_in": measure.integral(t, supply, t0, t1) / (2 * measured),
                        "q_out": measure.integral(t, output, t0, t1) / (2 * measured),
-                       "spread": np.ptp(periods) / abs(np.mean(periods)), "periods": measured})
+                       "spread": np.ptp(periods) / 2, "periods": measured})
     return points, cpu
 
 
@@ -193,9 +194,9 @@ def segment_analysis():
 def segment_figures(points):
     """seg_vnl and seg_g from the output charge, seg_ratio and seg_qpar from the input charge, at two levels."""
     low, high = points
-    if not low["q_out"] > high["q_out"] > 0:
+    if not (low["q_out"] > high["q_out"] and low["q_out"] > 0):
         raise BlockError(f"output charge {low['q_out']:.4g} C at {low['vout']:.3f} V and {high['q_out']:.4g} C at "
-                         f"{high['vout']:.3f} V; a segment must give less at the higher level, and some at both")
+                         f"{high['vout']:.3f} V; a segment must give some at the lower level and less at the higher")
     g = (low["q_out"] - high["q_out"]) / (high["vout"] - low["vout"])
     ratio = (low["q_in"] - high["q_in"]) / (low["q_out"] - high["q_out"])
     return {"seg_vnl": low["vout"] + low["q_out"] / g, "seg_g": g, "seg_ratio": ratio,
@@ -351,7 +352,7 @@ def block_runs(header, netlist, vdd, folder):
     if missing:
         raise BlockError(f"no figure for {missing}")
     notes = [f"segment at {point['vout']:.4f} V: {point['q_out'] * 1e12:.4f} pC out and {point['q_in'] * 1e12:.4f} pC "
-             f"in per toggle, spread of {point['spread']:.1e} over the {point['periods']} periods measured"
+             f"in per toggle, over {point['periods']} periods within {point['spread'] * 1e12:.4f} pC of each other"
              for point in points]
     notes += [f"segment {name}: {first * 1e9:.3f} nA then {second * 1e9:.3f} nA over the two halves of the window"
               for name, (_, first, second) in results["leak"].items()]

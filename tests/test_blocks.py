@@ -30,7 +30,13 @@ def test_segment_figures_recover_a_linear_segment():
     assert figures["seg_qpar"] == pytest.approx(qpar)
 
 
-@pytest.mark.parametrize("charges", [(5e-12, 6e-12), (5e-12, -1e-12)])
+def test_segment_figures_take_a_no_load_level_below_the_higher_level():
+    figures = blocks.segment_figures([point(0.55, 3e-12, 3e-12), point(0.65, -1e-12, 1e-12)])
+    assert figures["seg_vnl"] == pytest.approx(0.625)
+    assert figures["seg_g"] == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("charges", [(5e-12, 6e-12), (-1e-12, -2e-12)])
 def test_segment_figures_refuse_a_segment_that_gives_more_higher_or_none(charges):
     with pytest.raises(blocks.BlockError):
         blocks.segment_figures([point(0.55, charges[0], 4e-12), point(0.65, charges[1], 4e-12)])
