@@ -79,11 +79,12 @@ def plusargs(values, known, kind):
     return [f"+{name}={float(value):.17g}" for name, value in values.items()]
 
 
-def run(vvp, parameters, scenario, **settings):
+def run(vvp, parameters, scenario, trace=None, **settings):
     """Runs one scenario (regulate, step or wake) and returns the figures it printed.
 
     parameters are the model's, settings the bench's. Regulate and wake get a 3 kohm load when the parameters
-    give none, and step sets its own loads (step_low, step_high)."""
+    give none, and step sets its own loads (step_low, step_high). With trace, the bench writes VOUT and the
+    segment count at four samples a clock into that file while it samples (step and wake)."""
     if scenario not in FIGURES:
         raise ModelError(f"unknown scenario {scenario!r}")
     parameters = dict(parameters)
@@ -92,6 +93,8 @@ def run(vvp, parameters, scenario, **settings):
     command = ["vvp", "-n", str(vvp), f"+scenario={scenario}"]
     command += plusargs(parameters, PARAMETERS, "parameters")
     command += plusargs(settings, SETTINGS, "settings")
+    if trace is not None:
+        command.append(f"+trace={trace}")
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         output = (result.stdout + result.stderr).strip().splitlines()

@@ -314,6 +314,29 @@ def replay(waves, t0, t1, vdd, folder, segments=None):
     return power
 
 
+def agreement(efficiency, vdd, folder):
+    """The real-number model at this corner, on block runs made here, against this run's efficiency."""
+    # model imports blocks, which imports this module
+    import blocks
+    import model
+    import model_sim
+
+    try:
+        parameters = model.corner_parameters(folder, vdd)
+        vvp = model_sim.build(folder / "model")
+        full = model_sim.run(vvp, {**parameters, "load_resistance": LOAD_OHM}, "regulate")
+        light = model_sim.run(vvp, {**parameters, "load_current": 20e-6, "load_resistance": 0.0}, "regulate")
+    except (blocks.BlockError, model_sim.ModelError, controller_power.PowerError, measure.MeasureError) as error:
+        fail(f"model: {error}")
+    print(f"efficiency_model = {full['efficiency']:.3f}")
+    print(f"efficiency_error_pp = {abs(efficiency - full['efficiency']):.3f}")
+    print(f"efficiency_20u = {light['efficiency']:.3f}")
+    print(f"# model at {LOAD_OHM:g} ohm: VOUT {full['vout_mean']:.4f} V, {full['segments']:.0f} segment(s) firing on "
+          f"{full['fire_density']:.3f} of clocks; at 20 uA: {light['segments']:.0f} on {light['fire_density']:.3f}")
+    split = ", ".join(f"{key[6:-3]} {light[key]:.2f} uW" for key in sorted(light) if key.startswith("power_"))
+    print(f"# model input at 20 uA: {split}")
+
+
 def report(name, setting, vdd, devices, folder):
     waves = measure.read_raw(folder / "run.raw")
 
@@ -337,7 +360,9 @@ def report(name, setting, vdd, devices, folder):
         mean_aux, mean_vin = measure.mean(t, iaux, t0, t1), measure.mean(t, vin, t0, t1)
         print(f"iout_ua = {mean_iout * 1e6:.3f}")
         print(f"iin_ua = {mean_iin * 1e6:.3f}")
-        print(f"efficiency = {measure.efficiency(t, vin, iin, vout, iout, t0, t1, power):.3f}")
+        efficiency = measure.efficiency(t, vin, iin, vout, iout, t0, t1, power)
+        print(f"efficiency = {efficiency:.3f}")
+        agreement(efficiency, vdd, folder)
         split = measure.losses(mean_vin, mean_iin - mean_aux, mean_aux, measure.mean(t, vout, t0, t1), mean_iout)
         for key, value in split.items():
             print(f"loss_{key}_uw = {value * 1e6:.3f}")

@@ -74,10 +74,23 @@ module model_bench;
   int   trace_length = 0;
   logic recording = 1'b0;
 
+  // VOUT and the segment count at every sample, for plots, with +trace=FILE
+  string trace_file;
+  int    trace_handle = 0;
+
+  initial
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace_handle = $fopen(trace_file, "w");
+      if (trace_handle == 0) $fatal(1, "can't write %s", trace_file);
+      $fdisplay(trace_handle, "time_us vout segments");
+    end
+
   always begin
     #(PERIOD / SAMPLES_PER_CLOCK);
     if (sampling) begin
       macro.model.update();
+      if (trace_handle != 0)
+        $fdisplay(trace_handle, "%.4f %.6f %0d", $realtime * 1e-3, macro.model.vout, segments());
       if (samples >= MEAN_SAMPLES)
         running_mean = (macro.model.vout_integral - integral_ring[samples % MEAN_SAMPLES]) / (16.0 * PERIOD * 1e-9);
       integral_ring[samples % MEAN_SAMPLES] = macro.model.vout_integral;
@@ -277,6 +290,7 @@ module model_bench;
     else if (scenario == "wake") wake_only();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("clocks = %0d", clocks);
+    if (trace_handle != 0) $fclose(trace_handle);
     $finish;
   end
 

@@ -123,6 +123,7 @@ module stackcap_core (
   logic       counting, counting_next;
   logic [3:1] active, active_next;
   logic [1:0] stable_count, stable_count_next;
+  logic [1:0] settle_blocks, settle_blocks_next;
   logic       run_next, run2_next, run3_next, hold3_next, boost12_next, boost3_next;
   logic       precharge_next, ready_next, clock_on_next;
   logic [3:0] decision_count;
@@ -238,6 +239,18 @@ module stackcap_core (
     end
   end
 
+  // SETTLE time-out
+  // Near the load where one more segment halves the share of fires, the count
+  // can cycle between two values in windows of 4 (one segment near 100 uA at
+  // ss_cold fires on about 9 clocks in 10, two on fewer than 2 in 4), so it
+  // never holds for two windows. SETTLE therefore also ends after its fourth
+  // 16-decision block, and REGULATE's wider hysteresis settles the count.
+  always_comb begin
+    settle_blocks_next = 2'd0;
+    if (state == SETTLE)
+      settle_blocks_next = settle_blocks + {1'b0, window_end && last_window && settle_blocks != 2'd3};
+  end
+
   // State machine
   // PRECHARGE ends on the first decision above VREF. S3 starts only at an edge
   // after which every phase is 0, because its pair has been held in that
@@ -266,7 +279,7 @@ module stackcap_core (
       SETTLE: begin
         // sequence_count tallies the unboosted S3 fires from here on
         sequence_count_next = sequence_count + {2'd0, s3_fire && !boost3};
-        if (window_end && last_window && stable_count_next == 2'd2
+        if (window_end && last_window && (stable_count_next == 2'd2 || settle_blocks == 2'd3)
             && (boost3 || sequence_count != 3'd0 || s3_fire))
           state_next = REGULATE;
       end
@@ -349,6 +362,7 @@ module stackcap_core (
       counting       <= 1'b0;
       active         <= 3'b111;
       stable_count   <= 2'd0;
+      settle_blocks  <= 2'd0;
       run            <= 1'b0;
       run2           <= 1'b0;
       run3           <= 1'b0;
@@ -366,6 +380,7 @@ module stackcap_core (
       counting       <= counting_next;
       active         <= active_next;
       stable_count   <= stable_count_next;
+      settle_blocks  <= settle_blocks_next;
       run            <= run_next;
       run2           <= run2_next;
       run3           <= run3_next;

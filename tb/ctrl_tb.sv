@@ -430,6 +430,17 @@ module ctrl_tb;
     regulate_and_check("regulate 1.08V 200uA", 1600, settled_segments("1.08V 200uA", segments(), 200e-6));
     power_down_and_check("power-down 1.08V");
 
+    // Low supply near the load where one segment fires on about 14 of 16 clocks
+    // and two on about 7. In SETTLE's windows of 4 the count can then cycle
+    // between one and two, depending on how the fires fall into the windows,
+    // so READY must come from SETTLE's time-out. Each load wakes from 0 V.
+    for (int load = 136; load <= 152; load += 2) begin
+      model.set_load(load * 1e-6, 0.0);
+      model.set_vout(0.0);
+      wake_and_check($sformatf("wake 1.08V %0duA", load));
+      power_down_and_check($sformatf("power-down 1.08V %0duA", load));
+    end
+
     // High supply
     // At 1.32 V one segment lifts VOUT by 25 mV, so it carries 200 uA on about 6 of
     // 16 clocks, and the count falls to one.

@@ -371,3 +371,19 @@ a 0.8 um PMOS. The schematic had 3 fF of wire load on ONBL, which hid this. ONBL
 and next to the quiet BOOSTB above it, 1.2 um from its neighbours, which took the coupling to ON down to 1.6 fF, and
 the converter at tt is back at 1.0625 VIN (`signoff sim signoff/stackcap.toml converter --corner tt`). The drawn
 blocks' wiring also raised the gate-drive loss at tt from 17.6 to 19.5 uW.
+
+## Segment count cycling in SETTLE, found by the model
+
+The first sweeps of the real-number model on the ss_cold block parameters (`python3 benches/model_sim.py regulate`
+with the block figures of one `blocks` run at ss_cold) never raised READY at 98 and 100 uA. SETTLE added a segment
+on 4 fires in a window of 4 and dropped one on a single fire. Near 100 uA at ss_cold one segment fires on about 9
+clocks in 10 and two on fewer than 2 in 4, so the count went back and forth between one and two and never held for
+the two windows that READY waits for. The controller bench around the model shows the same with its own typical
+parameters at 1.08 V, where a wake at 138 or 150 uA left READY low for 600 clocks. Which loads are hit depends on how
+the fires fall into the windows, so the band is narrow and moves.
+
+SETTLE now also ends after its fourth 16-decision block (about 3.2 us), whether or not the count has held. REGULATE's
+windows of 16 then settle the count, since their thresholds (more than 12, fewer than 6 fires) leave room after a
+count halves or doubles the share of fires. The controller bench wakes at 1.08 V at every 2 uA from 136 to 152 uA
+and passes, and the same bench on the former controller misses READY at 138 and 150 uA. A model sweep every 4 uA from
+2 to 218 uA at each corner's block parameters raised READY everywhere.
