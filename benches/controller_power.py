@@ -45,6 +45,8 @@ SETTLE_WINDOWS = {
 class PowerError(Exception):
     """A netlist, stimulus or simulation that can't give the controller's power."""
 
+    cpu_seconds = 0.0
+
 
 # Netlist mapping
 
@@ -504,11 +506,32 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     return "\n".join(line for line in lines if line is not None) + "\n"
 
 
+# Relative tolerance of the retry after 'timestep too small'. The converter's own replay at ss_cold stopped so at a
+# clock edge of the kit buffer that drives clk (0.14 us into the slice) and ran through at 3e-4, which costs about
+# half as much time again, so only a run that stopped is repeated.
+RETRY_RELTOL = "3e-4"
+
+
 def simulate(folder, text, wanted, stem="controller", transient_start=False):
     """Runs a deck in its folder as stem.sp and returns the measures named in wanted.
 
     With transient_start, a run whose operating point failed every stepping and came from ngspice's transient start
-    instead is accepted, and found["transient_start"] says so."""
+    instead is accepted, and found["transient_start"] says so. A run that stops on 'timestep too small' is run once
+    more at RETRY_RELTOL, and found["cpu_seconds"] holds both runs."""
+    try:
+        return _simulate(folder, text, wanted, stem, transient_start)
+    except PowerError as error:
+        tighter = text.replace(".options method=gear reltol=1e-3\n", f".options method=gear reltol={RETRY_RELTOL}\n")
+        if "timestep too small" not in str(error).lower() or tighter == text:
+            raise
+        spent = error.cpu_seconds
+    found = _simulate(folder, tighter, wanted, stem, transient_start)
+    found["cpu_seconds"] += spent
+    found["retried"] = True
+    return found
+
+
+def _simulate(folder, text, wanted, stem, transient_start):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{stem}.sp").write_text(text)
@@ -526,8 +549,10 @@ def simulate(folder, text, wanted, stem="controller", transient_start=False):
     trouble = [line for line in re.findall(r"(?im)^.*(?:error|timestep too small|aborted|failed).*$", log)
                if not re.search(tolerated, line)]
     if process.returncode or trouble:
-        raise PowerError(f"ngspice failed in {folder} ({process.returncode}): {trouble[:3]}")
-    found = {}
+        error = PowerError(f"ngspice failed in {folder} ({process.returncode}): {trouble[:3]}")
+        error.cpu_seconds = usage.ru_utime + usage.ru_stime
+        raise error
+    found = {"retried": False}
     for name in wanted:
         match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
         if not match:
@@ -653,6 +678,7 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
     inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
     details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
+               "retried": found["retried"],
                "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
                "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"]}
     if enable_high:

@@ -311,6 +311,8 @@ def replay(waves, t0, t1, vdd, folder, segments=None):
     print(f"controller_uw = {power * 1e6:.3f}")
     print(f"controller_rail_min = {details['rail_min_v']:.4f}")
     print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
+    if details["retried"]:
+        print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}")
     return power
 
 

@@ -238,3 +238,33 @@ def test_initial_conditions_set_master_and_slave():
     assert ".ic v(xctrl.x2.net5)=1.2" in lines
     assert ".ic v(xctrl.x2.net4)=1.2" in lines
     assert ".ic v(xctrl.x2.net6)=0" in lines
+
+
+def test_a_stopped_replay_runs_again_at_the_tighter_tolerance(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(folder, text, wanted, stem, transient_start):
+        seen.append(text)
+        if len(seen) == 1:
+            error = power.PowerError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small']")
+            error.cpu_seconds = 7.0
+            raise error
+        return {"i_ctrl": -1e-6, "cpu_seconds": 5.0, "retried": False}
+
+    monkeypatch.setattr(power, "_simulate", fake)
+    found = power.simulate(tmp_path, "x\n.options method=gear reltol=1e-3\n.end\n", ["i_ctrl"])
+    assert seen[1] == "x\n.options method=gear reltol=3e-4\n.end\n"
+    assert found["retried"] and found["cpu_seconds"] == 12.0
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(folder, text, wanted, stem, transient_start):
+        calls.append(text)
+        raise power.PowerError("ngspice failed: ['Error: no such vector']")
+
+    monkeypatch.setattr(power, "_simulate", fake)
+    with pytest.raises(power.PowerError):
+        power.simulate(tmp_path, ".options method=gear reltol=1e-3\n", ["i_ctrl"])
+    assert len(calls) == 1
