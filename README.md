@@ -42,58 +42,80 @@ dead time they give are in [doc/sizing.md](doc/sizing.md#drawn-blocks).
 
 ![cell_s3 layout](doc/cell_s3_layout.png)
 
+The real-number model (model/stackcap_model.sv) stands for the analog macro in the chip's simulations, and
+model/stackcap_macro.sv puts it together with the controller's RTL. At every rising clock edge its comparator
+compares VOUT with VREF, and every toggle of a running segment moves seg_g (seg_vnl - VOUT) of charge onto the
+output capacitor, drawing seg_ratio of that charge from VIN plus a parasitic charge seg_qpar of its own. The
+comparator and clock path, and the controller, cost a charge or an energy per clock and per fire, and leakage flows
+all the time. Its parameters come from block runs at the same corner in the same bench (benches/blocks.py): one
+segment toggled at full rate into VOUT held at 0.55 and 0.65 V, the clock path and comparator, the precharge PMOS,
+and the controller's netlist replayed on transistors. The controller's testbench runs around it.
+
 ## Results
 
-Every figure below is a transistor simulation through `signoff`, with the blocks from their schematics and cell_s3
-from its extracted layout (capacitance only), and the controller co-simulated from its RTL. Where a row includes the
-controller, its power comes from the synthesized netlist replayed on the kit's standard-cell transistors over 16
-clocks of the same run's own clock, EN and comparator decision (converter and quiescent benches), or from its static
-power-down state at ff_hot and 85 C (powerdown bench), in both cases with the core drawing from VIN through its
-header. The runs are the CI run of `signoff run` (CI), or the
-`signoff sim` runs of the same benches on the same cells (sim), as the last column says. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C, slow MOS, worst resistors, best capacitors) and ff_hot (1.32 V, 85 C).
+The [datasheet](doc/datasheet.md) gives the macro's characteristics and curves. Every figure below comes from the CI
+run of commit 2474c16 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
+pair). "Transistors" is the whole converter in ngspice with cell_s3, the non-overlap generator and the S3 phase
+buffer from their extracted layouts (capacitance only), the other blocks from their schematics, and the controller
+co-simulated from its RTL. Where a row includes the controller, its power comes from the synthesized netlist
+replayed on the kit's standard-cell transistors over 16 clocks of the same run's own clock, EN and comparator
+decision (converter and quiescent benches), or from its static power-down state at ff_hot and 85 C (powerdown
+bench), in both cases with the core drawing from VIN through its header. "Model" is the real-number model
+(model/stackcap_model.sv) with the real controller RTL, on parameters from block runs made in the same bench at the
+same corner (benches/blocks.py). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow MOS, worst
+resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 
-| Figure | Specification | tt | ss_cold | ff_hot | Run |
+| Figure | Specification | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|
-| Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.596 V | 0.599 V | 0.600 V | converter, CI |
-| Efficiency at 200 uA, controller included | at least 60% | 65.4% | 68.4% | **59.8%** | converter, CI |
-| Output ripple at 200 uA into 1 nF | at most 40 mV | 15.0 mV | 20.8 mV | 20.8 mV | converter, CI |
-| Share of clocks that fire (segments active) | at most 0.9 | 0.71 (1) | 0.37 (4) | 0.43 (1) | converter, CI |
-| Wake to within 3% (16-clock mean of VOUT) | at most 5 us | 1.33 us | 1.64 us | 1.94 us | wake, CI |
-| READY after EN | | 2.93 us | 2.93 us | 3.03 us | wake, CI |
-| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.063** | **1.073** | **1.055** | converter, CI |
-| The same over a wake from a discharged macro | at most 1.0 | **1.088** | **1.089** | **1.078** | wake, CI |
-| Largest VDS over VIN (own row) | at most 50 mV | 11 mV | 36 mV | 6 mV | converter, CI |
-| The same over a wake (own row) | at most 50 mV | 34 mV | 38 mV | **97 mV** | wake, CI |
-| Lowest n+ node (own row) | at least -0.3 V | -0.228 V | -0.268 V | -0.174 V | converter, CI |
-| The same over a wake (own row) | at least -0.3 V | -0.252 V | -0.285 V | -0.183 V | wake, CI |
-| Largest gate voltage of the logic over VIN (printed) | | 1.081 | 1.085 | 1.092 | converter, CI |
-| Smallest on-state VGS of a floating switch | | 0.91 V | 0.60 V | 1.01 V | converter, CI |
-| Controller power in regulation | 5 uW budget at tt | 11.3 uW | 7.9 uW | 14.6 uW | converter, CI |
-| No-load quiescent current | at most 10 uA at tt | 5.99 uA | | | quiescent, CI |
-| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.80 uA | powerdown, sim |
-| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | | 7.4 mV worst, 0.4 mV best | | comparator, CI |
-| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 2.06 to 2.14 ns | 2.90 to 3.06 ns | 1.59 to 1.70 ns | nonoverlap, sim |
-| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | | longest 3.14 ns | shortest 1.55 ns | nonoverlap, sim |
-| Comparator decision at 1 mV (own row) | at most 15 ns | | 4.34 ns | | comparator, CI |
-| S3 pair output resistance at full rate, three drawn blocks extracted | at most 450 ohm | 320 ohm | 420 ohm | 287 ohm | s3_pair (stackcap_s3), `signoff run` outside CI |
+| Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | transistors |
+| Efficiency at 200 uA, controller included | at least 60% | 66.6% | 65.2% | **59.93%** | transistors |
+| Efficiency at 200 uA | | 66.8% | 64.6% | 59.8% | model |
+| Model against transistors, efficiency at 200 uA | at most 3 points | 0.18 | 0.64 | 0.13 | both |
+| Efficiency at 20 uA | 55% stretch at tt | 48.5% | 48.0% | 37.3% | model |
+| Output ripple at 200 uA into 1 nF | at most 40 mV | 25.0 mV | 15.0 mV | 20.8 mV | transistors |
+| Share of clocks that fire (segments active) | | 0.39 (4) | 0.71 (1) | 0.43 (1) | transistors |
+| Wake to within 3% (16-clock mean of VOUT) | at most 5 us | 1.68 us | 1.38 us | 1.94 us | transistors |
+| READY after EN | | 2.18 us | 2.98 us | 3.08 us | transistors |
+| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.075** | **1.063** | **1.064** | transistors |
+| The same over a wake from a discharged macro | at most 1.0 | **1.085** | **1.091** | **1.078** | transistors |
+| Largest VDS over VIN (own row) | at most 50 mV | 42 mV | 18 mV | 6 mV | transistors |
+| The same over a wake (own row) | at most 50 mV | 43 mV | 23 mV | 31 mV | transistors |
+| Lowest n+ node (own row) | at least -0.3 V | -0.267 V | -0.227 V | -0.175 V | transistors |
+| The same over a wake (own row) | at least -0.3 V | -0.292 V | -0.263 V | -0.190 V | transistors |
+| Largest gate voltage of the logic over VIN (printed) | | 1.143 | 1.053 | 1.053 | transistors |
+| Smallest on-state VGS of a floating switch | | 0.55 V | 0.87 V | 1.00 V | transistors |
+| Controller power in regulation | 5 uW budget at tt | 7.4 uW | **9.6 uW** | 12.5 uW | transistors |
+| No-load quiescent current | at most 10 uA at tt | | 5.53 uA | | transistors |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.79 uA | transistors |
+| Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | 7.4 mV worst, 0.4 mV best | | | transistors |
+| Comparator decision at 1 mV (own row) | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | transistors |
+| Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | transistors |
+| Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | longest 3.69 ns | | shortest 1.75 ns | transistors |
+| Model's output mean at 200 uA (own row) | 0.57 to 0.63 V | 0.597 V | 0.597 V | 0.602 V | model |
+| Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 66.8% | | | model |
+| S3 pair output resistance at full rate | at most 450 ohm | 434 ohm | 320 ohm | 287 ohm | transistors, stackcap_s3 |
+| Controller bench failures and unknown outputs at reset | 0 | | 0 and 0 | | RTL around the model |
+| Controller flow: setup and hold slack, routing violations | no negative slack, 0 | | 5.49 ns, 0.06 ns, 0 | | OpenROAD flow |
 
-Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts, as is
-every part of the specification that is not built yet. Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio
-itself, and the converter bench prints the rest of its losses (gate drive 15.9 uW, comparator and clock 5.1 uW,
-controller 14.6 uW). The gate stress is set by the bootstrap drivers' turn-off, where the kicked node K lags the top
-plate as it falls by about VIN, so every driver sits a few percent above VIN (doc/failures.md keeps the attempts).
-The dead times are those of the non-overlap schematic without the wire loads it lost when it was drawn, and the
-converter figures were run before that change (doc/sizing.md gives both).
+Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts. Efficiency
+at ff_hot is capped at 72.7% by the 5:8 ratio itself, and the converter bench prints the rest of its losses there
+(ratio and switches 45.2 uW, gate drive 17.4 uW, comparator and clock 5.3 uW, controller 12.5 uW). The gate stress
+is set by the bootstrap drivers' turn-off, where the kicked node K lags the top plate as it falls, so every driver
+sits a few percent above VIN (doc/failures.md keeps the attempts). The model's efficiency at 20 uA and tt is 7 points
+short of the 55% stretch goal, because the comparator and clock path (3.1 uW) and the controller (5.1 uW) run at
+20 MHz whatever the load and take a third of the 25.3 uW input. A slower clock for both at light load is the next
+mode to add. The planted faults are each caught in that run: the comparator's input pair (offset 30.1 mV), the S2
+bootstrap capacitor at a tenth of its size (the model's efficiency at 200 uA and ss_cold falls to 48.8%), the EN
+qualification (117 bench failures) and a unit capacitor left off cell_s3's top plate (LVS).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
 
-The converter bench at tt (sim run, same cells) starts from a regulated state with one segment and runs 3.25 us. The
+The converter bench at tt (transistors, CI run of 2474c16) starts from a regulated state with one segment and runs 3.25 us. The
 efficiency window is 2.5 us between rising fires of the same phase after 0.45 us.
 
 ![Wake at tt](doc/wake_tt.png)
 
-The wake bench at tt (sim run) starts with every capacitor at 0 V and raises EN at 0.3 us. S1 and S2 build V1 and
+The wake bench at tt (transistors, CI run of 2474c16) starts with every capacitor at 0 V and raises EN at 0.3 us. S1 and S2 build V1 and
 V2 on all four segments while S3 is held and the precharge follows the comparator, S3 starts once VOUT is above
 VREF, and the count falls to one segment before READY.
 
@@ -127,6 +149,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake or sweep), parameters and settings as name=value |
 | `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
 | `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
+| `python3 doc/plot_datasheet.py build/signoff/stackcap doc` | the datasheet's efficiency and load-step plots from a `signoff run` (or a `signoff sim --out` folder) |
+| `python3 doc/plot_converter.py RUN.raw OUT.png` | VOUT, the phases and READY from a converter or wake run's waveform |
 
 CI runs `.ci/run`, which installs what it uses (make, GNU time, NumPy, Matplotlib, pytest), checks that the tools are
 present (signoff, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout), runs `make test`, prints
@@ -151,19 +175,22 @@ ERROR in either configuration.
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
 | layout/ | the Magic scripts of the drawn blocks, their row helpers and the script that plots a layout |
-| benches/ | ngspice decks, `run.py` with `measure.py` for the whole-converter benches, the controller replay and the crossings |
+| benches/ | ngspice decks, `run.py` with `measure.py` for the whole-converter benches, `blocks.py` and `model.py` for the block runs and the model bench, `model_sim.py` that runs the model, the controller replay and the crossings |
 | rtl/ | the controller and its co-simulation wrapper |
 | model/ | the real-number model of the macro, the macro around it and its scenario bench |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |
 | flow/ | synthesis of the controller |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | sizing, design review, design failures, crossings, plots |
+| doc/ | datasheet, sizing, design review, design failures, crossings, plots and the scripts that make them |
 | tests/ | tests of the measurement code, test inputs and planted faults |
 
 ## Simulation time
 
 A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
 models. The converter run starts from a regulated state and runs 3.25 us, and the wake run stops 1.5 us after READY.
-In the last CI run the converter took 17.4 CPU-minutes at tt, 20.3 at ss_cold and 15.7 at ff_hot, each including
-2.3 to 2.8 minutes of controller replay, and a wake run 17.8 to 19.2. The whole of CI took 23 minutes of wall time
-and 166.1 CPU-minutes on 8 cores, as .ci/run printed, which also lists the CPU time of every run.
+In the CI run of 2474c16 the converter took 10.0 CPU-minutes at tt, 13.5 at ss_cold and 9.4 at ff_hot, each
+including 1.7 to 4.0 minutes of controller replay (at ss_cold the replay stopped on 'timestep too small' and ran
+again at a tighter tolerance), and then 2.6 to 3.8 minutes of block runs for the model. A wake run took 12.8 to 16.1
+CPU-minutes, and the model bench about 3 at each corner, almost all of it block runs (the model itself runs in
+seconds). The whole of CI took 26 minutes of wall time and 166.8 CPU-minutes on 8 cores, as .ci/run printed, which
+also lists the CPU time of every run.

@@ -89,10 +89,10 @@ from their layouts.
 | Cell | Area | Extracted wiring capacitance | Devices |
 |---|---|---|---|
 | cell_s3 | 42,298 um^2 | 715 fF | 8 MIM units, 4 switches, 3 bootstrap drivers, top drive |
-| nonoverlap | 7,235 um^2 (148 x 49 um) | 364 fF | 70 MOS, the kit's standard cells of the schematic drawn as their transistors |
-| phase_buffer_s3 | 414 um^2 (23 x 18 um) | 41 fF | 10 MOS |
+| nonoverlap | 7,191 um^2 | 363 fF | 70 MOS, the kit's standard cells of the schematic drawn as their transistors |
+| phase_buffer_s3 | 463 um^2 | 40 fF | 10 MOS |
 
-Area and wiring are signoff's figures (area_um2, wiring_fF) from the stackcap_s3 run. The two small blocks share the
+Area and wiring are signoff's figures (area_um2, wiring_fF) from the stackcap_s3 run in the CI run of commit 2474c16. The two small blocks share the
 helpers in layout/row.tcl. Each is one row of PMOS and NMOS clusters over their tap strips. Every net has a Metal3
 track above the row for its gates and one below for its drains and sources, and a Metal4 jumper joins the two where
 a net has both. Supply stripes run straight into the tap strips, and the VIN and VSS tracks run the full width as

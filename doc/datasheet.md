@@ -1,0 +1,200 @@
+# stackcap datasheet
+
+stackcap is a hard-macro step-down converter for IHP SG13G2. It makes a regulated 0.6 V rail at up to 200 uA from a
+1.08 to 1.32 V input, from -20 to 85 C, for near-threshold logic that runs from a single 1.2 V cell supply. It needs
+no inductor and no external capacitor other than the load's own decoupling (about 1 nF). The power train is a fixed
+5:8 recursive switched-capacitor (RSC) chain of three 2:1 stages, and every floating switch is a thin-oxide NMOS
+whose gate is lifted by its own bootstrap capacitor. The switches therefore keep full drive at the slow, cold corner
+while no gate oxide sees more than about the input voltage.
+
+## Block diagram
+
+```
+        VIN ─┬──────────────────────────────────────────────────────────────┐
+             │   segment 0..3 (independent RSC, private V1 and V2)          │
+             │   ┌─────────┐    ┌─────────┐    ┌─────────┐                  │
+             ├──►│ S1 2:1  ├─V1►│ S2 2:1  ├─V2►│ S3 2:1  ├──────────────────┼──► VOUT
+             │   │ A and B │    │ A and B │  │ │ A and B │ top at VIN       │   (1 nF, load)
+             │   └────▲────┘    └────▲────┘  │ └────▲────┘                  │
+             │        │  bootstrap drivers   └ hold caps on V1, V2          │
+             │        └──────────────▲ p1 p2 (per segment) ─────┘           │
+   CLK ─► clock gate ─► non-overlap generators ◄── phase[3:0], hold3 ┐      │
+             │                                                       │      │
+   VREF ─►┬─ StrongARM comparator ─► below ──► controller (SV) ◄── EN │      │
+          └ decap        ▲ VOUT                   ├──► READY          │      │
+                         └── precharge PMOS ◄─────┘                   │      │
+```
+
+Each of the four segments is a complete RSC with private V1 (VIN/2) and V2 (VIN/4) rails. S3 stacks its flying
+capacitor between VIN and V2, so its no-load output is (VIN + V2)/2 = 5/8 VIN, 750 mV at 1.2 V. A StrongARM
+comparator compares VOUT with VREF at every rising edge of the 20 MHz clock, and on the falling edge the controller
+toggles the phase of every active segment if VOUT was below VREF. This is pulse-density modulation (PDM): the share
+of clocks that fire follows the load, and the controller adds or drops a segment when a window of 16 decisions has
+too many or too few fires.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.08 to 1.32 V, the only supply |
+| VSS | ground | |
+| VOUT | output | regulated 0.6 V, 0 to 200 uA |
+| VREF | input | 0.6 V reference, sampled by the comparator (about 38 pF of decoupling on chip) |
+| CLK | input | 20 MHz, VIN levels |
+| EN | input | high runs, low is power-down; must be low while VIN ramps |
+| READY | output | high once the output is regulated after EN |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -20 | 27 | 85 | C |
+| CLK frequency | | 20 | | MHz |
+| VREF | | 0.6 | | V |
+| Load current | 0 | | 200 | uA |
+| Load capacitance on VOUT for the 5 us wake | 1 | | about 5 | nF |
+
+## Operation
+
+### Wake
+
+EN is sampled on the falling clock edge and acted on at the third consecutive sample, so pulses shorter than two
+clocks are ignored in both directions. The controller's core then leaves reset, and the wake builds the rails stage
+by stage: S1 alone for 8 clocks, then S1 and S2 for 8 clocks, all unboosted, while S3 is held in one phase. A
+current-limited PMOS precharges VOUT (about 1.1 mA at tt, 0.8 mA at ss_cold) on every decision below VREF. S3 starts
+once a decision finds VOUT above VREF, with its first four toggles unboosted, and READY rises after the segment
+count has held for two windows of 4 decisions, or after 64 decisions if the count keeps moving, and the windows of
+16 decisions in regulation then settle it. The wake time grows with the load capacitance by about 0.8 us per nF at
+ss_cold, the time the precharge takes to lift it.
+
+### Regulation
+
+In regulation each fire of a segment moves a packet of charge from its S3 flying capacitors onto VOUT. The packet
+shrinks as VOUT approaches the no-load level 5/8 VIN, so one segment at full rate has an output resistance of a few
+hundred ohms and the controller runs more segments when the load or a low VIN needs them. The ripple is the packet
+over the load capacitance, about 15 to 25 mV into 1 nF at 200 uA. The output mean sits a few millivolts above VREF
+less the comparator's offset, because the comparator only asks for a fire once VOUT has fallen below VREF.
+
+The efficiency is bounded by the ratio: at most VOUT/(5/8 VIN), 80% at 1.2 V and 72.7% at 1.32 V. The rest of the
+loss is the gate drive and bottom-plate charge of each toggle, the comparator and clock path on every clock, and the
+controller. At light load the per-clock losses dominate, since the comparator and the controller run at 20 MHz
+whatever the load.
+
+### Power-down
+
+When EN has been low for three samples the controller stops the segments with every phase at 0, clears its
+registers, drops clock_on and so closes the clock gate at CLK. The controller's core then loses its supply through a
+thick-oxide header, and only the header's gate drive and a two-flop reset synchroniser stay on VIN. CLK may keep
+running. VOUT is left floating and discharges through the load.
+
+## Electrical characteristics
+
+Every figure comes from the CI run of commit 2474c16 (`signoff run signoff/stackcap.toml`) at the three corners: tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow MOS, flying capacitance at its low end) and ff_hot (1.32 V, 85 C, fast
+MOS, flying capacitance at its high end). "Transistors" means the whole converter in ngspice with cell_s3, the non-
+overlap generator and the S3 phase buffer from their extracted layouts (capacitance only), the other blocks from
+their schematics with estimated wire loads, and the controller co-simulated from its RTL. The controller's own power
+in those rows is its synthesized netlist replayed on the kit's standard-cell transistors over 16 clocks of the same
+run. "Model" means the real-number model on block runs made in the same bench at the same corner. Bold figures miss
+their limit and are listed under known limitations.
+
+| Parameter | Conditions | Limit | ss_cold | tt | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Output mean | 200 uA (3 kohm) into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | Transistors |
+| Efficiency, controller included | 200 uA | at least 60% | 66.6% | 65.2% | **59.93%** | Transistors |
+| Efficiency | 200 uA |  | 66.8% | 64.6% | 59.8% | Model |
+| Model against transistors | efficiency at 200 uA | at most 3 points | 0.18 | 0.64 | 0.13 | Both |
+| Output ripple, peak to peak | 200 uA into 1 nF | at most 40 mV | 25.0 mV | 15.0 mV | 20.8 mV | Transistors |
+| Share of clocks that fire (segments) | 200 uA |  | 0.39 (4) | 0.71 (1) | 0.43 (1) | Transistors |
+| Wake to within 3%, 16-clock mean | EN to VOUT, 1 nF and 3 kohm | at most 5 us | 1.68 us | 1.38 us | 1.94 us | Transistors |
+| READY after EN | 1 nF and 3 kohm |  | 2.18 us | 2.98 us | 3.08 us | Transistors |
+| Power-down input current | CLK running, no load | at most 2 uA at ff_hot |  |  | 1.79 uA | Transistors |
+| No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 5.53 uA |  | Transistors |
+| Controller power | 200 uA | 5 uW budget at tt | 7.4 uW | **9.6 uW** | 12.5 uW | Transistors |
+| Efficiency at 20 uA |  | 55% stretch at tt | 48.5% | **48.0%** | 37.3% | Model |
+| Largest gate voltage of a switch or driver, over VIN | regulation | at most 1.0 | **1.075** | **1.063** | **1.064** | Transistors |
+| The same over a wake from a discharged macro |  | at most 1.0 | **1.085** | **1.091** | **1.078** | Transistors |
+| Largest VDS over VIN | regulation / wake | at most 50 mV | 42 / 43 mV | 18 / 23 mV | 6 / 31 mV | Transistors |
+| Lowest n+ node | regulation / wake | at least -0.3 V | -0.267 / -0.292 V | -0.227 / -0.263 V | -0.175 / -0.190 V | Transistors |
+| Smallest on-state VGS of a floating switch | regulation |  | 0.55 V | 0.87 V | 1.00 V | Transistors |
+| Comparator offset | 20 mismatch samples | at most 12 mV at ss_cold | 0.4 to 7.4 mV |  |  | Transistors, comparator bench |
+| Comparator decision | 1 mV of overdrive | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | Transistors, comparator bench |
+| Non-overlap dead time | nominal | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | Transistors, extracted generator |
+| Load step 20 to 200 uA, dip below 0.6 V | 1 nF |  | 50.6 mV | 15.0 mV | 14.9 mV | Model |
+| Load step 200 to 20 uA, overshoot above 0.6 V | 1 nF |  | 16.4 mV | 13.1 mV | 22.1 mV | Model |
+| Recovery after the step up / down | 16-clock mean within 1%, count settled |  | 2.25 / 1.33 us | 0.25 / 0.28 us | 0.06 / 0.25 us | Model |
+| Wake to within 3% | 1 nF and 3 kohm |  | 1.75 us | 1.50 us | 2.29 us | Model |
+
+The comparator offset is the largest and smallest of 20 fixed-seed mismatch samples at ss_cold. The dead time is the
+shortest and longest over the three stage pairs, both edges and the hold state, and over 20 mismatch samples it
+stays within 1.75 ns (shortest, ff_hot) and 3.69 ns (longest, ss_cold).
+
+## Curves
+
+![Efficiency against load](efficiency_load.png)
+
+Efficiency against a constant-current load from the model at each corner, with the transistor figure at 200 uA (3
+kohm) beside it (the CI run of commit 2474c16, model and transistors). Below about 50 uA the comparator, the clock
+path and the controller dominate, because they run on every clock whatever the load. At 20 uA and tt the model gives
+48.0%, short of the 55% stretch goal by 7.0 points. There the input of 25.3 uW splits into 12.1 uW to the load, 2.8
+uW lost to the ratio and the switches, 2.2 uW of gate drive and bottom plates, 3.1 uW for the comparator and clock
+path and 5.1 uW for the controller. A slower clock for the comparator and the controller at light load would remove
+most of the per-clock share.
+
+![VOUT and phases at tt](converter_tt.png)
+
+The converter at tt from a regulated start with one segment (transistors, the CI run of commit 2474c16). Each rising
+and falling edge of a phase is one fire.
+
+![Wake at tt](wake_tt.png)
+
+A wake from a fully discharged macro into 1 nF and 3 kohm at tt (transistors, the CI run of commit 2474c16). EN
+rises at 0.3 us. S1 and S2 build the rails on all four segments while S3 is held and the precharge follows the
+comparator, S3 starts once VOUT is above VREF, and the count falls to one segment before READY.
+
+![Load step at tt](load_step.png)
+
+A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 2474c16). One segment carries
+both loads, so VOUT dips by 15 mV after the step up, one packet of charge, and the 16-clock mean is back within 1%
+after 0.25 us. At ss_cold the count moves from one segment to three and back, and the dip grows to 51 mV.
+
+![cell_s3 layout](cell_s3_layout.png)
+
+The drawn S3 cell: eight 5 pF MIM units in a regular array, the four switches each beside its bootstrap driver, and
+the top-switch drive (layout/cell_s3.tcl, drawn by `make layout`).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| cell_s3, 8 instances | 8 x 42,298 um^2 = 0.338 mm^2 | drawn cell |
+| cell_s1 and cell_s2, 4 instances each | about 0.254 mm^2 | estimate at the drawn cell's 5,287 um^2 for each 5 pF unit |
+| Non-overlap generator, 4 instances | 4 x 7,191 um^2 = 0.029 mm^2 | drawn cell |
+| Phase buffers, 24 instances | about 0.011 mm^2 | estimate at the drawn S3 buffer's 463 um^2 |
+| V1 and V2 hold capacitors, VREF decoupling | about 0.036 mm^2 | MIM area of the schematic |
+| Controller | 5,496 um^2 | placed and routed by the OpenROAD flow |
+| Comparator, clock gate, precharge PMOS | under 0.005 mm^2 | estimate |
+| Total | about 0.68 mm^2 | |
+
+The flying capacitors take most of the area: 112 units of 5 pF.
+
+## Known limitations
+
+The following stand on signoff/pending with their best figures and attempts.
+
+| Item | Best figure | What sets it |
+|---|---|---|
+| Efficiency at 200 uA, ff_hot | 59.93% against 60% | the 5:8 ratio caps it at 72.7% at 1.32 V, and 45.2 uW goes to the ratio and the switches, 17.4 uW to gate drive, 5.3 uW to the comparator and clock and 12.5 uW to the controller |
+| Largest gate voltage over VIN, regulation | 1.063 to 1.075 | the bootstrap drivers' turn-off, where the kicked node K lags the falling top plate |
+| Largest gate voltage over VIN, wake | 1.078 to 1.091 | the same turn-off |
+| Controller power at tt | 9.6 uW against a 5 uW budget | clocked logic that sees every clock |
+
+The controller's power (9.6 uW at 200 uA and tt, replayed on transistors) is twice its 5 uW budget. The decision
+counter, the two clock-gate latches and the EN synchroniser alone take about 3.8 uW.
+
+The model moves all the charge of a fire at the falling clock edge, while the transistors spread it over the phase.
+Its ripple at 200 uA is therefore wider than the transistors' (23.6 mV against 15.0 mV at tt), and its wake differs
+from the transistors' by a few hundred nanoseconds. Its efficiency is the figure it is held to.
+
+ngspice has no periodic noise analysis, so no output noise is given.
