@@ -23,6 +23,12 @@ EDGE = 100e-12
 # ngspice takes the print step as its largest time step, and the edges set their own
 STEP = 5e-9
 
+# Relative tolerance of every replay, and of the retry after 'timestep too small'. The converter's own replay at
+# ss_cold stopped so at a clock edge of the kit buffer that drives clk (0.14 us into the slice) and ran through at
+# 3e-4, which costs about half as much time again, so only a run that stopped is repeated.
+RELTOL = "1e-3"
+RETRY_RELTOL = "3e-4"
+
 # The regulated preamble
 # After EN is qualified the wake takes 25 clocks to PRECHARGE, whose first
 # decision is made above VREF, so the controller goes straight to SETTLE with
@@ -484,7 +490,7 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD:g}" for name in outputs]
     lines += list(conditions)
     lines += [
-        ".options method=gear reltol=1e-3",
+        f".options method=gear reltol={RELTOL}",
         # KLU, because the core's decoupling MIM (with the kit's series node) makes the replay factor often
         ".options klu",
         ".control",
@@ -506,12 +512,6 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     return "\n".join(line for line in lines if line is not None) + "\n"
 
 
-# Relative tolerance of the retry after 'timestep too small'. The converter's own replay at ss_cold stopped so at a
-# clock edge of the kit buffer that drives clk (0.14 us into the slice) and ran through at 3e-4, which costs about
-# half as much time again, so only a run that stopped is repeated.
-RETRY_RELTOL = "3e-4"
-
-
 def simulate(folder, text, wanted, stem="controller", transient_start=False):
     """Runs a deck in its folder as stem.sp and returns the measures named in wanted.
 
@@ -521,7 +521,8 @@ def simulate(folder, text, wanted, stem="controller", transient_start=False):
     try:
         return _simulate(folder, text, wanted, stem, transient_start)
     except PowerError as error:
-        tighter = text.replace(".options method=gear reltol=1e-3\n", f".options method=gear reltol={RETRY_RELTOL}\n")
+        tighter = text.replace(f".options method=gear reltol={RELTOL}\n",
+                               f".options method=gear reltol={RETRY_RELTOL}\n")
         if "timestep too small" not in str(error).lower() or tighter == text:
             raise
         spent = error.cpu_seconds
