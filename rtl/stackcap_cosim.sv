@@ -41,7 +41,7 @@ module stackcap_cosim (
       force controller.core.en_sync = 1'b1;
       force controller.core.en_count = 2'd0;
       force controller.core.state = 3'b100;
-      force controller.core.sequence_count = 3'd5;
+      force controller.core.sequence_count = 7'd5;
       force controller.core.counting = 1'b1;
       force controller.core.active = 3'((1 << (segments - 1)) - 1);
       force controller.core.stable_count = 2'd2;

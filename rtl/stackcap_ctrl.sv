@@ -77,11 +77,14 @@ endmodule
 // pulse-density modulation and puts it back to power-down when EN falls. On every
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
-// segment count moves on the share of fires. Only the first EN synchroniser stage,
-// the first stage of the ripple decision counter and two clock-gate latches see
-// every clock. The rest sits in two gated groups, one clocked on fires and tally
-// clears, the other on wake steps, EN changes and segment-count updates. The
-// reset puts every register in its power-down state.
+// segment count moves on the share of fires; a window that opens with a run of
+// fires brings every segment in at once. Only the first EN synchroniser stage, the
+// first stage of the ripple decision counter and two clock-gate latches see every
+// clock. The rest sits in gated groups: segment 0's phase and the fire tally on
+// fires and tally clears, the other segments' phases behind a second gate that
+// opens only while one of them runs, and the control registers on wake steps, EN
+// changes and segment-count updates. The reset puts every register in its
+// power-down state.
 
 module stackcap_core (
   input  logic       clk,
@@ -112,14 +115,15 @@ module stackcap_core (
   localparam logic [2:0] SETTLE    = 3'b101;
   localparam logic [2:0] REGULATE  = 3'b100;
 
-  localparam int BOOT_CLOCKS     = 4;
-  localparam int RAIL_CLOCKS     = 8;
-  localparam int UNBOOSTED_FIRES = 4;
+  localparam int BOOT_CLOCKS      = 4;
+  localparam int RAIL_CLOCKS      = 8;
+  localparam int UNBOOSTED_FIRES  = 4;
+  localparam int PRECHARGE_CLOCKS = 127;
 
   logic       en_meta, en_sync;
   logic [2:0] state, state_next;
   logic [1:0] en_count, en_count_next;
-  logic [2:0] sequence_count, sequence_count_next;
+  logic [6:0] sequence_count, sequence_count_next;
   logic       counting, counting_next;
   logic [3:1] active, active_next;
   logic [1:0] stable_count, stable_count_next;
@@ -131,14 +135,16 @@ module stackcap_core (
   logic [3:0] phase_next;
 
   logic       awake, en_change, going_off, window_end, last_window;
-  logic       fire, wake_fire, s3_fire;
+  logic       fire, wake_fire, s3_fire, fast_add, precharge_timeout, fire_clock;
   logic [3:0] fire_mask;
   logic       more, fewer, count_changed;
 
   // EN synchroniser
-  // Only the first stage sees every clock. The second sits in the control group,
-  // which is clocked whenever the two stages differ.
-  always_ff @(negedge clk or negedge reset_n)
+  // Only the first stage sees every clock. It samples on the rising edge, so it
+  // has half a clock to settle and changes half a clock clear of the gated
+  // clocks. The second stage sits in the control group, which is clocked
+  // whenever the two stages differ.
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) en_meta <= 1'b0;
     else          en_meta <= en;
 
@@ -162,12 +168,14 @@ module stackcap_core (
   // Decision counter
   // A ripple counter, so only its first stage sees every clock. It is held clear
   // outside SETTLE and REGULATE by counting, which comes straight from a flop,
-  // and by the reset.
+  // and by the reset. It counts on the rising edge, half a clock ahead of the
+  // decisions, so decision i of a window reads i + 1 and the ripple has settled
+  // long before the gated clocks read it.
   logic count_enable;
 
   assign count_enable = counting && reset_n;
 
-  always_ff @(negedge clk or negedge count_enable)
+  always_ff @(posedge clk or negedge count_enable)
     if (!count_enable) decision_count[0] <= 1'b0;
     else               decision_count[0] <= ~decision_count[0];
 
@@ -177,20 +185,20 @@ module stackcap_core (
       else               decision_count[i] <= ~decision_count[i];
   end
 
-  assign last_window = (decision_count == 4'd15);
-  assign window_end  = counting && (decision_count[1:0] == 2'd3)
+  assign last_window = (decision_count == 4'd0);
+  assign window_end  = counting && (decision_count[1:0] == 2'd0)
                     && ((state == SETTLE) || last_window);
 
   // Fire decision
   // The wake fires every segment on every clock, except on the decision that
-  // ends the output precharge. Regulation fires the active segments on every
+  // ends the output precharge, whether VOUT has reached VREF or time is up. Regulation fires the active segments on every
   // decision below VREF.
   always_comb begin
     wake_fire = 1'b0;
     s3_fire   = 1'b0;
     case (state)
       RAIL1, RAIL2, ALIGN: wake_fire = 1'b1;
-      PRECHARGE:           wake_fire = below;
+      PRECHARGE:           wake_fire = below && !precharge_timeout;
       SETTLE, REGULATE:    s3_fire   = below;
       default:             ;
     endcase
@@ -202,6 +210,32 @@ module stackcap_core (
 
   assign fire      = wake_fire || s3_fire;
   assign fire_mask = wake_fire ? 4'b1111 : {active, 1'b1};
+
+  // Run of fires
+  // Segment 0 toggles on every fire, so a run of fires is a run of edges on its
+  // phase. Two ripple stages count the phase's falling edges and are held clear
+  // while the decision is above VREF; the comparator settles within 15 ns of the
+  // rising edge and holds its decision through the low phase, so the clear is
+  // released at least 10 ns ahead of the fire that the next edge brings.
+  logic       run_clear_n;
+  logic [1:0] run_pairs;
+
+  assign run_clear_n = below && reset_n;
+
+  always_ff @(negedge phase[0] or negedge run_clear_n)
+    if (!run_clear_n) run_pairs[0] <= 1'b0;
+    else              run_pairs[0] <= ~run_pairs[0];
+
+  always_ff @(negedge run_pairs[0] or negedge run_clear_n)
+    if (!run_clear_n) run_pairs[1] <= 1'b0;
+    else              run_pairs[1] <= ~run_pairs[1];
+
+  // A load step that the present count cannot follow shows as fires on every
+  // decision. The first fire after segment 0's second falling edge of a run (the
+  // fourth or fifth fire in a row) brings every segment in at once, and the
+  // windows then shed what the load does not need. A count that holds fires at
+  // most 12 times in 16 and spreads them, so it has no such runs.
+  assign fast_add = counting && s3_fire && (run_pairs == 2'd2) && (active != 3'b111);
 
   // Segment count
   // Evaluated only at a window end. SETTLE uses windows of 4 decisions and
@@ -223,6 +257,10 @@ module stackcap_core (
     count_changed     = 1'b0;
     if (!counting || going_off) begin
       active_next       = 3'b111;
+      stable_count_next = 2'd0;
+    end else if (fast_add) begin
+      active_next       = 3'b111;
+      count_changed     = 1'b1;
       stable_count_next = 2'd0;
     end else if (window_end) begin
       if (more && active != 3'b111) begin
@@ -252,39 +290,47 @@ module stackcap_core (
   end
 
   // State machine
-  // PRECHARGE ends on the first decision above VREF. S3 starts only at an edge
+  // PRECHARGE ends on the first decision above VREF, or after PRECHARGE_CLOCKS
+  // when the load takes more than the precharge gives. S3 starts only at an edge
   // after which every phase is 0, because its pair has been held in that
   // position; ALIGN fires once more when the precharge ended on phase 1.
   // Leaving SETTLE waits for a window end on a 16-decision boundary, so the
-  // first REGULATE window is a whole one, and for a fire after the precharge.
+  // first REGULATE window is a whole one, and for a fire after the precharge or,
+  // at no load, a whole second block of decisions above VREF.
+  logic precharge_done, settled, regulating;
+
+  assign precharge_timeout = (sequence_count == 7'(PRECHARGE_CLOCKS - 1));
+  assign precharge_done    = !below || precharge_timeout;
+  assign settled           = window_end && last_window && (stable_count_next == 2'd2 || settle_blocks == 2'd3);
+  assign regulating        = boost3 || (sequence_count != 7'd0) || s3_fire || (settle_blocks != 2'd0);
+
   always_comb begin
     state_next          = state;
-    sequence_count_next = 3'd0;
+    sequence_count_next = 7'd0;
     case (state)
       OFF:
         if (en_change) state_next = BOOT;
       BOOT:
-        if (sequence_count == 3'(BOOT_CLOCKS - 1)) state_next = RAIL1;
-        else sequence_count_next = sequence_count + 3'd1;
+        if (sequence_count == 7'(BOOT_CLOCKS - 1)) state_next = RAIL1;
+        else sequence_count_next = sequence_count + 7'd1;
       RAIL1:
-        if (sequence_count == 3'(RAIL_CLOCKS - 1)) state_next = RAIL2;
-        else sequence_count_next = sequence_count + 3'd1;
+        if (sequence_count == 7'(RAIL_CLOCKS - 1)) state_next = RAIL2;
+        else sequence_count_next = sequence_count + 7'd1;
       RAIL2:
-        if (sequence_count == 3'(RAIL_CLOCKS - 1)) state_next = PRECHARGE;
-        else sequence_count_next = sequence_count + 3'd1;
+        if (sequence_count == 7'(RAIL_CLOCKS - 1)) state_next = PRECHARGE;
+        else sequence_count_next = sequence_count + 7'd1;
       PRECHARGE:
-        if (!below) state_next = (phase == 4'd0) ? SETTLE : ALIGN;
+        if (precharge_done) state_next = (phase == 4'd0) ? SETTLE : ALIGN;
+        else sequence_count_next = sequence_count + 7'd1;
       ALIGN:
         state_next = SETTLE;
       SETTLE: begin
         // sequence_count tallies the unboosted S3 fires from here on
-        sequence_count_next = sequence_count + {2'd0, s3_fire && !boost3};
-        if (window_end && last_window && (stable_count_next == 2'd2 || settle_blocks == 2'd3)
-            && (boost3 || sequence_count != 3'd0 || s3_fire))
-          state_next = REGULATE;
+        sequence_count_next = sequence_count + {6'd0, s3_fire && !boost3};
+        if (settled && regulating) state_next = REGULATE;
       end
       REGULATE: begin
-        sequence_count_next = sequence_count + {2'd0, s3_fire && !boost3};
+        sequence_count_next = sequence_count + {6'd0, s3_fire && !boost3};
         state_next = REGULATE;
       end
       default:
@@ -292,7 +338,7 @@ module stackcap_core (
     endcase
     if (going_off) begin
       state_next          = OFF;
-      sequence_count_next = 3'd0;
+      sequence_count_next = 7'd0;
     end
   end
 
@@ -311,16 +357,17 @@ module stackcap_core (
                    || (state_next == RAIL2) || (state_next == PRECHARGE)) && below;
     boost12_next   = run2_next && state[2];
     boost3_next    = counting_next
-                  && (boost3 || (s3_fire && sequence_count == 3'(UNBOOSTED_FIRES)));
+                  && (boost3 || (s3_fire && sequence_count == 7'(UNBOOSTED_FIRES)));
     ready_next     = (state_next == REGULATE);
     clock_on_next  = (state_next != OFF) || en || en_meta || (en_count_next != 2'd0);
   end
 
   // Phase and fire tally
-  // The group is clocked on a fire, or to clear the tally at a window end or on
-  // the way out. Away from those edges the D inputs are built without the
-  // decision, so the comparator's output does not ripple into the registers.
-  logic fire_clear;
+  // Segment 0's phase and the tally are clocked on a fire, or to clear the tally
+  // at a window end or on the way out. Away from those edges the D inputs are
+  // built without the decision, so the comparator's output does not ripple into
+  // the registers. The other phases are clocked only on fires that move them.
+  logic fire_clear, upper_enable;
 
   assign fire_clear = !counting || window_end || (state_next == OFF);
 
@@ -334,23 +381,26 @@ module stackcap_core (
     end
   end
 
+  assign upper_enable = (fire && fire_mask[1]) || ((state_next == OFF) && (phase[3:1] != 3'd0));
+
   // Gated register groups
   // A group's gated clock rises at the falling edges of clk on which the group
-  // changes, so these registers also switch on the falling edge.
+  // changes, so these registers also switch on the falling edge. In steady
+  // regulation the control group changes only at a window end that moves the
+  // segment count or its stability tally, on a run of fires, or when EN moves.
+  // Any other state clocks it on every edge.
   logic control_enable, fire_enable;
-  logic control_clock, fire_clock;
+  logic control_clock, upper_clock;
 
-  // In steady regulation the control group changes only at a window end that
-  // moves the segment count or its stability tally, or when EN moves. Any other
-  // state clocks it on every edge.
   assign control_enable = (en_meta != en_sync) || (en_sync != awake) || (en_count != 2'd0)
-                       || (state != REGULATE) || !boost3
+                       || (state != REGULATE) || !boost3 || fast_add
                        || (window_end && (count_changed || stable_count != 2'd2));
   assign fire_enable    = fire || ((fire_count != 4'd0) && fire_clear)
                        || ((state_next == OFF) && (phase != 4'd0));
 
   stackcap_clock_gate control_gate (.clk, .enable(control_enable), .gated(control_clock));
   stackcap_clock_gate fire_gate    (.clk, .enable(fire_enable),    .gated(fire_clock));
+  stackcap_pulse_gate upper_gate   (.clk(fire_clock), .enable(upper_enable), .gated(upper_clock));
 
   // Power-down state, which is also the reset state
   always_ff @(posedge control_clock or negedge reset_n)
@@ -358,7 +408,7 @@ module stackcap_core (
       en_sync        <= 1'b0;
       state          <= OFF;
       en_count       <= 2'd0;
-      sequence_count <= 3'd0;
+      sequence_count <= 7'd0;
       counting       <= 1'b0;
       active         <= 3'b111;
       stable_count   <= 2'd0;
@@ -396,12 +446,16 @@ module stackcap_core (
 
   always_ff @(posedge fire_clock or negedge reset_n)
     if (!reset_n) begin
-      phase      <= 4'd0;
+      phase[0]   <= 1'b0;
       fire_count <= 4'd0;
     end else begin
-      phase      <= phase_next;
+      phase[0]   <= phase_next[0];
       fire_count <= fire_count_next;
     end
+
+  always_ff @(posedge upper_clock or negedge reset_n)
+    if (!reset_n) phase[3:1] <= 3'd0;
+    else          phase[3:1] <= phase_next[3:1];
 
 endmodule
 
@@ -420,5 +474,22 @@ module stackcap_clock_gate (
     if (clk) enable_latched = enable;
 
   assign gated = ~clk & enable_latched;
+
+endmodule
+
+// Clock gate on a gated clock's pulses. The latch is open while the incoming
+// clock is low and holds through its pulse, so it switches only on fires.
+module stackcap_pulse_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated = clk & enable_latched;
 
 endmodule

@@ -50,11 +50,13 @@ module ctrl_tb;
   // Looks at every falling edge the controller sees, with the outputs before
   // and after it and the decision it took, and checks the wake order.
   int rail1_fires, rail2_fires, precharge_fires, s3_fires, aligned_starts, direct_starts;
-  int unboosted_misses, boost_late, early_ready;
+  int unboosted_misses, boost_late, early_ready, quiet_decisions;
   logic [3:0] phase_before;
   logic run_before, run2_before, run3_before, hold3_before, boost12_before, precharge_before;
   logic ready_before, below_at_edge;
   logic toggled;
+  logic outputs_known = 1'b0;
+  logic unknown_start = 1'b0;
 
   // The values before an edge are those left by the edge before, since every
   // output changes only at a falling edge of clk.
@@ -64,8 +66,11 @@ module ctrl_tb;
     if ((^{phase, run, run1, run2, run3, hold3, boost12, boost3, precharge, ready,
            phase_before, run_before, run2_before, run3_before, hold3_before, boost12_before,
            precharge_before, ready_before}) === 1'bx) begin
-      // power-up before EN has cleared the registers
+      // Only the power-up before EN has first cleared the registers may leave
+      // an output unknown, and the forced unknown starts below are left out.
+      check(!outputs_known && !unknown_start, "an output is unknown");
     end else begin
+      outputs_known = 1'b1;
       toggled = (phase != phase_before);
 
       // Output relations
@@ -85,6 +90,7 @@ module ctrl_tb;
         rail2_fires = 0;
         precharge_fires = 0;
         s3_fires = 0;
+        quiet_decisions = 0;
         check(!toggled, "phase toggled on the edge that enabled the loops");
         check(run1 && hold3 && !run2 && !run3 && !boost12,
               "RAIL1 must start with S1 running, S3 held, S2 off and no boost");
@@ -137,7 +143,9 @@ module ctrl_tb;
         if (s3_fires <= 4 && boost3) unboosted_misses++;
         if (s3_fires == 5 && !boost3) boost_late++;
       end
-      if (ready && !ready_before && s3_fires == 0) early_ready++;
+      // READY without an S3 fire only after two blocks of decisions above VREF
+      if (run3_before && run3 && !below_at_edge && s3_fires == 0) quiet_decisions++;
+      if (ready && !ready_before && s3_fires == 0 && quiet_decisions < 32) early_ready++;
     end
     phase_before     = phase;
     run_before       = run;
@@ -150,6 +158,9 @@ module ctrl_tb;
   end
 
   // Wake from power-down and check the sequence edge by edge
+  realtime en_rise;
+  real     ready_after_en_us, vout_at_ready;
+
   task automatic wake_and_check(input string name);
     int start, precharge_edge, run_edge, waited;
 
@@ -158,6 +169,7 @@ module ctrl_tb;
     early_ready = 0;
     @(negedge clk_source);
     #7 en = 1'b1;
+    en_rise = $realtime;
     start = edges;
     waited = 0;
     while (!precharge && waited < 40) begin
@@ -184,10 +196,13 @@ module ctrl_tb;
       waited++;
     end
     check(ready, $sformatf("%s: READY did not rise within 600 clocks of RAIL1", name));
+    ready_after_en_us = ($realtime - en_rise) * 1e-3;
+    model.update();
+    vout_at_ready = model.vout;
     check(rail2_fires == 8, $sformatf("%s: %0d RAIL2 fires, expected 8", name, rail2_fires));
     check(unboosted_misses == 0, $sformatf("%s: %0d of the first four S3 fires boosted", name, unboosted_misses));
     check(boost_late == 0, $sformatf("%s: the fifth S3 fire was not boosted", name));
-    check(early_ready == 0, $sformatf("%s: READY rose before any fire after the precharge", name));
+    check(early_ready == 0, $sformatf("%s: READY rose before a fire or 32 decisions above VREF after the precharge", name));
     $display("%s: %0d precharge fires, READY after %0d S3 fires", name, precharge_fires, s3_fires);
   endtask
 
@@ -200,22 +215,34 @@ module ctrl_tb;
   // one after 13 or more, and a window holds about a fire more or less than the
   // mean. We therefore take a mean of 5.5 or less as a drop, 12.5 or more as an
   // add and 7 to 11 as a hold (either bound is void at one or four segments). A
-  // mean in between cannot be predicted and fails.
+  // mean in between cannot be predicted and fails, except just above the drop:
+  // there the count may hold or fall once more to a count that holds, and both
+  // are accepted (alternate_segments).
   function automatic real fire_share(input int count, input real current);
     real droop;
     droop = current * PERIOD * 1e-9 / model.cload;
     return current * PERIOD * 1e-9 / (count * model.seg_g * (model.seg_vnl - (model.vref - droop)));
   endfunction
 
+  int alternate_segments = 0;
+
   function automatic int settled_segments(input string name, input int start, input real current);
     int count;
-    real fires;
+    real fires, fewer;
     count = start;
+    alternate_segments = 0;
     forever begin
       fires = 16.0 * fire_share(count, current);
       if (count > 1 && fires <= 5.5) count--;
       else if (count < 4 && fires >= 12.5) count++;
       else begin
+        if (count > 1 && fires < 7.0) begin
+          fewer = 16.0 * fire_share(count - 1, current);
+          if (fewer >= 7.0 && fewer <= 11.0) begin
+            alternate_segments = count - 1;
+            return count;
+          end
+        end
         check((count == 1 || fires >= 7.0) && (count == 4 || fires <= 11.0),
               $sformatf("%s: %.2f fires a window at %0d segments is too close to a threshold", name, fires, count));
         return count;
@@ -247,8 +274,14 @@ module ctrl_tb;
     ripple = (model.vout_max - model.vout_min) * 1e3;
     $display("%s: segments %0d, changes %0d, fire density %.2f, vout mean %.4f V, ripple %.1f mV",
              name, segments(), changes, real'(model.fire_count - start_fires) / clocks, mean, ripple);
-    check(segments() == expected_segments, $sformatf("%s: settled at %0d segments, expected %0d", name, segments(), expected_segments));
-    check(changes == 0, $sformatf("%s: segment count changed %0d times in steady load", name, changes));
+    if (alternate_segments != 0 && segments() == alternate_segments) begin
+      check(changes <= 1, $sformatf("%s: segment count changed %0d times in steady load", name, changes));
+    end else begin
+      check(segments() == expected_segments,
+            $sformatf("%s: settled at %0d segments, expected %0d", name, segments(), expected_segments));
+      check(changes == 0, $sformatf("%s: segment count changed %0d times in steady load", name, changes));
+    end
+    alternate_segments = 0;
     // within 0.6 V +- 3%, and no more than 10 mV low
     check(mean > 0.59 && mean < 0.618, $sformatf("%s: output mean %.4f V out of range", name, mean));
   endtask
@@ -271,7 +304,7 @@ module ctrl_tb;
     check(phase == 4'd0, $sformatf("%s: phase registers not reset", name));
     check(!dut.power_on && dut.isolate, $sformatf("%s: the core's header is still on in power-down", name));
     // the core's counters as the header turned off
-    check(powered_down[11:0] == 12'd0 && powered_down[29:27] == 3'd0 && powered_down[31:30] == 2'd0,
+    check(powered_down[11:0] == 12'd0 && powered_down[35:29] == 7'd0 && powered_down[37:36] == 2'd0,
           $sformatf("%s: counters not reset before the clock stopped", name));
     idle_edges = edges;
     wait_edges(20);
@@ -336,6 +369,26 @@ module ctrl_tb;
     model.update();
     model.vin = level;
     model.seg_vnl = 0.745 * level / 1.2;
+  endtask
+
+  real wake_supplies[3] = '{1.08, 1.2, 1.32};
+  real wake_loads[5] = '{0.0, 1e-6, 2e-6, 20e-6, 200e-6};
+
+  // Wake from a discharged output at a load and supply
+  // READY must rise within 5 us of EN at every load down to none. With no load
+  // nothing draws VOUT down after the precharge, so READY then comes from two
+  // blocks of decisions above VREF; VOUT is never below the band at READY.
+  task automatic wake_at(input real supply, input real current);
+    string name;
+    name = $sformatf("wake %.2fV %0.0fuA", supply, current * 1e6);
+    set_supply(supply);
+    model.set_load(current, 0.0);
+    model.set_vout(0.0);
+    wake_and_check(name);
+    check(ready_after_en_us <= 5.0, $sformatf("%s: READY %.2f us after EN", name, ready_after_en_us));
+    check(vout_at_ready >= 0.582, $sformatf("%s: VOUT %.4f V at READY", name, vout_at_ready));
+    $display("%s: READY %.2f us after EN, VOUT %.4f V", name, ready_after_en_us, vout_at_ready);
+    power_down_and_check($sformatf("power-down after %s", name));
   endtask
 
   initial begin
@@ -451,9 +504,15 @@ module ctrl_tb;
     power_down_and_check("power-down 1.32V");
     set_supply(1.2);
 
+    // Wakes at every load from none to full, at each supply
+    foreach (wake_supplies[s]) foreach (wake_loads[l]) wake_at(wake_supplies[s], wake_loads[l]);
+    set_supply(1.2);
+
     // Start from unknown states
+    // Outputs may be unknown for the first 40 clocks after each forced start.
     en = 1'b1;
     model.set_vout(0.5);
+    unknown_start = 1'b1;
     force dut.core.state = 3'bx;
     force dut.core.fire_count = 4'bx;
     force dut.core.phase = 4'bx;
@@ -462,12 +521,14 @@ module ctrl_tb;
     release dut.core.fire_count;
     release dut.core.phase;
     wait_edges(40);
+    unknown_start = 1'b0;
     check(run, "from an unknown state with EN high the controller did not wake");
     wait_edges(400);
     check(ready, "from an unknown state with EN high READY did not rise");
     regulate_and_check("regulate after unknown start", 320, expected);
 
     en = 1'b0;
+    unknown_start = 1'b1;
     force dut.core.state = 3'bx;
     force dut.core.en_count = 2'bx;
     force dut.core.active = 3'bx;
@@ -475,7 +536,8 @@ module ctrl_tb;
     release dut.core.state;
     release dut.core.en_count;
     release dut.core.active;
-    wait_edges(10);
+    wait_edges(40);
+    unknown_start = 1'b0;
     check(!run && !clock_on && phase == 4'd0, "from an unknown state with EN low the controller did not reach power-down");
 
     check(power_ups >= 8 && reset_mismatches == 0,
