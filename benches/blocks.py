@@ -39,10 +39,13 @@ UNSETTLED = 0.01
 LEAK_SETTLE = 1e-6
 LEAK_MEASURE = 1e-6
 
-# Comparator, clock path and interface buffers, with VOUT stepping every two clocks
+# Comparator, clock path and interface buffers, as two copies on one clock: VOUT held above VREF in the first and
+# stepping every two clocks in the second, so its decision changes AUX_CHANGES times in the window
 AUX_SETTLE_CLOCKS = 4
 AUX_MEASURE_CLOCKS = 8
+AUX_CHANGES = AUX_MEASURE_CLOCKS // 2
 AUX_STEP = 0.005
+AUX_COPIES = ("held", "toggling")
 
 PRECHARGE_LEVELS = (0.0, 0.5)
 
@@ -59,8 +62,8 @@ PRECHARGE = re.compile(r"^xprecharge(_drive)?\b", re.I)
 
 SEGMENT_PORTS = ("vin", "vss", "vout", "phase", "run", "run1", "run2", "run3", "hold3", "boostb12", "boostb3")
 
-KEYS = ("seg_vnl", "seg_g", "seg_ratio", "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "pre_i0",
-        "pre_i1", "pre_v1", "ctrl_eclock", "ctrl_efire", "ctrl_pleak_off")
+KEYS = ("seg_vnl", "seg_g", "seg_ratio", "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "aux_qchange",
+        "pre_i0", "pre_i1", "pre_v1", "ctrl_eclock", "ctrl_efire", "ctrl_pleak_off")
 
 
 class BlockError(Exception):
@@ -231,45 +234,69 @@ def leak_run(header, netlist, vdd, folder, netlist_text):
 
 
 def aux_run(header, netlist, vdd, folder, top_text):
-    """VIN charge per clock of the top level less its segments, phase buffers and precharge PMOS, in regulation."""
+    """VIN charge per clock and per change of the comparator's decision of the top level less its segments, phase
+    buffers and precharge PMOS, in regulation."""
     aux = top_subckt(top_text, lambda line: not NOT_AUXILIARY.match(line), "stackcap_aux")
     static = {"phase0_d": 0, "phase1_d": 0, "phase2_d": 0, "phase3_d": 0, "run_d": vdd, "run1_d": vdd,
               "run2_d": vdd, "run3_d": vdd, "hold3_d": 0, "boost12_d": vdd, "boost3_d": vdd, "precharge_d": 0,
               "clock_on_d": vdd, "ready_d": vdd}
     # VOUT steps at falling clock edges, half a clock clear of the comparator's decision.
     low, high = 0.6 - AUX_STEP, 0.6 + AUX_STEP
+    outputs = {"held": f"dc {high:g}",
+               "toggling": f"pulse({low:g} {high:g} {1.5 * CLOCK:g} 0.1n 0.1n {2 * CLOCK - 0.1e-9:g} {4 * CLOCK:g})"}
     body = [
-        f"vsupply vin_source 0 {vdd:g}",
-        "rsupply vin_source vin 0.05",
         f"vclk clk_source 0 pulse(0 {vdd:g} 0 0.2n 0.2n {CLOCK / 2 - 0.2e-9:g} {CLOCK:g})",
-        "rclk clk_source clk 100",
         f"ven en 0 {vdd:g}",
         "vref_source vref_source 0 0.6",
-        "rref vref_source vref 5k",
-        f"vout vout 0 pulse({low:g} {high:g} {1.5 * CLOCK:g} 0.1n 0.1n {2 * CLOCK - 0.1e-9:g} {4 * CLOCK:g})",
         *(f"v{name} {name} 0 {level:g}" for name, level in static.items()),
-        "xaux vin 0 vout vref clk en ready clk_d en_d below_d phase0_d phase1_d phase2_d phase3_d run_d",
-        "+ run1_d run2_d run3_d hold3_d boost12_d boost3_d precharge_d clock_on_d ready_d stackcap_aux",
     ]
-    levels = {"vref": 0.6}
-    for decap in re.findall(r"(?im)^(xvref_decap\d+)\s+vref\s+vss\s+cap_cmim", aux):
-        levels[f"xaux.{decap.lower()}.1"] = 0.6
+    levels = {}
+    decaps = re.findall(r"(?im)^(xvref_decap\d+)\s+vref\s+vss\s+cap_cmim", aux)
+    for index, copy in enumerate(AUX_COPIES):
+        body += [
+            f"* VOUT {copy}",
+            f"vsupply{index} vin_source{index} 0 {vdd:g}",
+            f"rsupply{index} vin_source{index} vin{index} 0.05",
+            f"rclk{index} clk_source clk{index} 100",
+            f"rref{index} vref_source vref{index} 5k",
+            f"vout{index} vout{index} 0 {outputs[copy]}",
+            f"xaux{index} vin{index} 0 vout{index} vref{index} clk{index} en ready{index} clk_d{index} en_d{index}",
+            f"+ below_d{index} phase0_d phase1_d phase2_d phase3_d run_d run1_d run2_d run3_d hold3_d boost12_d",
+            "+ boost3_d precharge_d clock_on_d ready_d stackcap_aux",
+        ]
+        levels[f"vref{index}"] = 0.6
+        for decap in decaps:
+            levels[f"xaux{index}.{decap.lower()}.1"] = 0.6
     stop = (AUX_SETTLE_CLOCKS + AUX_MEASURE_CLOCKS) * CLOCK
+    saved = [name for index in range(len(AUX_COPIES)) for name in (f"i(vsupply{index})", f"below_d{index}",
+                                                                    f"clk_d{index}")]
     waves, cpu = simulate(folder / "aux", deck("stackcap comparator, clock path and interface buffers", header,
-                                               netlist, body, levels, ["i(vsupply)", "below_d", "clk_d"],
-                                               transient(stop), local=["aux.sp"]), {"aux.sp": aux})
+                                               netlist, body, levels, saved, transient(stop), local=["aux.sp"]),
+                          {"aux.sp": aux})
+    return aux_figures(waves, vdd), cpu
 
+
+def aux_figures(waves, vdd):
+    """aux_qclock from the copy whose decision is held, aux_qchange from the extra charge of the toggling copy."""
     t = measure.vector(waves, "time")
-    t0 = AUX_SETTLE_CLOCKS * CLOCK
-    decisions = measure.crossings(t, measure.vector(waves, "below_d"), vdd / 2)
-    clocks = measure.crossings(t, measure.vector(waves, "clk_d"), vdd / 2, +1)
-    changes = np.count_nonzero((decisions > t0) & (decisions < stop))
-    if changes != AUX_MEASURE_CLOCKS // 2:
-        raise BlockError(f"the comparator's decision changed {changes} times in {AUX_MEASURE_CLOCKS} clocks, "
-                         f"not {AUX_MEASURE_CLOCKS // 2}")
-    if np.count_nonzero((clocks >= t0) & (clocks < stop)) != AUX_MEASURE_CLOCKS:
-        raise BlockError("the core clock did not run through the auxiliary run")
-    return -measure.integral(t, measure.vector(waves, "i(vsupply)"), t0, stop) / AUX_MEASURE_CLOCKS, cpu
+    t0, stop = AUX_SETTLE_CLOCKS * CLOCK, (AUX_SETTLE_CLOCKS + AUX_MEASURE_CLOCKS) * CLOCK
+    charges = {}
+    for index, copy in enumerate(AUX_COPIES):
+        below = measure.vector(waves, f"below_d{index}")
+        decisions = measure.crossings(t, below, vdd / 2)
+        clocks = measure.crossings(t, measure.vector(waves, f"clk_d{index}"), vdd / 2, +1)
+        changes = np.count_nonzero((decisions > t0) & (decisions < stop))
+        wanted = AUX_CHANGES if copy == "toggling" else 0
+        if changes != wanted:
+            raise BlockError(f"the {copy} comparator's decision changed {changes} times in {AUX_MEASURE_CLOCKS} "
+                             f"clocks, not {wanted}")
+        if copy == "held" and measure.mean(t, below, t0, stop) > vdd / 2:
+            raise BlockError("the held comparator decided below VREF with VOUT above it")
+        if np.count_nonzero((clocks >= t0) & (clocks < stop)) != AUX_MEASURE_CLOCKS:
+            raise BlockError(f"the core clock did not run through the {copy} auxiliary run")
+        charges[copy] = -measure.integral(t, measure.vector(waves, f"i(vsupply{index})"), t0, stop)
+    return {"aux_qclock": charges["held"] / AUX_MEASURE_CLOCKS,
+            "aux_qchange": (charges["toggling"] - charges["held"]) / AUX_CHANGES}
 
 
 def precharge_run(header, netlist, vdd, folder, top_text):
@@ -340,7 +367,7 @@ def block_runs(header, netlist, vdd, folder):
         **segment_figures(points),
         "seg_ileak": results["leak"]["held"][0],
         "seg_ileak_off": results["leak"]["off"][0],
-        "aux_qclock": results["aux"],
+        **results["aux"],
         "pre_i0": results["precharge"][0],
         "pre_i1": results["precharge"][1],
         "pre_v1": PRECHARGE_LEVELS[1],

@@ -59,6 +59,13 @@ def main():
     print(f"ripple_mv_200u = {full['ripple_mv']:.3f}")
     print(f"segments_200u = {full['segments']:.0f}")
 
+    # no load, beside the quiescent bench's iq_ua
+    quiet = model_sim.run(vvp, parameters, "quiescent")
+    print(f"iq_model_ua = {quiet['iq_ua']:.4f}")
+    print(f"# the model at no load, after a wake into 3 kohm: {quiet['window_fires']:.0f} fires and "
+          f"{quiet['decision_changes']:.0f} changes of the decision in {quiet['window_clocks']:.0f} clocks, VOUT "
+          f"held at {quiet['vout_mean']:.4f} V where the load was taken off")
+
     # load step 20 to 200 to 20 uA into 1 nF
     step = model_sim.run(vvp, parameters, "step", trace=folder / "step.txt")
     for key in ("dip_mv", "overshoot_mv", "recovery_up_us", "recovery_down_us"):

@@ -13,18 +13,20 @@ SOURCES = ("rtl/stackcap_ctrl.sv", "model/stackcap_model.sv", "model/stackcap_ma
 
 # The model's parameters, each also a plusarg of the same name
 PARAMETERS = ("vin", "vref", "cload", "load_current", "load_resistance", "seg_vnl", "seg_g", "seg_ratio",
-              "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "ctrl_eclock", "ctrl_efire",
+              "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "aux_qchange", "ctrl_eclock", "ctrl_efire",
               "ctrl_pleak_off", "pre_i0", "pre_i1", "pre_v1", "cmp_offset", "cmp_delay")
 
 # The bench's own settings (model/model_bench.sv)
 SETTINGS = ("en_time_us", "clock_limit", "ready_limit", "steady_clocks", "window_fires", "window_clocks",
-            "step_low", "step_high", "step_clocks", "after_ready_us")
+            "step_low", "step_high", "step_clocks", "after_ready_us", "unload_clocks", "quiet_clocks")
 
 FIGURES = {
-    "regulate": ("vout_mean", "ripple_mv", "efficiency", "fire_density", "segments", "power_ratio_uw",
-                 "power_parasitic_uw", "power_clock_uw", "power_controller_uw", "power_leakage_uw"),
+    "regulate": ("vout_mean", "ripple_mv", "efficiency", "fire_density", "segments", "decision_changes",
+                 "power_ratio_uw", "power_parasitic_uw", "power_clock_uw", "power_controller_uw",
+                 "power_leakage_uw"),
     "step": ("dip_mv", "overshoot_mv", "recovery_up_us", "recovery_down_us"),
     "wake": ("wake_us", "ready_us"),
+    "quiescent": ("iq_ua", "vout_mean", "window_clocks", "window_fires", "decision_changes"),
 }
 
 # 200 uA at 0.6 V, as in the converter and wake benches, where the parameters give no load
@@ -80,10 +82,11 @@ def plusargs(values, known, kind):
 
 
 def run(vvp, parameters, scenario, trace=None, **settings):
-    """Runs one scenario (regulate, step or wake) and returns the figures it printed.
+    """Runs one scenario (regulate, step, wake or quiescent) and returns the figures it printed.
 
-    parameters are the model's, settings the bench's. Regulate and wake get a 3 kohm load when the parameters
-    give none, and step sets its own loads (step_low, step_high). With trace, the bench writes VOUT and the
+    parameters are the model's, settings the bench's. Regulate, wake and quiescent get a 3 kohm load when the
+    parameters give none, and step sets its own loads (step_low, step_high). Quiescent wakes into that load and
+    then takes it off. With trace, the bench writes VOUT and the
     segment count at four samples a clock into that file while it samples (step and wake)."""
     if scenario not in FIGURES:
         raise ModelError(f"unknown scenario {scenario!r}")
@@ -114,7 +117,7 @@ def efficiency_sweep(vvp, parameters, loads=SWEEP_LOADS, **settings):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build/model", help="folder of model.vvp")
-    parser.add_argument("scenario", nargs="?", help="regulate, step, wake or sweep; without it only builds")
+    parser.add_argument("scenario", nargs="?", help="regulate, step, wake, quiescent or sweep; without it only builds")
     parser.add_argument("values", nargs="*", help="name=value, a model parameter or a bench setting")
     arguments = parser.parse_args()
 

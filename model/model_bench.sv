@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Scenario bench of the macro model: +scenario=regulate, step or wake
+// Scenario bench of the macro model: +scenario=regulate, step, wake or quiescent
 module model_bench;
 
   localparam real PERIOD = 50.0;
@@ -25,6 +25,8 @@ module model_bench;
   real step_high        = setting("step_high", 200e-6);
   real step_clocks      = setting("step_clocks", 2000);
   real after_ready_us   = setting("after_ready_us", 5.0);
+  real unload_clocks    = setting("unload_clocks", 100);
+  real quiet_clocks     = setting("quiet_clocks", 400);
 
   logic clk = 1'b0;
   logic en = 1'b0;
@@ -151,7 +153,7 @@ module model_bench;
   // Snapshot right after a rising edge of phase 0, once the model has taken the toggle
   real    charge_mark, energy_mark, load_mark, vout_mark, time_mark, integral_mark;
   real    ratio_mark, parasitic_mark, clock_mark, leakage_mark, precharge_mark, controller_mark;
-  longint toggle_mark, clock_mark_count, fire_mark;
+  longint toggle_mark, clock_mark_count, fire_mark, change_mark;
 
   task automatic mark();
     macro.model.read_totals(charge_mark, energy_mark, load_mark, vout_mark, toggle_mark,
@@ -164,6 +166,7 @@ module model_bench;
     leakage_mark    = macro.model.leakage_energy;
     precharge_mark  = macro.model.precharge_energy;
     controller_mark = macro.model.controller_energy;
+    change_mark     = macro.model.change_count;
   endtask
 
   task automatic next_rising_fire();
@@ -199,6 +202,7 @@ module model_bench;
     $display("fire_density = %.6f", real'(fires - fire_mark) / real'(clock_total - clock_mark_count));
     $display("segments = %0d", segments());
     $display("segment_changes = %0d", count_changes - changes);
+    $display("decision_changes = %0d", macro.model.change_count - change_mark);
     $display("window_us = %.4f", span * 1e6);
     $display("window_fires = %0d", fires - fire_mark);
     $display("start_us = %.4f", time_mark * 1e6);
@@ -281,6 +285,39 @@ module model_bench;
     $display("segments = %0d", segments());
   endtask
 
+  // No load from a regulated start
+  // The wake runs into the bench's load and the load is then taken off,
+  // because READY waits for a fire after the precharge and at no load none
+  // comes. The window starts a quarter clock after a rising edge and holds
+  // quiet_clocks whole clocks.
+  task automatic quiescent();
+    real    charge, energy, load, level, span;
+    longint toggles, clock_total, fires;
+
+    wake();
+    wait_steady_count();
+    macro.model.set_load(0.0, 0.0);
+    repeat (int'(unload_clocks)) @(posedge clk);
+    #(PERIOD / 4);
+    mark();
+    repeat (int'(quiet_clocks)) @(posedge clk);
+    #(PERIOD / 4);
+    macro.model.read_totals(charge, energy, load, level, toggles, clock_total, fires);
+
+    span = $realtime * 1e-9 - time_mark;
+    $display("iq_ua = %.6f", (energy - energy_mark) / span / macro.model.vin * 1e6);
+    $display("vout_mean = %.6f", (macro.model.vout_integral - integral_mark) / span);
+    $display("window_clocks = %0d", clock_total - clock_mark_count);
+    $display("window_fires = %0d", fires - fire_mark);
+    $display("decision_changes = %0d", macro.model.change_count - change_mark);
+    $display("segments = %0d", segments());
+    $display("ready_us = %.4f", ready_us);
+    $display("power_clock_uw = %.6f", (macro.model.clock_energy - clock_mark) / span * 1e6);
+    $display("power_controller_uw = %.6f", (macro.model.controller_energy - controller_mark) / span * 1e6);
+    $display("power_leakage_uw = %.6f", (macro.model.leakage_energy - leakage_mark) / span * 1e6);
+    $display("power_parasitic_uw = %.6f", (macro.model.parasitic_energy - parasitic_mark) / span * 1e6);
+  endtask
+
   string scenario;
 
   initial begin
@@ -288,6 +325,7 @@ module model_bench;
     if (scenario == "regulate") regulate();
     else if (scenario == "step") step();
     else if (scenario == "wake") wake_only();
+    else if (scenario == "quiescent") quiescent();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("clocks = %0d", clocks);
     if (trace_handle != 0) $fclose(trace_handle);

@@ -38,6 +38,7 @@ module stackcap_model (
   real seg_ileak       = setting("seg_ileak", 5e-9);
   real seg_ileak_off   = setting("seg_ileak_off", 1e-9);
   real aux_qclock      = setting("aux_qclock", 0.15e-12);
+  real aux_qchange     = setting("aux_qchange", 0.015e-12);
   real ctrl_eclock     = setting("ctrl_eclock", 0.3e-12);
   real ctrl_efire      = setting("ctrl_efire", 0.5e-12);
   real ctrl_pleak_off  = setting("ctrl_pleak_off", 5e-9);
@@ -66,6 +67,7 @@ module stackcap_model (
   longint toggle_count      = 0;
   longint clock_count       = 0;
   longint fire_count        = 0;
+  longint change_count      = 0;
 
   real        last_time = 0.0;
   logic       awake_now = 1'b0;
@@ -213,7 +215,10 @@ module stackcap_model (
   always @(clock_on, run, precharge) update();
 
   // Comparator and clock path
-  logic decision;
+  // The comparator's set-reset latch holds the last decision, so a clock that
+  // changes it costs aux_qchange on top of aux_qclock.
+  logic decision = 1'b0;
+  logic last_decision = 1'b0;
 
   always @(posedge clk) begin
     update();
@@ -221,6 +226,11 @@ module stackcap_model (
     draw(clock_energy, aux_qclock);
     spend(ctrl_eclock);
     decision = (vout < vref + cmp_offset);
+    if (decision != last_decision) begin
+      change_count++;
+      draw(clock_energy, aux_qchange);
+    end
+    last_decision = decision;
     below <= #(cmp_delay * 1e9) decision;
   end
 

@@ -66,7 +66,8 @@ def test_regulate_at_200uA_with_the_typical_parameters(vvp):
     # Every fire toggles each active segment once, and each toggle takes 1 pC at 1.2 V.
     fires = result["fire_density"] * CLOCK
     assert result["power_parasitic_uw"] == pytest.approx(1e-12 * 1.2 * fires * result["segments"] * 1e6, rel=1e-6)
-    assert result["power_clock_uw"] == pytest.approx(0.15e-12 * 1.2 * CLOCK * 1e6, rel=1e-6)
+    changes = result["decision_changes"] / (result["window_us"] * 1e-6)
+    assert result["power_clock_uw"] == pytest.approx((0.15e-12 * CLOCK + 0.015e-12 * changes) * 1.2 * 1e6, rel=1e-6)
     assert result["power_controller_uw"] == pytest.approx((0.3e-12 * CLOCK + 0.5e-12 * fires) * 1e6, rel=1e-6)
     assert result["power_leakage_uw"] == pytest.approx(4 * 5e-9 * 1.2 * 1e6, rel=1e-6)
 
@@ -78,7 +79,7 @@ def test_regulate_at_200uA_with_the_typical_parameters(vvp):
 
 
 def test_lossless_efficiency_is_the_bound_of_the_ratio(vvp):
-    lossless = {"seg_qpar": 0, "aux_qclock": 0, "ctrl_eclock": 0, "ctrl_efire": 0, "seg_ileak": 0}
+    lossless = {"seg_qpar": 0, "aux_qclock": 0, "aux_qchange": 0, "ctrl_eclock": 0, "ctrl_efire": 0, "seg_ileak": 0}
     result = model_sim.run(vvp, lossless, "regulate")
     assert result["efficiency"] == pytest.approx(100 * result["vout_mean"] / (0.625 * 1.2), abs=0.05)
 
@@ -97,3 +98,22 @@ def test_wake_is_no_faster_than_the_precharge(vvp):
     tau = 1e-9 / (0.4e-3 + 1 / 3e3)
     precharge_us = tau * math.log(1.5 / (1.5 - 0.582)) * 1e6
     assert precharge_us + 5 / CLOCK * 1e6 < result["wake_us"] < result["ready_us"] < 5.0
+
+
+def test_each_isolated_fire_costs_two_changes_of_the_decision(vvp):
+    # At 20 uA one segment fires on a single decision below VREF between runs of decisions above it.
+    result = model_sim.run(vvp, {"load_current": 20e-6, "aux_qclock": 0, "aux_qchange": 1e-12}, "regulate")
+    assert result["segments"] == 1
+    assert result["decision_changes"] == 2 * result["window_fires"]
+    # 1 pC at 1.2 V a change gives 1.2 uW per change a microsecond
+    changes_per_us = 2 * result["window_fires"] / result["window_us"]
+    assert result["power_clock_uw"] == pytest.approx(1.2 * changes_per_us, rel=1e-5)
+
+
+def test_no_load_draws_only_the_clock_controller_and_leakage(vvp):
+    result = model_sim.run(vvp, {"aux_qchange": 1e-12}, "quiescent")
+    assert result["window_clocks"] == 400
+    assert result["window_fires"] == result["decision_changes"] == 0
+    assert result["vout_mean"] > 0.6
+    # 4 x 5 nA, 0.15 pC and 0.3 pJ at 1.2 V a clock
+    assert result["iq_ua"] == pytest.approx(0.02 + 0.15e-12 * CLOCK * 1e6 + 0.3e-12 * CLOCK / 1.2 * 1e6, rel=1e-6)

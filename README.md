@@ -146,7 +146,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
 | `make model` | builds the real-number model's scenario bench into build/model |
-| `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake or sweep), parameters and settings as name=value |
+| `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake, quiescent or sweep), parameters and settings as name=value |
 | `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
 | `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
 | `python3 doc/plot_datasheet.py build/signoff/stackcap doc` | the datasheet's efficiency and load-step plots from a `signoff run` (or a `signoff sim --out` folder) |
