@@ -36,6 +36,18 @@ $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
 
+# transistor records outside CI, each in its own run folder
+# At 20 uA phase 0 rises only about every 28 clocks, so the converter's efficiency window can close as late as
+# 5.7 us.
+.PHONY: converter_20u wake_noload
+converter_20u: rtl synth layout
+	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=7e-6 \
+	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(BUILD)/sim/$@/$(CORNER)
+
+wake_noload: rtl synth layout
+	STACKCAP_LOAD_OHM=0 STACKCAP_STOP=12e-6 \
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out $(BUILD)/sim/$@/$(CORNER)
+
 $(BUILD)/plots/converter_tt.png: doc/plot_converter.py
 	mkdir -p $(BUILD)/plots
 	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@

@@ -25,9 +25,10 @@ CLOCK = 50e-9
 LOAD_OHM = 3000.0
 CLOAD = 1e-9
 
-# Records outside CI: a larger load capacitor for the wake, a longer efficiency window, a longer run
+# Records outside CI: a larger load capacitor for the wake, a longer efficiency window, a longer run and another
+# load resistance (0 for none)
 OVERRIDES = {"cload": os.environ.get("STACKCAP_CLOAD"), "window": os.environ.get("STACKCAP_WINDOW"),
-             "stop": os.environ.get("STACKCAP_STOP")}
+             "stop": os.environ.get("STACKCAP_STOP"), "load_ohm": os.environ.get("STACKCAP_LOAD_OHM")}
 
 # Blocks of the top level that draw from VIN but are not the power train. The bench feeds them through their
 # own ammeter so the converter bench can split the losses.
@@ -40,16 +41,17 @@ RELTOL = {("converter", "ss_cold"): 3e-4}
 # Segments that a regulated start begins with, near where the controller settles at 200 uA
 SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 
-# Each bench: how it starts, its EN waveform (rise, fall), load, run length and measured part.
+# Each bench: how it starts, its EN waveform (rise, fall), load resistance (0 for none), run length and measured
+# part.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
 # the run stops once the window has closed, so its stop is only a limit. The controller slice is 16 clocks of the
 # window.
 BENCHES = {
-    "converter": dict(start="regulated", enable=(None, None), load=True, stop=3.6e-6, settle=0.25e-6, window=2.5e-6,
-                      slice=0.8e-6, slice_after=0.45e-6),
-    "wake": dict(start="discharged", enable=(300e-9, None), load=True, stop=7e-6, after_ready=1.5e-6),
-    "powerdown": dict(start="regulated", enable=(None, 100e-9), load=False, stop=1.6e-6, settle=0.8e-6),
-    "quiescent": dict(start="regulated", enable=(None, None), load=False, stop=3e-6, settle=1e-6, slice=0.8e-6),
+    "converter": dict(start="regulated", enable=(None, None), load_ohm=LOAD_OHM, stop=3.6e-6, settle=0.25e-6,
+                      window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
+    "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=1.5e-6),
+    "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
+    "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=3e-6, settle=1e-6, slice=0.8e-6),
 }
 
 # Bootstrap drivers of each cell, whose capacitors start charged to VIN
@@ -59,6 +61,11 @@ BOOTSTRAPS = {"xs1a": ["xbmidn", "xbmidp"], "xs1b": ["xbmidn", "xbmidp"], "xs2a"
 
 STATUS = ["phase3", "phase2", "phase1", "phase0", "run", "run1", "run2", "run3", "hold3", "boost12", "boost3",
           "precharge", "clock_on", "ready"]
+
+
+def start_segments(setting, corner):
+    """Segment count of a regulated start: the corner's own at 200 uA, one at any lighter load."""
+    return SEGMENTS[corner] if 0 < setting["load_ohm"] <= LOAD_OHM else 1
 
 
 def fail(message):
@@ -173,10 +180,10 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         levels.update(start_levels(netlist_text, vdd))
         levels["vout"] = levels["vout_pin"] = 0.6
     nodes = sorted({node for device in devices for node in device[2:6]} - {"0"})
-    load = f"rload vout 0 {LOAD_OHM:g}" if setting["load"] else "* no load"
+    load = f"rload vout 0 {setting['load_ohm']:g}" if setting["load_ohm"] > 0 else "* no load"
     arguments = '"ctrl.vvp"'
     if setting["start"] == "regulated":
-        arguments += f' "+regulated={SEGMENTS[corner] if setting["load"] else 1}"'
+        arguments += f' "+regulated={start_segments(setting, corner)}"'
     control = [f"tran 1n {setting['stop']:g} uic"]
     if "window" in setting:
         control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
@@ -253,15 +260,50 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
     return "\n".join(lines) + "\n"
 
 
+def bench_setting(name, overrides):
+    """The bench's setting with the overrides that are set, each printed."""
+    setting = dict(BENCHES[name])
+    for key, value in overrides.items():
+        if value is not None:
+            print(f"# outside CI: {key} = {value}")
+            try:
+                setting[key] = float(value)
+            except ValueError:
+                fail(f"{key} = {value!r} is not a number")
+    if setting["load_ohm"] < 0 or (name == "converter" and setting["load_ohm"] == 0):
+        fail(f"a load of {setting['load_ohm']:g} ohm does not suit the {name} bench")
+    return setting
+
+
+def wake_figures(t, vout, ready, enable, vdd):
+    """READY's delay and the wake time after EN, or a message for each that the run did not reach.
+
+    With no load the output can park above the band (one fire lifts 1 nF by about 38 mV), and a record still wants
+    the run's other figures, so the bench says so and goes on, and the wake row gets no figure."""
+    lines = []
+    rises = measure.crossings(t, ready, vdd / 2, +1)
+    if rises.size:
+        lines.append(f"ready_us = {(rises[0] - enable) * 1e6:.4f}")
+    else:
+        lines.append(f"# READY did not rise by the end of the run at {t[-1] * 1e6:.2f} us")
+    final = measure.mean(t, vout, t[-1] - 16 * CLOCK, t[-1])
+    lines.append(f"vout_final_mean = {final:.4f}")
+    try:
+        wake = measure.settle_time(t, vout, 0.6, 0.03 * 0.6, enable, average_over=16 * CLOCK)
+    except measure.MeasureError as error:
+        if "outside the band" not in str(error):
+            raise
+        lines += ["wake_settled = 0", f"# the 16-clock mean of VOUT ends at {final:.4f} V, outside 0.6 V within 3%"]
+    else:
+        lines += ["wake_settled = 1", f"wake_us = {wake * 1e6:.4f}"]
+    return lines
+
+
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
         fail(f"usage: run.py {'|'.join(BENCHES)} [--measure-only]")
     name = sys.argv[1]
-    setting = dict(BENCHES[name])
-    for key, value in OVERRIDES.items():
-        if value is not None:
-            print(f"# outside CI: {key} = {value}")
-            setting[key] = float(value)
+    setting = bench_setting(name, OVERRIDES)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         if not os.environ.get(key):
             fail(f"{key} is not set; signoff runs this bench")
@@ -316,7 +358,7 @@ def replay(waves, t0, t1, vdd, folder, segments=None):
     return power
 
 
-def agreement(efficiency, vdd, folder):
+def agreement(efficiency, load_ohm, vdd, folder):
     """The real-number model at this corner, on block runs made here, against this run's efficiency."""
     # model imports blocks, which imports this module
     import blocks
@@ -326,14 +368,14 @@ def agreement(efficiency, vdd, folder):
     try:
         parameters = model.corner_parameters(folder, vdd)
         vvp = model_sim.build(folder / "model")
-        full = model_sim.run(vvp, {**parameters, "load_resistance": LOAD_OHM}, "regulate")
+        full = model_sim.run(vvp, {**parameters, "load_resistance": load_ohm}, "regulate")
         light = model_sim.run(vvp, {**parameters, "load_current": 20e-6, "load_resistance": 0.0}, "regulate")
     except (blocks.BlockError, model_sim.ModelError, controller_power.PowerError, measure.MeasureError) as error:
         fail(f"model: {error}")
     print(f"efficiency_model = {full['efficiency']:.3f}")
     print(f"efficiency_error_pp = {abs(efficiency - full['efficiency']):.3f}")
     print(f"efficiency_20u = {light['efficiency']:.3f}")
-    print(f"# model at {LOAD_OHM:g} ohm: VOUT {full['vout_mean']:.4f} V, {full['segments']:.0f} segment(s) firing on "
+    print(f"# model at {load_ohm:g} ohm: VOUT {full['vout_mean']:.4f} V, {full['segments']:.0f} segment(s) firing on "
           f"{full['fire_density']:.3f} of clocks; at 20 uA: {light['segments']:.0f} on {light['fire_density']:.3f}")
     split = ", ".join(f"{key[6:-3]} {light[key]:.2f} uW" for key in sorted(light) if key.startswith("power_"))
     print(f"# model input at 20 uA: {split}")
@@ -355,7 +397,8 @@ def report(name, setting, vdd, devices, folder):
         # firing patterns, so the controller's figure moves with the start (11.32 uW from 0.575 us and 10.94 uW from
         # 0.275 us at tt).
         begin = fires[fires >= max(t0, setting["slice_after"])][0]
-        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder, SEGMENTS[os.environ["SIGNOFF_CORNER"]])
+        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder,
+                       start_segments(setting, os.environ["SIGNOFF_CORNER"]))
         print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
         mean_iout, mean_iin = measure.mean(t, iout, t0, t1), measure.mean(t, iin, t0, t1)
@@ -364,7 +407,7 @@ def report(name, setting, vdd, devices, folder):
         print(f"iin_ua = {mean_iin * 1e6:.3f}")
         efficiency = measure.efficiency(t, vin, iin, vout, iout, t0, t1, power)
         print(f"efficiency = {efficiency:.3f}")
-        agreement(efficiency, vdd, folder)
+        agreement(efficiency, setting["load_ohm"], vdd, folder)
         split = measure.losses(mean_vin, mean_iin - mean_aux, mean_aux, measure.mean(t, vout, t0, t1), mean_iout)
         for key, value in split.items():
             print(f"loss_{key}_uw = {value * 1e6:.3f}")
@@ -382,13 +425,8 @@ def report(name, setting, vdd, devices, folder):
         enable = measure.crossings(t, measure.vector(waves, "en"), vdd / 2, +1)
         if enable.size != 1:
             fail("EN must rise exactly once in the wake bench")
-        wake = measure.settle_time(t, vout, 0.6, 0.03 * 0.6, enable[0], average_over=16 * CLOCK)
-        print(f"wake_us = {wake * 1e6:.4f}")
-        ready = measure.crossings(t, measure.vector(waves, "ready"), vdd / 2, +1)
-        if ready.size:
-            print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.4f}")
-        else:
-            print("# READY never rose in the run")
+        for line in wake_figures(t, vout, measure.vector(waves, "ready"), enable[0], vdd):
+            print(line)
         # The precharge PMOS follows the comparator while the rails build, so its end is its gate's last rise.
         precharge_off = measure.crossings(t, measure.vector(waves, "xtop.gprecharge"), vdd / 2, +1)
         if precharge_off.size:

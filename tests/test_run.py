@@ -1,6 +1,9 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import run  # noqa: E402
 
@@ -21,3 +24,54 @@ def test_no_resume_after_the_stop_time():
     assert len(guards) == len(resumes) == 6
     assert all(guard < resume for guard, resume in zip(guards, resumes))
     assert all(lines[guard] == "if now < 3.5964e-06" for guard in guards)
+
+
+# overrides and loads
+
+def test_a_load_override_sets_the_load_and_the_start():
+    setting = run.bench_setting("converter", {"load_ohm": "30e3", "stop": "7e-6", "window": None})
+    assert setting["load_ohm"] == 30e3 and setting["stop"] == 7e-6 and setting["window"] == 2.5e-6
+    assert run.start_segments(setting, "ss_cold") == 1
+    assert run.start_segments(run.bench_setting("converter", {}), "ss_cold") == 4
+    assert run.start_segments(run.bench_setting("quiescent", {}), "ss_cold") == 1
+
+
+@pytest.mark.parametrize("name, value", [("converter", "0"), ("wake", "-1"), ("wake", "30k")])
+def test_a_load_that_does_not_suit_the_bench_fails(name, value):
+    with pytest.raises(SystemExit):
+        run.bench_setting(name, {"load_ohm": value})
+
+
+def test_no_load_leaves_the_load_resistor_out(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    loaded = run.deck("wake", run.bench_setting("wake", {}), 1.2, "tt", [], "")
+    unloaded = run.deck("wake", run.bench_setting("wake", {"load_ohm": "0"}), 1.2, "tt", [], "")
+    assert "\nrload vout 0 3000\n" in loaded
+    assert "rload" not in unloaded and "\n* no load\n" in unloaded
+
+
+# wake
+
+def wake_run(park, ready_at=None):
+    """VOUT rising from 0 to park over 1 us after EN at 0.3 us, in a 12 us run, and READY at ready_at."""
+    t = np.linspace(0, 12e-6, 24001)
+    vout = np.clip((t - 0.3e-6) / 1e-6, 0, 1) * park
+    ready = np.where(t >= ready_at, 1.2, 0.0) if ready_at else np.zeros(t.size)
+    return t, vout, ready
+
+
+def test_a_wake_that_settles_gives_its_time_and_ready():
+    lines = run.wake_figures(*wake_run(0.6, ready_at=3e-6), 0.3e-6, 1.2)
+    assert "wake_settled = 1" in lines and "vout_final_mean = 0.6000" in lines
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(figures["ready_us"]) == pytest.approx(2.7, abs=1e-3)
+    # The 16-clock mean lags the ramp's end (1.3 us) by 0.8 us less x, where 0.3 x^2 / 0.8 us = 18 mV.
+    assert float(figures["wake_us"]) == pytest.approx(1.3 + 0.8 - (0.018 * 0.8 / 0.3) ** 0.5 - 0.3, abs=0.005)
+
+
+def test_a_wake_that_parks_above_the_band_says_so():
+    lines = run.wake_figures(*wake_run(0.637), 0.3e-6, 1.2)
+    assert "wake_settled = 0" in lines and "vout_final_mean = 0.6370" in lines
+    assert "# READY did not rise by the end of the run at 12.00 us" in lines
+    assert not any(line.startswith(("wake_us", "ready_us")) for line in lines)
