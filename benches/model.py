@@ -62,14 +62,16 @@ def main():
     # no load, beside the quiescent bench's iq_ua
     quiet = model_sim.run(vvp, parameters, "quiescent")
     print(f"iq_model_ua = {quiet['iq_ua']:.4f}")
-    print(f"# the model at no load, after a wake into 3 kohm: {quiet['window_fires']:.0f} fires and "
-          f"{quiet['decision_changes']:.0f} changes of the decision in {quiet['window_clocks']:.0f} clocks, VOUT "
-          f"held at {quiet['vout_mean']:.4f} V where the load was taken off")
+    print(f"vout_mean_0u = {quiet['vout_mean']:.5f}")
+    print(f"# the model at no load, from a wake with no load: {quiet['window_fires']:.0f} fires and "
+          f"{quiet['decision_changes']:.0f} changes of the decision in {quiet['window_clocks']:.0f} clocks, "
+          f"READY {quiet['ready_us']:.3f} us after EN")
 
     # load step 20 to 200 to 20 uA into 1 nF
     step = model_sim.run(vvp, parameters, "step", trace=folder / "step.txt")
     for key in ("dip_mv", "overshoot_mv", "recovery_up_us", "recovery_down_us"):
         print(f"step_{key} = {step[key]:.4f}")
+    print(f"step_vout_min = {parameters.get('vref', 0.6) - step['dip_mv'] * 1e-3:.5f}")
 
     # wake from a discharged macro into 1 nF and 3 kohm
     # A power train too weak for the load leaves the running mean outside the band, which the model bench reports

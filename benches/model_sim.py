@@ -18,7 +18,7 @@ PARAMETERS = ("vin", "vref", "cload", "load_current", "load_resistance", "seg_vn
 
 # The bench's own settings (model/model_bench.sv)
 SETTINGS = ("en_time_us", "clock_limit", "ready_limit", "steady_clocks", "window_fires", "window_clocks",
-            "step_low", "step_high", "step_clocks", "after_ready_us", "unload_clocks", "quiet_clocks")
+            "step_low", "step_high", "step_clocks", "after_ready_us", "quiet_delay_clocks", "quiet_clocks")
 
 FIGURES = {
     "regulate": ("vout_mean", "ripple_mv", "efficiency", "fire_density", "segments", "decision_changes",
@@ -26,7 +26,7 @@ FIGURES = {
                  "power_leakage_uw"),
     "step": ("dip_mv", "overshoot_mv", "recovery_up_us", "recovery_down_us"),
     "wake": ("wake_us", "ready_us"),
-    "quiescent": ("iq_ua", "vout_mean", "window_clocks", "window_fires", "decision_changes"),
+    "quiescent": ("iq_ua", "vout_mean", "window_clocks", "window_fires", "decision_changes", "ready_us"),
 }
 
 # 200 uA at 0.6 V, as in the converter and wake benches, where the parameters give no load
@@ -84,14 +84,13 @@ def plusargs(values, known, kind):
 def run(vvp, parameters, scenario, trace=None, **settings):
     """Runs one scenario (regulate, step, wake or quiescent) and returns the figures it printed.
 
-    parameters are the model's, settings the bench's. Regulate, wake and quiescent get a 3 kohm load when the
-    parameters give none, and step sets its own loads (step_low, step_high). Quiescent wakes into that load and
-    then takes it off. With trace, the bench writes VOUT and the
-    segment count at four samples a clock into that file while it samples (step and wake)."""
+    parameters are the model's, settings the bench's. Regulate and wake get a 3 kohm load when the parameters give
+    none, step sets its own loads (step_low, step_high) and quiescent runs with none. With trace, the bench writes
+    VOUT and the segment count at four samples a clock into that file while it samples (step and wake)."""
     if scenario not in FIGURES:
         raise ModelError(f"unknown scenario {scenario!r}")
     parameters = dict(parameters)
-    if scenario != "step" and not parameters.get("load_current") and not parameters.get("load_resistance"):
+    if scenario in ("regulate", "wake") and not parameters.get("load_current") and not parameters.get("load_resistance"):
         parameters.update(DEFAULT_LOAD)
     command = ["vvp", "-n", str(vvp), f"+scenario={scenario}"]
     command += plusargs(parameters, PARAMETERS, "parameters")

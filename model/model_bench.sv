@@ -25,7 +25,7 @@ module model_bench;
   real step_high        = setting("step_high", 200e-6);
   real step_clocks      = setting("step_clocks", 2000);
   real after_ready_us   = setting("after_ready_us", 5.0);
-  real unload_clocks    = setting("unload_clocks", 100);
+  real quiet_delay_clocks    = setting("quiet_delay_clocks", 100);
   real quiet_clocks     = setting("quiet_clocks", 400);
 
   logic clk = 1'b0;
@@ -285,19 +285,17 @@ module model_bench;
     $display("segments = %0d", segments());
   endtask
 
-  // No load from a regulated start
-  // The wake runs into the bench's load and the load is then taken off,
-  // because READY waits for a fire after the precharge and at no load none
-  // comes. The window starts a quarter clock after a rising edge and holds
-  // quiet_clocks whole clocks.
+  // No load, from a wake with no load
+  // The window starts quiet_delay_clocks after the count has held, a quarter clock
+  // after a rising edge, and holds quiet_clocks whole clocks.
   task automatic quiescent();
     real    charge, energy, load, level, span;
     longint toggles, clock_total, fires;
 
+    macro.model.set_load(0.0, 0.0);
     wake();
     wait_steady_count();
-    macro.model.set_load(0.0, 0.0);
-    repeat (int'(unload_clocks)) @(posedge clk);
+    repeat (int'(quiet_delay_clocks)) @(posedge clk);
     #(PERIOD / 4);
     mark();
     repeat (int'(quiet_clocks)) @(posedge clk);

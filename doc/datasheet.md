@@ -42,7 +42,7 @@ too many or too few fires.
 | VREF | input | 0.6 V reference, sampled by the comparator (about 38 pF of decoupling on chip) |
 | CLK | input | 20 MHz, VIN levels |
 | EN | input | high runs, low is power-down; must be low while VIN ramps |
-| READY | output | high once the output is regulated after EN |
+| READY | output | high once the converter regulates after EN (see Wake for what it guarantees at light load) |
 
 ## Operating conditions
 
@@ -59,14 +59,22 @@ too many or too few fires.
 
 ### Wake
 
-EN is sampled on the falling clock edge and acted on at the third consecutive sample, so pulses shorter than two
+EN is sampled on the rising clock edge and acted on at the third consecutive sample, so pulses shorter than two
 clocks are ignored in both directions. The controller's core then leaves reset, and the wake builds the rails stage
 by stage: S1 alone for 8 clocks, then S1 and S2 for 8 clocks, all unboosted, while S3 is held in one phase. A
 current-limited PMOS precharges VOUT (about 1.1 mA at tt, 0.8 mA at ss_cold) on every decision below VREF. S3 starts
-once a decision finds VOUT above VREF, with its first four toggles unboosted, and READY rises after the segment
-count has held for two windows of 4 decisions, or after 64 decisions if the count keeps moving, and the windows of
-16 decisions in regulation then settle it. The wake time grows with the load capacitance by about 0.8 us per nF at
-ss_cold, the time the precharge takes to lift it.
+once a decision finds VOUT above VREF, with its first four toggles unboosted. If the load takes more than the
+precharge gives, S3 starts anyway after 127 clocks of precharge (6.35 us). The wake time grows with the load
+capacitance by about 0.8 us per nF at ss_cold, the time the precharge takes to lift it.
+
+READY rises on a 16-decision boundary once the segment count has held for two windows of 4 decisions (or after 64
+decisions if the count keeps moving, and the windows of 16 decisions in regulation then settle it), and once the
+loop has shown that VOUT is at VREF: either S3 has fired after the precharge, or 32 decisions in a row have found
+VOUT above VREF. The second case is the one at no load, where nothing draws VOUT down after the precharge. READY
+therefore means that VOUT is at least VREF less the ripple and that the controller regulates. It does not mean that
+VOUT is within 3% of 0.6 V: with little or no load VOUT can sit up to one precharge step above VREF until the load
+draws it down (30 mV in the model at every corner). READY rises within 3 us of EN at every load from none to 200 uA
+in the controller's testbench around the model.
 
 ### Regulation
 

@@ -387,3 +387,33 @@ windows of 16 then settle the count, since their thresholds (more than 12, fewer
 count halves or doubles the share of fires. The controller bench wakes at 1.08 V at every 2 uA from 136 to 152 uA
 and passes, and the same bench on the former controller misses READY at 138 and 150 uA. A model sweep every 4 uA from
 2 to 218 uA at each corner's block parameters raised READY everywhere.
+
+## A free-running fire tally cost more than the counter it replaced
+
+The first leaner controller tallied fires with a ripple counter behind segment 0's phase and took a window's count
+as the distance from a snapshot that the control group stored at every window end. Replayed on transistors at tt
+(`python3 benches/controller_budget.py`, synthesized netlist, 11 fires in 16 on two segments) it drew 14.5 uW against
+9.5 uW for the controller before it, and 5.7 uW against 4.2 uW with one fire in 16. The snapshot clocked the whole
+control group (about 30 flops) at every window end and its 4-bit subtractor followed every fire. The tally went
+back to a synchronous count in the fire group, cleared at a window end, and the subtractor went with it.
+
+## Hold repair ran out of buffers in the flow
+
+The same netlist stopped the stock flow in CTS with RSZ-0060 (maximum buffer count reached): 46 endpoints had hold
+violations after 101 hold buffers. Every register switches on the falling edge, and the EN synchroniser's first
+stage and the decision counter's first stage are clocked straight from clk while the rest sit behind clock gates,
+so data launched early meets a later capture clock, on top of the 0.5 ns clock uncertainty. The EN synchroniser's
+first stage and the decision counter now count on the rising edge, half a clock clear of the gated groups, and
+decision i of a window reads i + 1. The flow then inserted 96 hold buffers for 39 endpoints and routed with a hold
+slack of 0.05 ns at the fast corner (`bash flow/run.sh`).
+
+## Segments added at a window's opening came too late for a load step
+
+The first fast add brought every segment in once the first six decisions of a window had all fired. The model's step
+from 20 to 200 uA at the ss_cold block parameters of one `model` bench run dipped 44.9 mV (VOUT 0.555 V), since a
+step in mid-window waits for the next window to open. A run of fires anywhere is now counted by two ripple stages on
+segment 0's phase, cleared while the decision is above VREF, and the fourth or fifth fire in a row brings every
+segment in: the same step dips 27.8 mV (VOUT 0.572 V), and model sweeps from 20 to 200 uA at four sets of
+parameters show no change of the count in steady regulation. The run counter is not free: with it the controller
+replays at 10.1 uW (one segment, 11 fires in 16) against 8.7 uW without it, because its clear follows the decision
+and its result toggles the segment-count logic for the low half of every clock that ends a pair of fires.
