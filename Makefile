@@ -37,11 +37,13 @@ converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layo
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
 
 # transistor records outside CI, each in its own run folder
-# At 20 uA phase 0 rises only about every 28 clocks, so the converter's efficiency window can close as late as
-# 5.7 us.
+# signoff sim still holds these runs to the rows written for 200 uA and a loaded wake, so make reports an error
+# when one of those misses. At 20 uA phase 0 rises only about every 28 clocks, and the regulated start's first
+# fires lift VOUT by about 40 mV, which the load takes 2 us to draw down. The efficiency window can therefore
+# start as late as 2.4 us and close as late as 6.3 us, and the stop of 8 us is only a limit.
 .PHONY: converter_20u wake_noload
 converter_20u: rtl synth layout
-	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=7e-6 \
+	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=8e-6 \
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(BUILD)/sim/$@/$(CORNER)
 
 wake_noload: rtl synth layout

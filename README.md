@@ -46,10 +46,11 @@ The real-number model (model/stackcap_model.sv) stands for the analog macro in t
 model/stackcap_macro.sv puts it together with the controller's RTL. At every rising clock edge its comparator
 compares VOUT with VREF, and every toggle of a running segment moves seg_g (seg_vnl - VOUT) of charge onto the
 output capacitor, drawing seg_ratio of that charge from VIN plus a parasitic charge seg_qpar of its own. The
-comparator and clock path, and the controller, cost a charge or an energy per clock and per fire, and leakage flows
-all the time. Its parameters come from block runs at the same corner in the same bench (benches/blocks.py): one
-segment toggled at full rate into VOUT held at 0.55 and 0.65 V, the clock path and comparator, the precharge PMOS,
-and the controller's netlist replayed on transistors. The controller's testbench runs around it.
+comparator and clock path cost a charge per clock and a charge per change of the comparator's decision, the
+controller an energy per clock and per fire, and leakage flows all the time. Its parameters come from block runs at
+the same corner in the same bench (benches/blocks.py): one segment toggled at full rate into VOUT held at 0.55 and
+0.65 V, the clock path and comparator with VOUT held above VREF and with VOUT stepping across it every two clocks,
+the precharge PMOS, and the controller's netlist replayed on transistors. The controller's testbench runs around it.
 
 ## Results
 

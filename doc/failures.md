@@ -387,3 +387,12 @@ windows of 16 then settle the count, since their thresholds (more than 12, fewer
 count halves or doubles the share of fires. The controller bench wakes at 1.08 V at every 2 uA from 136 to 152 uA
 and passes, and the same bench on the former controller misses READY at 138 and 150 uA. A model sweep every 4 uA from
 2 to 218 uA at each corner's block parameters raised READY everywhere.
+
+## READY never rises at no load
+
+A wake at tt with no load on the present controller (`make wake_noload`, transistors, with cell_s3, nonoverlap and
+phase_buffer_s3 extracted, commit 8df7ef1) ran to its 12 us limit with READY low. The precharge ended 1.18 us after
+EN, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V, so no S3 fire ever followed the precharge, and
+READY waits for one. The fix belongs in the controller: a bounded wait, either a small bleed on VOUT until the first
+S3 fire or READY once VOUT has stayed above VREF for a set number of decisions. The wake bench now reports a READY
+that never rose and an output mean that ends outside the band, and goes on to its other figures.
