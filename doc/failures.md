@@ -417,3 +417,13 @@ segment in: the same step dips 27.8 mV (VOUT 0.572 V), and model sweeps from 20 
 parameters show no change of the count in steady regulation. The run counter is not free: with it the controller
 replays at 10.1 uW (one segment, 11 fires in 16) against 8.7 uW without it, because its clear follows the decision
 and its result toggles the segment-count logic for the low half of every clock that ends a pair of fires.
+
+## READY never rises at no load
+
+A wake at tt with no load on the present controller (`make wake_noload`, transistors, with cell_s3, nonoverlap and
+phase_buffer_s3 extracted, commit 8df7ef1) ran to its 12 us limit with READY low. The precharge ended 1.18 us after
+EN, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V, so no S3 fire ever followed the precharge, and
+READY waits for one. READY now also rises once 32 decisions in a row after the precharge have found VOUT above VREF,
+and the controller's testbench wakes at 0, 1, 2, 20 and 200 uA at 1.08, 1.2 and 1.32 V with READY at most 3 us after
+EN (the former controller fails the 0, 1 and 2 uA cases there). The wake bench now reports a READY that never rose
+and an output mean that ends outside the band, and goes on to its other figures.
