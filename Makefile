@@ -12,7 +12,7 @@ MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
 .PHONY: all rtl synth unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
-all: converter $(BUILD)/plots/converter_tt.png
+all: converter
 
 # controller
 rtl: $(BUILD)/ctrl/ctrl.vvp
@@ -32,13 +32,18 @@ model: $(BUILD)/model/model.vvp
 $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 	python3 benches/model_sim.py --build $(BUILD)/model
 
-# benches, one corner at a time while designing
-converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+# benches, one corner at a time while designing, each corner in its own folder
+RUN = $(BUILD)/sim/$@/$(CORNER)
 
-$(BUILD)/plots/converter_tt.png: doc/plot_converter.py
-	mkdir -p $(BUILD)/plots
-	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@
+powerdown quiescent comparator nonoverlap devices: rtl synth layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN)
+
+# The plot is made even when a row misses, and make still fails with the bench's status.
+converter wake: rtl synth layout
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN) || status=$$?; \
+	python3 doc/plot_converter.py $(RUN)/spec/$@/$(CORNER)/run.raw $(RUN)/$@_$(CORNER).png || status=1; \
+	exit $$status
 
 # drawn cells
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
