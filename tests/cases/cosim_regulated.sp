@@ -21,18 +21,8 @@ aout [phase3_d phase2_d phase1_d phase0_d run_d run1_d run2_d run3_d hold3_d boo
 
 .control
 set num_threads=1
-save clk phase0 phase1 phase2 phase3 run3 boost3 hold3 precharge ready
+save clk en below phase0 phase1 phase2 phase3 run3 boost3 hold3 precharge ready
 tran 0.5n 2u
-meas tran ready_start find v(ready) at=10n
-meas tran run3_start find v(run3) at=10n
-meas tran boost3_start find v(boost3) at=10n
-meas tran precharge_start find v(precharge) at=10n
-meas tran ready_min min v(ready) from=10n to=2u
-meas tran phase0_low min v(phase0) from=10n to=2u
-meas tran phase0_high max v(phase0) from=10n to=2u
-meas tran phase1_high max v(phase1) from=10n to=2u
-meas tran phase2_high max v(phase2) from=10n to=2u
-meas tran phase3_high max v(phase3) from=10n to=2u
-print ready_start run3_start boost3_start precharge_start ready_min phase0_high phase1_high phase2_high phase3_high
+write cosim_regulated.raw
 .endc
 .end

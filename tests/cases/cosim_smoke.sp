@@ -26,30 +26,8 @@ aout [phase3_d phase2_d phase1_d phase0_d run_d run1_d run2_d run3_d hold3_d boo
 
 .control
 set num_threads=1
-save clk en phase0 phase3 run run2 run3 hold3 boost12 boost3 precharge clock_on ready
+save clk en below_mix phase0 phase1 phase2 phase3 run run2 run3 hold3 boost12 boost3 precharge clock_on ready
 tran 0.5n 7u
-meas tran precharge_rise when v(precharge)=0.6 rise=1
-meas tran run_rise when v(run)=0.6 rise=1
-meas tran run2_rise when v(run2)=0.6 rise=1
-meas tran boost12_rise when v(boost12)=0.6 rise=1
-meas tran precharge_fall when v(precharge)=0.6 fall=1
-meas tran run3_rise when v(run3)=0.6 rise=1
-meas tran hold3_fall when v(hold3)=0.6 fall=1
-meas tran boost3_rise when v(boost3)=0.6 rise=1
-meas tran ready_rise when v(ready)=0.6 rise=1
-meas tran run_fall when v(run)=0.6 fall=last
-meas tran clock_on_fall when v(clock_on)=0.6 fall=last
-meas tran phase0_off find v(phase0) at=6.95u
-let enable_to_precharge_clocks = (precharge_rise - 310n) / 50n
-let boot_clocks = (run_rise - precharge_rise) / 50n
-let rail1_clocks = (run2_rise - run_rise) / 50n
-let rail2_clocks = (boost12_rise - run2_rise) / 50n
-let precharge_end_us = precharge_fall * 1e6
-let s3_start_us = run3_rise * 1e6
-let hold3_to_run3_ns = (run3_rise - hold3_fall) * 1e9
-let ready_us = ready_rise * 1e6
-let disable_to_off_clocks = (clock_on_fall - 6.31u) / 50n
-print enable_to_precharge_clocks boot_clocks rail1_clocks rail2_clocks precharge_end_us s3_start_us
-print hold3_to_run3_ns ready_us disable_to_off_clocks phase0_off
+write cosim_smoke.raw
 .endc
 .end
