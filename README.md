@@ -104,7 +104,7 @@ is set by the bootstrap drivers' turn-off, where the kicked node K lags the top 
 sits a few percent above VIN (doc/failures.md keeps the attempts). The model's efficiency at 20 uA and tt is 7 points
 short of the 55% stretch goal, because the comparator and clock path (3.1 uW) and the controller (5.1 uW) run at
 20 MHz whatever the load and take a third of the 25.3 uW input. A slower clock for both at light load is the next
-mode to add. The planted faults are each caught in that run: the comparator's input pair (offset 30.1 mV), the S2
+mode to add. The planted faults are each caught in that run: the comparator's input pair (offset beyond 30 mV), the S2
 bootstrap capacitor at a tenth of its size (the model's efficiency at 200 uA and ss_cold falls to 48.8%), the EN
 qualification (117 bench failures) and a unit capacitor left off cell_s3's top plate (LVS).
 
@@ -137,25 +137,42 @@ runs every other bench at those corners with cell_s3 extracted, the 20-sample mi
 and holds each figure to its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
+Some checks judge nothing in these configurations, or leave part of the layout out. All rows below but the last were
+reported as N/A or as notes by `signoff run signoff/stackcap_s3.toml` at 66ac05e (SIGNOFF PASS). The last follows
+from the configuration signoff/stackcap.toml, which was not run for this table.
+
+| Check | What signoff reports | Why |
+|---|---|---|
+| Antenna rules | DRC notes that antenna rules are not run | signoff's DRC of drawn cells leaves them out. A gate's antenna ratio depends on the wiring that will join the blocks in the macro's layout, which is not drawn yet, so antennas are not checked anywhere so far. |
+| Density rules | DRC runs them only on cells with `density = true` | No block sets it. Density rules hold over windows of the filled die, and fill is added at the chip's top level. |
+| LEF | N/A, no block is handed over with a LEF | The macro is not assembled, so there is no abstract to hand over. The drawn blocks are parts of it. |
+| DRC, LVS and extraction of bootstrap and supply_drive | not laid out, so not checked | cell_s3's schematic instantiates them, so the configuration lists them for their schematics. Their devices are drawn inside cell_s3 and checked with it. |
+| Wire resistance | extracted only where `parasitics = "rc"` | Every drawn block is extracted with capacitance only. Case 28 of the [design review](doc/design_review.rst) gives the S3 pair with wiring resistance. |
+| Mismatch in s3_pair | not simulated | The locked S3 row takes no samples. |
+| Rebuilt views and goals | N/A, nothing listed | The project commits no Liberty or LEF view and bounds no goal. |
+| Logic, Liberty, arcs and reference | nothing to judge in signoff/stackcap.toml | It sets `models.no_liberty`, because its rows judge transistor benches and a real-number model, and the macro has no Liberty view. |
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
-| `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
+| `make converter CORNER=ss_cold` | one bench at one corner, run in build/sim/converter/ss_cold (also wake, powerdown, quiescent, comparator, nonoverlap, devices). The converter and wake benches also plot their run there, even when a row misses. |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
 | `make model` | builds the real-number model's scenario bench into build/model |
 | `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake or sweep), parameters and settings as name=value |
 | `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
 | `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
 | `python3 doc/plot_datasheet.py build/signoff/stackcap doc` | the datasheet's efficiency and load-step plots from a `signoff run` (or a `signoff sim --out` folder) |
-| `python3 doc/plot_converter.py RUN.raw OUT.png` | VOUT, the phases and READY from a converter or wake run's waveform |
+| `python3 doc/plot_converter.py RUN.raw OUT.png` | VOUT, the phases and READY from a converter or wake run's waveform, titled with its corner and the blocks it simulated from their extraction |
 
 CI runs `.ci/run`, which installs what it uses (make, GNU time, NumPy, Matplotlib, pytest), checks that the tools are
-present (signoff, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout), runs `make test`, prints
-signoff/pending, the CPU time of every bench run, the total CPU time and the wall time, and fails on SIGNOFF FAIL or
-ERROR in either configuration.
+present (signoff, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout), runs `make test`, prints signoff/pending,
+the CPU time of every bench run, the total CPU time and the wall time, and fails on SIGNOFF FAIL or ERROR in either
+configuration. The CPU time of each run is listed by .ci/cpu_times. Command benches print their own figures (the flow
+and logic benches through benches/cpu_time.sh), and the wall time of a deck run stands for its CPU time, since it is
+one single-threaded ngspice run.
 
 ## Ports
 
