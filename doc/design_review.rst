@@ -5,8 +5,15 @@ The plan of stackcap was reviewed before any circuit was designed, by reviewers 
 the requirements and the plan. They worked concrete cases by hand and with small calculations, and ran no circuit
 simulation. A second reading of the plan later added four cases (R1 to R4). After the first cut had been simulated at
 all three corners, its runs were read again and the plan was revised (cases 10 to 14 from those runs, 15 to 19 from a
-reading of the revised plan). The table keeps each failing case, how bad it was, what we changed, and the test or run
-that now covers it. "Open" means the case is on ``signoff/pending`` with its reason.
+reading of the revised plan). Once the specification was built, the whole project was run from a clean clone and read
+again by four reviewers who had no part in the design, each taking one part: the power train and its drivers, the model
+with the logic and the flow, the layout and its extraction, and the project as a user or customer meets it. They read
+netlists, waveforms and run folders and ran short benches of their own (cases 20 to 34). Unless a case says otherwise,
+its figures come from that whole run, on transistors with the three drawn blocks extracted, or from the model where it
+says so. The plan then gained its modes (the 1:2 ratio, the light-load clock and packets, READY at any load), and one
+more reviewer worked them through by hand (cases 35 to 39, whose figures are hand calculations). The table keeps each
+failing case, how bad it was, what we changed (for cases 20 to 39, what the plan decided), and the test or run that
+covers it. "Open" means the case is on ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +174,162 @@ that now covers it. "Open" means the case is on ``signoff/pending`` with its rea
      - The controller drops a segment below 6 fires of 16 and adds one above 12, which still cannot hunt. At 1.28 V and
        tt the count settled on one segment firing on 53% of clocks, with 19.1 mV of ripple.
      - controller testbench; converter bench at tt and 1.28 V, outside CI (schematic with cell_s3 extracted)
+   * - 20
+     - With no load, READY never rises. It waits for a fire after the precharge (case 19), but VOUT stays above VREF
+       and no fire comes. The model gives no READY in 20,000 clocks at 1 nA and needs 30 us at 1 uA, and a no-load wake
+       on transistors at tt (reviewers' run) held VOUT at 0.637 V with READY low for all of its 12 us. A system that
+       holds its load in reset until READY would never start.
+     - fatal
+     - The wait is bounded, either by a switched bleed of about 20 uA on VOUT from the end of the precharge to the
+       first S3 fire, or by raising READY once VOUT has stayed above VREF for a set number of decisions.
+     - controller testbench around the model with a wake at 0 uA; a no-load wake on transistors
+   * - 21
+     - The controller's power is replayed from the synthesized netlist with 5 fF on each output and no wiring. The
+       routed netlist has 357 cells against 211 (91 of them hold-delay cells and 47 buffers), and two slice starts of
+       the same run differ by 3.4%. At ff_hot 1 uW is 0.3 points of efficiency, so the 0.07-point miss there is inside
+       the figure's error, and that error makes the figure look better than it is.
+     - serious
+     - Replay the routed netlist with the wire capacitance of the flow's extraction, on a slice that starts on a window
+       boundary, and print the spread of two slices.
+     - converter, quiescent and powerdown benches
+   * - 22
+     - The controller takes 9.6 uW at tt against its 5 uW budget. Eight flops of the fire logic are clocked on every
+       fire whatever the segment count, and the part that runs all the time (decision counter, clock-gate latches, EN
+       synchroniser) takes 3.8 uW by itself.
+     - serious
+     - Each segment's phase flop is clocked only while that segment runs, fires are counted by a ripple counter, and
+       the light-load clock (case 25) slows the rest.
+     - controller figure of the converter and quiescent benches
+   * - 23
+     - Static timing finds no clock at three endpoints in the ripple stages of the decision counter, so their paths
+       into the window logic are never timed, and the flow bench's slacks leave them out without a word.
+     - serious
+     - A generated clock on every ripple stage. The flow bench fails on any unconstrained endpoint except the input of
+       EN's synchroniser.
+     - flow bench
+   * - 24
+     - At 1.32 V the 5:8 ratio by itself loses 45 of the 80 uW lost, and all the drive levers together gain about one
+       point. The efficiency row misses at ff_hot and has no margin above about 1.28 V.
+     - serious
+     - A 1:2 ratio in which S3 alone works between VIN and VSS, with its bottom plate switched to VSS and S1 and S2
+       idle, chosen from VIN above about 1.26 V with hysteresis. Its ceiling is 90.9% at 1.32 V, and four segments give
+       about 78 ohm. The same ratio makes the 0.45 V retention rail.
+     - converter bench at ff_hot; a VIN ramp through the threshold on the model and once on transistors
+   * - 25
+     - The comparator and the controller run at 20 MHz at any load. The model gives 48% at 20 uA and 13% at 2 uA, 7
+       points short of the 55% stretch row at 20 uA, while the same model clocked at 5 MHz gives 62% at 20 uA.
+     - serious
+     - A light-load clock. The comparator and the controller are divided down while a window fires rarely, and return
+       to full rate after consecutive decisions below VREF.
+     - the model bench's efficiency curve; one converter run at 20 uA on transistors
+   * - 26
+     - A single fire at no load lifts 1 nF by 38 mV, so the quiescent bench regulates at 0.638 V, more than 30 mV from
+       0.6 V, and the datasheet does not mention it.
+     - serious
+     - Smaller packets at light load, as part of the light-load mode, and the load regulation from 0 to 200 uA in the
+       datasheet.
+     - output mean of the quiescent bench; the model's load sweep
+   * - 27
+     - The gate_oxide rows cannot be met by a driver whose gate is switched by logic on the VIN rail. Its off state
+       holds K and the top plate at VIN against a gate at VSS, K lags the top plate as it falls at turn-off, and the
+       logic's outputs overshoot their rail by 3 to 6% at every edge (logic_stress_ratio 1.053 at tt). A weaker drive
+       that leaves margin raises the switch resistance at ss_cold by about the same share.
+     - serious
+     - The rows stay, unmet and marked out of reach with their records. Where it costs nothing, the bottom-plate
+       release is slewed over about 1 ns (S1, S2 and S3 mid_p and the S3 bottom switch, whose lower terminal stays put
+       after turn-off), which took the reviewers' driver bench from 1.149 to 1.033 VIN for 13 mV of drive. The benches
+       print the steady-state figure apart, and the datasheet gives the peak in volts with its duration.
+     - gate_stress_ratio of the converter and wake benches, with the steady-state figure beside it
+   * - 28
+     - cell_s3's switches reach P and N through Metal2 stubs 0.2 um wide and 34 to 39 um long, with one via3 and one
+       via4 cut each, about 20 to 24 ohm a path. With wiring resistance extracted, the S3 pair at ss_cold reads 464.9
+       ohm against its 450 ohm row, where capacitance-only extraction gives 434.1 ohm and the schematic 361.8 ohm.
+     - serious
+     - Wide straps with via arrays beside the switches. The wiring resistance of every power path is worked out from
+       the drawn geometry and kept below 5% of its switch's, and the sizing notes give the schematic, capacitance-only
+       and resistance figures side by side.
+     - s3_pair at ss_cold; a resistance-extracted run kept as a record outside CI
+   * - 29
+     - ``make`` stops at a missed row before it draws the plot, and all corners of a bench share one run folder, so
+       running a second corner, or a misspelt one, wipes the first run.
+     - serious
+     - A run folder for each bench and corner, and the plot drawn from that run whatever its rows say.
+     - the README's commands, tried from a fresh clone
+   * - 30
+     - When BELOW never changes, the comparator bench reports the end of its ramp as the trip point. The planted fault
+       prints 30.1 mV in every sample, and a dead comparator would print the same.
+     - serious
+     - A ramp without a trip is an error, or a flag that fails the row, and the README gives the fault's offset as
+       beyond 30 mV.
+     - comparator bench and its planted fault
+   * - 31
+     - The S1 and S2 schematics have no wiring on K, the top plate and the gate, so their kick divides at about 0.92
+       where the drawn S3 gives 0.82. Once drawn they might fall near 0.66, not far from the 0.53 that already failed
+       in S3.
+     - serious
+     - About 8 fF on each of those nodes in the S1 and S2 schematics from now on, with the sizes checked against it.
+     - segment and converter benches
+   * - 32
+     - The datasheet has no absolute maximum ratings, pin characteristics, load or line regulation, output resistance,
+       wake overshoot (0.652 V at tt), no-load output, or gate peaks in volts, and it credits a few figures made
+       outside CI to a CI run.
+     - minor
+     - Add the missing tables from figures that the benches print, and list the records made outside CI with their
+       commit.
+     - the datasheet read against the runs
+   * - 33
+     - Smaller drift. The cells' off-gate column names V1, VOUT or V2 where the driver takes the gate to VSS,
+       cell_s3.tcl carries its own drifted copy of the helpers in row.tcl, the controller testbench skips its sequence
+       checks while an output is unknown, the precharge has no time-out for a load above its current, two test decks
+       are used by nothing, .ci/run prints no CPU time for the model, flow and logic benches, and the README does not
+       list the checks that signoff skips (antenna, density, LEF).
+     - minor
+     - Each is put right where it stands.
+     - reading
+   * - 34
+     - A load step from 20 to 200 uA into 1 nF at ss_cold makes the model dip 50.6 mV to 0.549 V, below the 0.57 V
+       band, and recover only after 2.25 us, because the controller adds one segment per 16-decision window. A
+       transistor run of the same step from one running segment dips about 46 mV. At tt the model dips 15.0 mV.
+     - serious
+     - After a run of consecutive decisions below VREF, the controller fires at full rate and adds segments at once.
+       The light-load clock comes back to full rate the same way.
+     - the model bench's step at every corner; the transistor step at tt as a record
+   * - 35
+     - If the 1:2 ratio were chosen from a VIN sample taken on a spare decision of the main comparator, a stolen
+       decision that should have fired would let the trough fall another 10 mV (tt, 200 uA, two segments at a density
+       of 0.43: 43 mV of ripple against 40). A rising trip at 1.26 V with 20 mV of hysteresis and a 12 mV detector
+       offset can also fall back at 1.215 V, where the 1:2 ratio gives only 0.585 V.
+     - serious
+     - A second, small comparator samples VIN every 64 clocks. It trips near 1.26 V falling and 1.28 V rising, with a
+       detector offset within about 6 mV.
+     - converter bench at ff_hot; the model's VIN ramp; the detector's offset over 20 samples
+   * - 36
+     - With the light-load clock divided by 4 or 16 at 20 uA, a step to 200 uA that comes just after a decision above
+       VREF drops 1 nF by 40 or 160 mV before the next decision.
+     - serious
+     - From about 10 uA up, the comparator and the decision register stay at 20 MHz and only the window logic is
+       divided. A decision below VREF fires at once and brings back full rate.
+     - the model's step at every corner
+   * - 37
+     - When VIN rises through the threshold at 200 uA with one or two segments running, the new ratio starts unboosted.
+       The mid switches get 0.47 V of drive instead of 1.07 V and VOUT falls by 25 to 35 mV. RET falling at ss_cold and
+       200 uA takes VOUT to about 0.41 V the same way.
+     - serious
+     - S3 keeps its boost across a change of ratio, the new ratio starts with four segments, a wake chooses its ratio
+       before S3 starts, and the 1:2 ground switch has twice the conductance of mid_p.
+     - the controller testbench's ratio cases on the model; the VIN ramp on transistors as a record
+   * - 38
+     - On the way back from 0.45 to 0.6 V the precharge ends 25 to 75 ns after VOUT crosses VREF and overshoots past
+       0.63 V (the wake already peaks at 0.652 V at 200 uA). If VREF is still at 0.45 V when RET falls, S3 starts at
+       5:8 against 0.45 V with 0.375 V of mismatch across each switch.
+     - serious
+     - The precharge works in pulses of about 15 ns per decision below VREF, which bounds the overshoot at 24 mV, and
+       VREF must be back at 0.6 V before RET falls, as the datasheet states.
+     - the controller testbench's RET cases on the model
+   * - 39
+     - CI already takes 174 of its 180 CPU-minutes, and a retention run, a VIN ramp, a run at 20 uA and a no-load wake
+       on transistors would add about 115.
+     - serious
+     - The ff_hot converter run becomes the 1:2 run on transistors, the sequences of the modes run on the model in CI,
+       and the other transistor runs are make targets whose results the README records beside a ledger of CPU time.
+     - .ci/run's CPU times
