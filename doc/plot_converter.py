@@ -37,8 +37,11 @@ def run_title(raw):
 def main():
     if len(sys.argv) not in (3, 4):
         sys.exit("usage: plot_converter.py RUN.raw OUT.png [TITLE]")
+    try:
+        waves = measure.read_raw(sys.argv[1])
+    except measure.MeasureError as error:
+        sys.exit(f"plot_converter.py: {error}")
     title = sys.argv[3] if len(sys.argv) == 4 else run_title(sys.argv[1])
-    waves = measure.read_raw(sys.argv[1])
     time = measure.vector(waves, "time") * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[2, 1])
     vout = measure.vector(waves, "vout")
