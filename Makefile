@@ -12,7 +12,7 @@ MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
 .PHONY: all rtl synth unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
-all: converter $(BUILD)/plots/converter_tt.png
+all: converter
 
 # controller
 rtl: $(BUILD)/ctrl/ctrl.vvp
@@ -32,9 +32,18 @@ model: $(BUILD)/model/model.vvp
 $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 	python3 benches/model_sim.py --build $(BUILD)/model
 
-# benches, one corner at a time while designing
-converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+# benches, one corner at a time while designing, each corner in its own folder
+RUN = $(BUILD)/sim/$@/$(CORNER)
+
+powerdown quiescent comparator nonoverlap devices: rtl synth layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN)
+
+# The plot is made even when a row misses, and make still fails with the bench's status.
+converter wake: rtl synth layout
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN) || status=$$?; \
+	python3 doc/plot_converter.py $(RUN)/spec/$@/$(CORNER)/run.raw $(RUN)/$@_$(CORNER).png || status=1; \
+	exit $$status
 
 # transistor records outside CI, each in its own run folder
 # signoff sim still holds these runs to the rows written for 200 uA and a loaded wake, so make reports an error
@@ -44,15 +53,12 @@ converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layo
 .PHONY: converter_20u wake_noload
 converter_20u: rtl synth layout
 	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=8e-6 \
-	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(BUILD)/sim/$@/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(RUN)
 
 wake_noload: rtl synth layout
 	STACKCAP_LOAD_OHM=0 STACKCAP_STOP=12e-6 \
-	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out $(BUILD)/sim/$@/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out $(RUN)
 
-$(BUILD)/plots/converter_tt.png: doc/plot_converter.py
-	mkdir -p $(BUILD)/plots
-	python3 doc/plot_converter.py $(BUILD)/sim/converter/spec/converter/tt/run.raw $@
 
 # drawn cells
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
