@@ -9,9 +9,13 @@ driven through capacitive dividers to about 0.85 VIN.
 A StrongARM comparator checks VOUT against a 0.6 V reference on every cycle of a 20 MHz clock, and a SystemVerilog
 controller fires the power train by pulse-density modulation (PDM). The power train is split into four identical
 segments with private V1 and V2 rails, each held by a 2 pF capacitor, and the controller runs as many segments as
-the load needs. A wake from power-down builds the rails stage by stage: S1 alone, then S1 and S2, both unboosted,
-while S3 is held in one phase and a current-limited PMOS precharges VOUT under the comparator's control. S3 starts
-once VOUT is above VREF, its first four toggles unboosted, and READY rises after the segment count has settled.
+the load needs, adding them one at a time at the end of a window of 16 decisions or all at once after a run of four
+or five fires in a row, as a load step brings. A wake from power-down builds the rails stage by stage: S1 alone,
+then S1 and S2, both unboosted, while S3 is held in one phase and a current-limited PMOS precharges VOUT under the
+comparator's control. S3 starts once VOUT is above VREF (or after 127 clocks of precharge), its first four toggles
+unboosted, and READY rises once the segment count has settled and either S3 has fired or 32 decisions in a row have
+found VOUT above VREF. At no load the second holds, so READY rises there too, with VOUT up to one precharge step
+above VREF ([datasheet](doc/datasheet.md#wake)).
 
 The controller has two power domains. Its core sits on a rail of its own behind a thick-oxide header switch, which
 is on while EN or the core's clock_on is high. In power-down only the header's gate drive, a two-flop reset
@@ -128,6 +132,7 @@ VREF, and the count falls to one segment before READY.
 | Ripple at 1.28 V, tt (review case R4) | 19.1 mV, one segment on 53% of clocks, mean 0.598 V | converter bench with `--at vdd=1.28`, sim, same cells as the line above; the bench's 2.5 us window missed its second fire by 50 ns, so the figures were taken over 0.825 to 3.275 us of its waveform |
 | Wake into 10 nF at ss_cold | 9.01 us to within 3%, READY at 10.63 us, VOUT peak 0.602 V, largest gate voltage 1.10 VIN, lowest n+ node -0.283 V. Against 1.64 us at 1 nF, the wake grows by about 0.82 us per nF, the time the precharge (about 0.7 mA at ss_cold) takes to lift the load capacitor to 0.6 V | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim, before the last change of the kick capacitors in S1 and S2 |
 | Crossings of every block | every block works at every crossing; gate stress above VIN as at the corners | doc/crossings.md, benches/crossings.py |
+| Wake with no load at tt | READY 2.98 us after EN (the model: 2.99 us); the precharge ended at 1.18 us, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V (the model: 0.657 V), so the wake-time row reads no figure; largest gate voltage 1.0625 VIN, of the logic 1.153 VIN; 12.6 CPU-minutes | `make wake_noload`, transistors with the three drawn blocks extracted, commit a9da08d; the model's figures from the model bench at tt on the same commit |
 
 ## Sign-off
 
@@ -185,7 +190,7 @@ one single-threaded ngspice run.
 | VREF | input | 0.6 V reference, sampled by the comparator |
 | CLK | input | 20 MHz, VIN levels |
 | EN | input | high runs, low is power-down; must be low while VIN ramps |
-| READY | output | high once the output is regulated after EN |
+| READY | output | high once the converter regulates after EN, at any load from 0 to 200 uA; at light load VOUT may then sit up to one precharge step above VREF |
 
 ## Layout of the repository
 
