@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
 MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
-.PHONY: all rtl synth unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
+.PHONY: all rtl routed unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
 all: converter $(BUILD)/plots/converter_tt.png
 
@@ -20,9 +20,10 @@ $(BUILD)/ctrl/ctrl.vvp: $(RTL)
 	mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -o $@ $(RTL)
 
-synth: $(BUILD)/ctrl/stackcap_core.v
-$(BUILD)/ctrl/stackcap_core.v: rtl/stackcap_ctrl.sv flow/synth.tcl
-	yosys -q -c flow/synth.tcl
+# The core through the stock OpenROAD flow, once: the flow bench times this result and the replays run it
+routed: $(BUILD)/flow/sources.sha256
+$(BUILD)/flow/sources.sha256: $(shell cat flow/sources)
+	bash flow/route.sh
 
 logic: rtl
 	bash tb/run.sh
@@ -33,7 +34,7 @@ $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 	python3 benches/model_sim.py --build $(BUILD)/model
 
 # benches, one corner at a time while designing
-converter wake powerdown quiescent comparator nonoverlap devices: rtl synth layout
+converter wake powerdown quiescent comparator nonoverlap devices: rtl routed layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
 
 $(BUILD)/plots/converter_tt.png: doc/plot_converter.py
@@ -54,13 +55,13 @@ unit:
 	python3 -m pytest -q tests
 
 # Both configurations run even when the first fails, and make fails if either did.
-signoff: rtl synth layout
+signoff: rtl routed layout
 	status=0; \
 	$(SIGNOFF) run signoff/stackcap_s3.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: rtl synth unit signoff
+test: rtl routed unit signoff
 
 clean:
 	rm -rf $(BUILD)

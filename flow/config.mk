@@ -8,6 +8,12 @@ export VERILOG_FILES = $(STACKCAP_ROOT)/rtl/stackcap_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(STACKCAP_ROOT)/flow/constraint.sdc
 
+# The ripple clocks go in after the clock tree, and the repair after CTS with them (flow/post_cts.tcl). The flow
+# unsets SDC_FILE by then.
+export STACKCAP_SDC = $(STACKCAP_ROOT)/flow/constraint.sdc
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(STACKCAP_ROOT)/flow/post_cts.tcl
+
 # slow and fast Liberty, timed together
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
