@@ -212,23 +212,18 @@ module stackcap_core (
   assign fire_mask = wake_fire ? 4'b1111 : {active, 1'b1};
 
   // Run of fires
-  // Segment 0 toggles on every fire, so a run of fires is a run of edges on its
-  // phase. Two ripple stages count the phase's falling edges and are held clear
-  // while the decision is above VREF; the comparator settles within 15 ns of the
-  // rising edge and holds its decision through the low phase, so the clear is
-  // released at least 10 ns ahead of the fire that the next edge brings.
+  // A two-bit count, on the fire clock, of segment 0's falling phase edges in a
+  // run of fires, held clear while the decision is above VREF. The comparator
+  // settles within 15 ns of the rising edge and holds its decision through the
+  // low phase, so the clear is released at least 10 ns ahead of the fire clock.
   logic       run_clear_n;
   logic [1:0] run_pairs;
 
   assign run_clear_n = below && reset_n;
 
-  always_ff @(negedge phase[0] or negedge run_clear_n)
-    if (!run_clear_n) run_pairs[0] <= 1'b0;
-    else              run_pairs[0] <= ~run_pairs[0];
-
-  always_ff @(negedge run_pairs[0] or negedge run_clear_n)
-    if (!run_clear_n) run_pairs[1] <= 1'b0;
-    else              run_pairs[1] <= ~run_pairs[1];
+  always_ff @(posedge fire_clock or negedge run_clear_n)
+    if (!run_clear_n)                       run_pairs <= 2'd0;
+    else if (phase[0] && run_pairs != 2'd3) run_pairs <= run_pairs + 2'd1;
 
   // A load step that the present count cannot follow shows as fires on every
   // decision. The first fire after segment 0's second falling edge of a run (the

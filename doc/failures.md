@@ -411,12 +411,20 @@ slack of 0.05 ns at the fast corner (`bash flow/run.sh`).
 
 The first fast add brought every segment in once the first six decisions of a window had all fired. The model's step
 from 20 to 200 uA at the ss_cold block parameters of one `model` bench run dipped 44.9 mV (VOUT 0.555 V), since a
-step in mid-window waits for the next window to open. A run of fires anywhere is now counted by two ripple stages on
-segment 0's phase, cleared while the decision is above VREF, and the fourth or fifth fire in a row brings every
-segment in: the same step dips 27.8 mV (VOUT 0.572 V), and model sweeps from 20 to 200 uA at four sets of
-parameters show no change of the count in steady regulation. The run counter is not free: with it the controller
-replays at 10.1 uW (one segment, 11 fires in 16) against 8.7 uW without it, because its clear follows the decision
+step in mid-window waits for the next window to open. A run of fires anywhere is now counted by segment 0's falling
+phase edges, cleared while the decision is above VREF, and the fourth or fifth fire in a row brings every segment
+in: the same step dips 27.8 mV (VOUT 0.572 V), and model sweeps from 20 to 200 uA at four sets of parameters show no
+change of the count in steady regulation. The run counter is not free: with it the controller replays at 10.1 uW
+(one segment, 11 fires in 16, synthesized netlist) against 8.7 uW without it, because its clear follows the decision
 and its result toggles the segment-count logic for the low half of every clock that ends a pair of fires.
+
+## Timing repair hung on a ripple stage behind segment 0's phase
+
+The run counter was first two ripple stages clocked by segment 0's phase, itself a register on the gated fire clock.
+With a generated clock on every ripple stage, the stock flow's hold repair after the clock tree ran for 22
+CPU-minutes without printing an iteration, and the run was stopped. The same netlist without those two stages got
+through in seconds. The counter is now two bits on the fire clock that count the fires on which segment 0's phase
+falls, with the same clear and the same result in the model's step at ss_cold (27.8 mV).
 
 ## READY never rises at no load
 
