@@ -137,11 +137,40 @@ runs every other bench at those corners with cell_s3 extracted, the 20-sample mi
 and holds each figure to its row. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
+## Controller power
+
+The controller's power in every row comes from its routed netlist, the one the flow bench times. `make routed` runs
+the stock OpenROAD flow once into build/flow and stamps the result with the hashes of its sources (flow/sources).
+The flow bench and every replay refuse a result whose sources have changed since, so the timed netlist and the
+replayed one are always the same.
+
+A replay turns the routed netlist into SPICE with Yosys's `write_spice`, in the pin order of the kit's cells, and
+gives each net a capacitor to VSS of its total capacitance in the flow's SPEF (1.46 pF over 413 nets at present).
+The physical-only fill cells that the flow places are left out, since they hold no devices, and the flow places no
+decap or tap cells here. The core sits behind the power gate of cells/power_gate.sp as before.
+
+The registers' levels at the start of the transistor run come from Icarus on the kit's Verilog cell models. The
+gate-level netlist runs from reset through a wake into REGULATE with the run's segment count, where the benches'
+regulated start puts the RTL, and then through the run's own clock, EN and decisions. The RTL runs on the same
+inputs alongside and must agree on every output after every falling edge, because the kit's models have no delays.
+The decisions of that wake are the one part that follows the controller's sequence (`regulated_start` in
+benches/controller_power.py).
+
+The slice starts on the first window boundary after the bench's start time, where the decision counter is at 0 in
+REGULATE, and covers two 16-decision windows after one clock of settling on transistors. The bench prints the mean
+of the two windows as controller_uw and their difference as controller_spread_pct.
+
+In the converter bench at tt (`signoff sim` of commit cbbb63a, not a CI run) the routed controller drew 27.08 uW on
+transistors, its two windows 0.16% apart, where the synthesized netlist over 16 clocks drew 9.59 uW in the same
+bench at 0833024. The efficiency at 200 uA fell from 65.22% to 59.53%, and the model's efficiency at 20 uA from
+48.0% to 33.8%. The routed core has 410 cells, 144 of them hold buffers, against 211 after synthesis.
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
+| `make test` | the test command: controller build, the controller's core through the OpenROAD flow, layout, measurement tests, then `signoff run` on both configurations |
+| `make routed` | the controller's core through the stock OpenROAD flow into build/flow, once for the flow bench and every replay |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner (also wake, powerdown, quiescent, comparator, nonoverlap, devices) |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
@@ -179,7 +208,7 @@ ERROR in either configuration.
 | rtl/ | the controller and its co-simulation wrapper |
 | model/ | the real-number model of the macro, the macro around it and its scenario bench |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |
-| flow/ | synthesis of the controller |
+| flow/ | the controller's core through the OpenROAD flow: its configuration, constraints, the step after the clock tree and the timing script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, sizing, design review, design failures, crossings, plots and the scripts that make them |
 | tests/ | tests of the measurement code, test inputs and planted faults |
@@ -193,4 +222,5 @@ including 1.7 to 4.0 minutes of controller replay (at ss_cold the replay stopped
 again at a tighter tolerance), and then 2.6 to 3.8 minutes of block runs for the model. A wake run took 12.8 to 16.1
 CPU-minutes, and the model bench about 3 at each corner, almost all of it block runs (the model itself runs in
 seconds). The whole of CI took 26 minutes of wall time and 166.8 CPU-minutes on 8 cores, as .ci/run printed, which
-also lists the CPU time of every run.
+also lists the CPU time of every run. With the routed netlist the converter bench at tt took 27.4 CPU-minutes in the
+`signoff sim` of cbbb63a, 11.8 of them in the controller replay (2.0 before) and 4.8 in block runs (2.8 before).

@@ -387,3 +387,44 @@ windows of 16 then settle the count, since their thresholds (more than 12, fewer
 count halves or doubles the share of fires. The controller bench wakes at 1.08 V at every 2 uA from 136 to 152 uA
 and passes, and the same bench on the former controller misses READY at 138 and 150 uA. A model sweep every 4 uA from
 2 to 218 uA at each corner's block parameters raised READY everywhere.
+
+## Ripple stages left out of static timing
+
+The decision counter is a ripple counter, so its stages 1 to 3 are clocked from the stage before and OpenSTA gave
+them no clock. check_setup listed their D pins as unconstrained endpoints, beside EN's synchroniser input, and no
+path launched from them was timed. flow/constraint.sdc now finds every register clocked through buffers and inverters
+from another register's output, and puts a clock generated from the clk port on its clock pin, divided by 2 for
+each stage up the chain. Three placements failed first. A generated clock on a register's Q pin, or one whose source
+pin was itself clocked by a generated clock, hung OpenSTA (one run was stopped after 10 minutes). One on the inverter
+that drives the stage's clock pin made that net a clock net, and since the same net carries the stage before's
+toggle to its D pin, the flow could not add hold delay there and the hold slack stayed at -0.34 ns at fast. With the
+clocks in place the clock tree builder crashed (signal 11 in TritonCTS), so they are made only once the tree is
+built, and the repair that CTS would run follows them (flow/post_cts.tcl).
+
+## Hold repair on the ripple clocks
+
+With both corners loaded in one session, the repair after the clock tree saw hold misses of up to 1.4 ns on the
+ripple paths, which neither corner has alone, since a generated clock then takes the slow corner's latency at the
+fast one too. It stopped on its buffer cap (RSZ-0060) after 101 hold buffers, so post_cts.tcl raises the cap to 50%.
+The routed core went from 357 cells with 91 hold buffers to 410 with 144, and its setup slack at slow from 5.49 to
+2.93 ns, while hold at fast is 0.08 ns. flow/sta.tcl times each corner in a session of its own.
+
+## Routed controller draws nearly three times the synthesized one
+
+Replayed from its routed netlist with the SPEF's wiring, the controller drew 27.08 uW at tt in the converter bench
+(`signoff sim` of cbbb63a), where the synthesized netlist had drawn 9.59 uW in the same bench, and the efficiency at
+200 uA fell to 59.53%. The same 8 clocks of a pattern run (one segment firing on every second decision, tt, replays
+outside CI) split the difference as follows.
+
+| Netlist | Cells | Power | Replay CPU |
+|---|---|---|---|
+| synthesized, no wiring | 211 | 9.20 uW | 64 s |
+| routed as the flow stands | 410 | 24.94 uW | 254 s |
+| the same without its wiring | 410 | 21.45 uW | 506 s (ran again at reltol 3e-4) |
+| routed with a hold uncertainty of 0.1 ns | 296 | 19.89 uW | 127 s |
+| and with sg13g2_buf_1 for the clock tree | 298 | 16.53 uW | 117 s |
+
+Most of the rise comes from the flow itself: hold buffers for the 0.5 ns hold uncertainty of the SDC, which also
+applies to a register's path back to itself, and a clock tree of sg13g2_buf_4. Both variants kept positive slack in
+sign-off timing (setup 8.0 ns, hold 0.07 ns). Neither is in the flow yet, since the uncertainty is a margin the
+project chose and both change what is signed off.
