@@ -5,7 +5,6 @@ import json
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -735,15 +734,7 @@ def static_powerdown(header, vdd, folder, netlist=NETLIST, spef=SPEF, settle=1e-
     return -found["i_ctrl_0"] * vdd, details
 
 
-def controller_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST):
-    """Mean power over the slice and the static power-down leakage at the same corner, in watts."""
-    folder = Path(folder)
-    power, details = replay_power(time, clk, en, below, t0, t1, header, vdd, folder / "replay", segments, netlist)
-    leakage, _ = static_powerdown(header, vdd, folder / "static", netlist)
-    return power, leakage, details
-
-
-# Figures for the record
+# Corners and patterns for records outside the benches
 
 CORNERS = {
     "tt": ("mos_tt", "cap_typ", 27, 1.2),
@@ -818,51 +809,3 @@ def sampled_run(bits, vdd, period=50e-9):
 def pattern_run(every, clocks, vdd, period=50e-9):
     """Sampled run that fires on one decision in every."""
     return sampled_run([1 if index % every == 0 else 0 for index in range(clocks)], vdd, period)
-
-
-def main():
-    import argparse
-    parser = argparse.ArgumentParser(description="controller power on the kit's transistors, for the record")
-    parser.add_argument("--folder", default=str(ROOT / "build/controller_power"))
-    parser.add_argument("--only", choices=["regulation", "no_load", "powerdown", "header"], action="append")
-    parser.add_argument("--corner", choices=list(CORNERS), default="tt", help="corner of the two replays")
-    arguments = parser.parse_args()
-    folder = Path(arguments.folder).resolve()
-    cases = arguments.only or ["regulation", "no_load", "powerdown", "header"]
-    corner = arguments.corner
-    period = 50e-9
-
-    # case: firing one decision in every, clocks, first clock of the slice, segments
-    patterns = {"regulation": (2, 70, 16, 2), "no_load": (20, 70, 16, 1)}
-    for case, (every, clocks, first, segments) in patterns.items():
-        if case not in cases:
-            continue
-        header, vdd = corner_header(corner, folder)
-        time, clk, en, below = pattern_run(every, clocks, vdd)
-        power, details = replay_power(time, clk, en, below, first * period, (first + 2 * WINDOW) * period, header,
-                                      vdd, folder / f"{case}_{corner}", segments=segments, window_start=True,
-                                      halves=True)
-        print(f"{case}_{corner}_uw = {power * 1e6:.3f}")
-        print(f"# controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
-              f"spread {details['spread_pct']:.2f}%, core rail mean {details['rail_mean_v']:.4f} V "
-              f"and least {details['rail_min_v']:.4f} V, phase toggles {details['phase_toggles']}, "
-              f"cpu {details['cpu_seconds']:.0f} s")
-    if "powerdown" in cases:
-        header, vdd = corner_header("ff_hot", folder)
-        leakage, details = static_powerdown(header, vdd, folder / "powerdown")
-        print(f"powerdown_ff_hot_nw = {leakage * 1e9:.3f}")
-        print(f"# core rail {details['rail_v']:.4f} V")
-    if "header" in cases:
-        for name in CORNERS:
-            header, vdd = corner_header(name, folder)
-            resistance, off = header_switch(header, vdd, folder / f"header_{name}")
-            print(f"header_{name}_ohm = {resistance:.1f}")
-            print(f"header_{name}_off_na = {off * 1e9:.3g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except PowerError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
