@@ -163,7 +163,9 @@ of the two windows as controller_uw and their difference as controller_spread_pc
 In the converter bench at tt (`signoff sim` of commit cbbb63a, not a CI run) the routed controller drew 27.08 uW on
 transistors, its two windows 0.16% apart, where the synthesized netlist over 16 clocks drew 9.59 uW in the same
 bench at 0833024. The efficiency at 200 uA fell from 65.22% to 59.53%, and the model's efficiency at 20 uA from
-48.0% to 33.8%. The routed core has 410 cells, 144 of them hold buffers, against 211 after synthesis.
+48.0% to 33.8%. At no load the quiescent bench (`signoff sim` of 7617a5b) gave 15.08 uW, its windows 1.28% apart,
+and a quiescent current of 15.04 uA against 5.53 uA in the CI run of 2474c16. The routed core has 410 cells, 144 of
+them hold buffers, against 211 after synthesis.
 
 ## Use
 
@@ -223,4 +225,5 @@ again at a tighter tolerance), and then 2.6 to 3.8 minutes of block runs for the
 CPU-minutes, and the model bench about 3 at each corner, almost all of it block runs (the model itself runs in
 seconds). The whole of CI took 26 minutes of wall time and 166.8 CPU-minutes on 8 cores, as .ci/run printed, which
 also lists the CPU time of every run. With the routed netlist the converter bench at tt took 27.4 CPU-minutes in the
-`signoff sim` of cbbb63a, 11.8 of them in the controller replay (2.0 before) and 4.8 in block runs (2.8 before).
+`signoff sim` of cbbb63a, 11.8 of them in the controller replay (2.0 before) and 4.8 in block runs (2.8 before). The quiescent bench took 15.2,
+9.5 of them in the replay.
