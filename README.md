@@ -166,6 +166,8 @@ bench at 0833024. The efficiency at 200 uA fell from 65.22% to 59.53%, and the m
 48.0% to 33.8%. At no load the quiescent bench (`signoff sim` of 7617a5b) gave 15.08 uW, its windows 1.28% apart,
 and a quiescent current of 15.04 uA against 5.53 uA in the CI run of 2474c16. The routed core has 410 cells, 144 of
 them hold buffers, against 211 after synthesis.
+In power-down the routed core leaks 0.075 uW through its header at ff_hot, and the power-down input current stays
+at 1.79 uA (powerdown bench, `signoff sim` of ca23969).
 
 ## Use
 
