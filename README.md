@@ -153,8 +153,8 @@ The registers' levels at the start of the transistor run come from Icarus on the
 gate-level netlist runs from reset through a wake into REGULATE with the run's segment count, where the benches'
 regulated start puts the RTL, and then through the run's own clock, EN and decisions. The RTL runs on the same
 inputs alongside and must agree on every output after every falling edge, because the kit's models have no delays.
-The decisions of that wake are the one part that follows the controller's sequence (`regulated_start` in
-benches/controller_power.py).
+The decisions of that wake, and the test for a window boundary, are the parts that follow the controller's sequence
+(`regulated_start` and `window_boundary` in benches/controller_power.py).
 
 The slice starts on the first window boundary after the bench's start time, where the decision counter is at 0 in
 REGULATE, and covers two 16-decision windows after one clock of settling on transistors. The bench prints the mean
