@@ -158,11 +158,44 @@ from the configuration signoff/stackcap.toml, which was not run for this table.
 | Rebuilt views and goals | N/A, nothing listed | The project commits no Liberty or LEF view and bounds no goal. |
 | Logic, Liberty, arcs and reference | nothing to judge in signoff/stackcap.toml | It sets `models.no_liberty`, because its rows judge transistor benches and a real-number model, and the macro has no Liberty view. |
 
+## Controller power
+
+The controller's power in every row comes from its routed netlist, the one the flow bench times. `make routed` runs
+the stock OpenROAD flow once into build/flow and stamps the result with the hashes of its sources (flow/sources).
+The flow bench and every replay refuse a result whose sources have changed since, so the timed netlist and the
+replayed one are always the same.
+
+A replay turns the routed netlist into SPICE with Yosys's `write_spice`, in the pin order of the kit's cells, and
+gives each net a capacitor to VSS of its total capacitance in the flow's SPEF (1.46 pF over 413 nets at present).
+The physical-only fill cells that the flow places are left out, since they hold no devices, and the flow places no
+decap or tap cells here. The core sits behind the power gate of cells/power_gate.sp as before.
+
+The registers' levels at the start of the transistor run come from Icarus on the kit's Verilog cell models. The
+gate-level netlist runs from reset through a wake into REGULATE with the run's segment count, where the benches'
+regulated start puts the RTL, and then through the run's own clock, EN and decisions. The RTL runs on the same
+inputs alongside and must agree on every output after every falling edge, because the kit's models have no delays.
+The decisions of that wake, and the test for a window boundary, are the parts that follow the controller's sequence
+(`regulated_start` and `window_boundary` in benches/controller_power.py).
+
+The slice starts on the first window boundary after the bench's start time, where the decision counter is at 0 in
+REGULATE, and covers two 16-decision windows after one clock of settling on transistors. The bench prints the mean
+of the two windows as controller_uw and their difference as controller_spread_pct.
+
+In the converter bench at tt (`signoff sim` of commit cbbb63a, not a CI run) the routed controller drew 27.08 uW on
+transistors, its two windows 0.16% apart, where the synthesized netlist over 16 clocks drew 9.59 uW in the same
+bench at 0833024. The efficiency at 200 uA fell from 65.22% to 59.53%, and the model's efficiency at 20 uA from
+48.0% to 33.8%. At no load the quiescent bench (`signoff sim` of 7617a5b) gave 15.08 uW, its windows 1.28% apart,
+and a quiescent current of 15.04 uA against 5.53 uA in the CI run of 2474c16. The routed core has 410 cells, 144 of
+them hold buffers, against 211 after synthesis.
+In power-down the routed core leaks 0.075 uW through its header at ff_hot, and the power-down input current stays
+at 1.79 uA (powerdown bench, `signoff sim` of ca23969).
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: controller build, synthesis, layout, measurement tests, then `signoff run` on both configurations |
+| `make test` | the test command: controller build, the controller's core through the OpenROAD flow, layout, measurement tests, then `signoff run` on both configurations |
+| `make routed` | the controller's core through the stock OpenROAD flow into build/flow, once for the flow bench and every replay |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner, run in build/sim/converter/ss_cold (also wake, powerdown, quiescent, comparator, nonoverlap, devices). The converter and wake benches also plot their run there, even when a row misses. |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
@@ -202,7 +235,7 @@ one single-threaded ngspice run.
 | rtl/ | the controller and its co-simulation wrapper |
 | model/ | the real-number model of the macro, the macro around it and its scenario bench |
 | tb/ | the controller's self-checking testbench and the Icarus reset test |
-| flow/ | synthesis of the controller |
+| flow/ | the controller's core through the OpenROAD flow: its configuration, constraints, the step after the clock tree and the timing script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, sizing, design review, design failures, crossings, plots and the scripts that make them |
 | tests/ | tests of the measurement code, test inputs and planted faults |
@@ -216,4 +249,6 @@ including 1.7 to 4.0 minutes of controller replay (at ss_cold the replay stopped
 again at a tighter tolerance), and then 2.6 to 3.8 minutes of block runs for the model. A wake run took 12.8 to 16.1
 CPU-minutes, and the model bench about 3 at each corner, almost all of it block runs (the model itself runs in
 seconds). The whole of CI took 26 minutes of wall time and 166.8 CPU-minutes on 8 cores, as .ci/run printed, which
-also lists the CPU time of every run.
+also lists the CPU time of every run. With the routed netlist the converter bench at tt took 27.4 CPU-minutes in the
+`signoff sim` of cbbb63a, 11.8 of them in the controller replay (2.0 before) and 4.8 in block runs (2.8 before). The quiescent bench took 15.2,
+9.5 of them in the replay.
