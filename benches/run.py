@@ -44,7 +44,7 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 # Each bench: how it starts, its EN waveform (rise, fall), load resistance (0 for none), run length and measured
 # part.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
-# the run stops once the window has closed, so its stop is only a limit. The controller slice is two REGULATE windows
+# the run stops once the window has closed, so its stop is only a limit. The controller slice is one REGULATE window
 # from the first window boundary of the routed netlist after slice_after.
 BENCHES = {
     "converter": dict(start="regulated", enable=(None, None), load_ohm=LOAD_OHM, stop=3.6e-6, settle=0.25e-6,
@@ -344,10 +344,11 @@ def simulate(name, setting, vdd, corner, devices, folder, top, netlist_text):
 
 
 def replay(waves, after, vdd, folder, segments=None):
-    """The controller's power over two REGULATE windows from the first window boundary after a time, on the kit's
-    transistors from the routed netlist, with this run's own clk, EN and decision."""
+    """The controller's power over one REGULATE window from the first window boundary after a time, on the kit's
+    transistors from the routed netlist, with this run's own clk, EN and decision. The window's two halves are
+    measured apart for the spread."""
     t = measure.vector(waves, "time")
-    slice_length = 2 * controller_power.WINDOW * CLOCK
+    slice_length = controller_power.WINDOW * CLOCK
     power, details = controller_power.replay_power(
         t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
         after, after + slice_length, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments,
@@ -358,7 +359,7 @@ def replay(waves, after, vdd, folder, segments=None):
     print(f"controller_rail_min = {details['rail_min_v']:.4f}")
     print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
     first, second = details["halves_w"]
-    print(f"# controller {first * 1e6:.3f} and {second * 1e6:.3f} uW in the two windows, routed netlist of "
+    print(f"# controller {first * 1e6:.3f} and {second * 1e6:.3f} uW in the two halves, routed netlist of "
           f"{details['cells']} cells with {details['wire_f'] * 1e12:.3f} pF of wiring from its SPEF")
     if details["retried"]:
         print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}")

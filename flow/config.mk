@@ -24,6 +24,8 @@ export PLACE_DENSITY = 0.65
 # The kit's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The smallest buffer drives the clock tree, since its free-running part switches on every clock at any load.
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # Decap cells go in only before detailed routing, so the fill after it is plain.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

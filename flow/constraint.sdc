@@ -97,14 +97,19 @@ proc ripple_clocks {} {
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     ripple_clocks
 }
-set_clock_uncertainty 0.5 [all_clocks]
+
+# Setup keeps 0.5 ns for jitter and model error. Hold keeps 0.1 ns on top of the propagated clocks and the 5% derate:
+# at 0.5 ns the flow put about a hundred delay cells on paths as short as a register's own feedback, and they
+# switched with those paths for most of the routed controller's power.
+set_clock_uncertainty -setup 0.5 [all_clocks]
+set_clock_uncertainty -hold 0.1 [all_clocks]
 
 # The comparator decides while CLK is high and holds its decision while CLK is low. The core takes it at the
 # falling edge, so the decision has 15 ns from the rising edge.
 set_input_delay 15 -clock clk [get_ports below]
 
 # The always-on synchroniser releases reset_n just after a rising edge, half a clock ahead of the core's
-# falling-edge registers.
+# falling-edge registers and just after the edge of its two rising-edge ones.
 set_input_delay 2 -clock clk [get_ports reset_n]
 
 # EN is asynchronous. It reaches a synchroniser and the clock_on term, which holds the clock gate open for either
