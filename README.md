@@ -178,8 +178,8 @@ The decisions of that wake, and the test for a window boundary, are the parts th
 (`regulated_start` and `window_boundary` in benches/controller_power.py).
 
 The slice starts on the first window boundary after the bench's start time, where the decision counter is at 0 in
-REGULATE, and covers two 16-decision windows after one clock of settling on transistors. The bench prints the mean
-of the two windows as controller_uw and their difference as controller_spread_pct.
+REGULATE, and covers one 16-decision window after one clock of settling on transistors. The bench prints the mean
+of the window's two halves as controller_uw and their difference as controller_spread_pct.
 
 In the converter bench at tt (`signoff sim` of commit cbbb63a, not a CI run) the routed controller drew 27.08 uW on
 transistors, its two windows 0.16% apart, where the synthesized netlist over 16 clocks drew 9.59 uW in the same
