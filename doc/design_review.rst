@@ -12,8 +12,8 @@ netlists, waveforms and run folders and ran short benches of their own (cases 20
 its figures come from that whole run, on transistors with the three drawn blocks extracted, or from the model where it
 says so. The plan then gained its modes (the 1:2 ratio, the light-load clock and packets, READY at any load), and one
 more reviewer worked them through by hand (cases 35 to 39, whose figures are hand calculations). The table keeps each
-failing case, how bad it was, what we changed (for cases 20 to 39, what the plan decided), and the test or run that
-covers it. "Open" means the case is on ``signoff/pending`` with its reason.
+failing case, how bad it was, what we changed (for cases 20 to 39, what the plan decided and, last, what of it is
+built so far), and the test or run that covers it. "Open" means the case is on ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - fatal
      - The wait is bounded, either by a switched bleed of about 20 uA on VOUT from the end of the precharge to the
        first S3 fire, or by raising READY once VOUT has stayed above VREF for a set number of decisions.
+       Built: READY also rises once 32 decisions in a row after the precharge have found VOUT above VREF.
      - controller testbench around the model with a wake at 0 uA; a no-load wake on transistors
    * - 21
      - The controller's power is replayed from the synthesized netlist with 5 fF on each output and no wiring. The
@@ -191,6 +192,9 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - Replay the routed netlist with the wire capacitance of the flow's extraction, on a slice that starts on a window
        boundary, and print the spread of two slices.
+       Built: every replay runs the routed netlist with its SPEF wiring over one window from a window boundary, and
+       prints the spread of the window's two halves. The flow's hold uncertainty went from 0.5 to 0.1 ns and its
+       clock tree to the smallest buffer, since at 0.5 ns the routed core drew 27 uW at tt.
      - converter, quiescent and powerdown benches
    * - 22
      - The controller takes 9.6 uW at tt against its 5 uW budget. Eight flops of the fire logic are clocked on every
@@ -199,6 +203,8 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - Each segment's phase flop is clocked only while that segment runs, fires are counted by a ripple counter, and
        the light-load clock (case 25) slows the rest.
+       Partly built: the phases of segments 1 to 3 sit behind a gate of their own. A ripple fire tally cost more
+       than the counter it replaced (doc/failures.md), and both budgets are open.
      - controller figure of the converter and quiescent benches
    * - 23
      - Static timing finds no clock at three endpoints in the ripple stages of the decision counter, so their paths
@@ -206,6 +212,8 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - A generated clock on every ripple stage. The flow bench fails on any unconstrained endpoint except the input of
        EN's synchroniser.
+       Built: a generated clock on every ripple stage once the clock tree is built, and a row for endpoints without
+       a clock (logic_unconstrained).
      - flow bench
    * - 24
      - At 1.32 V the 5:8 ratio by itself loses 45 of the 80 uW lost, and all the drive levers together gain about one
@@ -214,6 +222,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - A 1:2 ratio in which S3 alone works between VIN and VSS, with its bottom plate switched to VSS and S1 and S2
        idle, chosen from VIN above about 1.26 V with hysteresis. Its ceiling is 90.9% at 1.32 V, and four segments give
        about 78 ohm. The same ratio makes the 0.45 V retention rail.
+       Not built yet.
      - converter bench at ff_hot; a VIN ramp through the threshold on the model and once on transistors
    * - 25
      - The comparator and the controller run at 20 MHz at any load. The model gives 48% at 20 uA and 13% at 2 uA, 7
@@ -221,6 +230,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - A light-load clock. The comparator and the controller are divided down while a window fires rarely, and return
        to full rate after consecutive decisions below VREF.
+       Not built yet, and open with the stretch row.
      - the model bench's efficiency curve; one converter run at 20 uA on transistors
    * - 26
      - A single fire at no load lifts 1 nF by 38 mV, so the quiescent bench regulates at 0.638 V, more than 30 mV from
@@ -228,6 +238,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - Smaller packets at light load, as part of the light-load mode, and the load regulation from 0 to 200 uA in the
        datasheet.
+       Not built yet. The no-load output rows are open, and the datasheet gives the load regulation from the model.
      - output mean of the quiescent bench; the model's load sweep
    * - 27
      - The gate_oxide rows cannot be met by a driver whose gate is switched by logic on the VIN rail. Its off state
@@ -239,6 +250,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
        release is slewed over about 1 ns (S1, S2 and S3 mid_p and the S3 bottom switch, whose lower terminal stays put
        after turn-off), which took the reviewers' driver bench from 1.149 to 1.033 VIN for 13 mV of drive. The benches
        print the steady-state figure apart, and the datasheet gives the peak in volts with its duration.
+       Open: the rows stay unmet, and the slewed release and the steady-state figure are not built yet.
      - gate_stress_ratio of the converter and wake benches, with the steady-state figure beside it
    * - 28
      - cell_s3's switches reach P and N through Metal2 stubs 0.2 um wide and 34 to 39 um long, with one via3 and one
@@ -248,12 +260,14 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - Wide straps with via arrays beside the switches. The wiring resistance of every power path is worked out from
        the drawn geometry and kept below 5% of its switch's, and the sizing notes give the schematic, capacitance-only
        and resistance figures side by side.
+       Not built yet.
      - s3_pair at ss_cold; a resistance-extracted run kept as a record outside CI
    * - 29
      - ``make`` stops at a missed row before it draws the plot, and all corners of a bench share one run folder, so
        running a second corner, or a misspelt one, wipes the first run.
      - serious
      - A run folder for each bench and corner, and the plot drawn from that run whatever its rows say.
+       Built.
      - the README's commands, tried from a fresh clone
    * - 30
      - When BELOW never changes, the comparator bench reports the end of its ramp as the trip point. The planted fault
@@ -261,6 +275,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - A ramp without a trip is an error, or a flag that fails the row, and the README gives the fault's offset as
        beyond 30 mV.
+       Built: a ramp that never trips runs again ten times as steep, and no trip on either is an error.
      - comparator bench and its planted fault
    * - 31
      - The S1 and S2 schematics have no wiring on K, the top plate and the gate, so their kick divides at about 0.92
@@ -268,6 +283,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
        in S3.
      - serious
      - About 8 fF on each of those nodes in the S1 and S2 schematics from now on, with the sizes checked against it.
+       Not built yet.
      - segment and converter benches
    * - 32
      - The datasheet has no absolute maximum ratings, pin characteristics, load or line regulation, output resistance,
@@ -276,6 +292,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - minor
      - Add the missing tables from figures that the benches print, and list the records made outside CI with their
        commit.
+       Partly built: the datasheet says what READY means and gives the load regulation from the model.
      - the datasheet read against the runs
    * - 33
      - Smaller drift. The cells' off-gate column names V1, VOUT or V2 where the driver takes the gate to VSS,
@@ -285,6 +302,8 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
        list the checks that signoff skips (antenna, density, LEF).
      - minor
      - Each is put right where it stands.
+       Built for the testbench's unknown outputs, the precharge time-out, the two test decks, the CPU times and the
+       skipped checks. The off-gate column and cell_s3.tcl's copy of the helpers are not put right yet.
      - reading
    * - 34
      - A load step from 20 to 200 uA into 1 nF at ss_cold makes the model dip 50.6 mV to 0.549 V, below the 0.57 V
@@ -293,6 +312,8 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - After a run of consecutive decisions below VREF, the controller fires at full rate and adds segments at once.
        The light-load clock comes back to full rate the same way.
+       Built: two ripple stages on segment 0's phase count a run of fires, and the fourth or fifth in a row brings
+       every segment in (model dip at ss_cold 27.9 mV).
      - the model bench's step at every corner; the transistor step at tt as a record
    * - 35
      - If the 1:2 ratio were chosen from a VIN sample taken on a spare decision of the main comparator, a stolen
@@ -302,6 +323,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - A second, small comparator samples VIN every 64 clocks. It trips near 1.26 V falling and 1.28 V rising, with a
        detector offset within about 6 mV.
+       Not built yet.
      - converter bench at ff_hot; the model's VIN ramp; the detector's offset over 20 samples
    * - 36
      - With the light-load clock divided by 4 or 16 at 20 uA, a step to 200 uA that comes just after a decision above
@@ -309,6 +331,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - From about 10 uA up, the comparator and the decision register stay at 20 MHz and only the window logic is
        divided. A decision below VREF fires at once and brings back full rate.
+       Not built yet.
      - the model's step at every corner
    * - 37
      - When VIN rises through the threshold at 200 uA with one or two segments running, the new ratio starts unboosted.
@@ -317,6 +340,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - S3 keeps its boost across a change of ratio, the new ratio starts with four segments, a wake chooses its ratio
        before S3 starts, and the 1:2 ground switch has twice the conductance of mid_p.
+       Not built yet.
      - the controller testbench's ratio cases on the model; the VIN ramp on transistors as a record
    * - 38
      - On the way back from 0.45 to 0.6 V the precharge ends 25 to 75 ns after VOUT crosses VREF and overshoots past
@@ -325,6 +349,7 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - The precharge works in pulses of about 15 ns per decision below VREF, which bounds the overshoot at 24 mV, and
        VREF must be back at 0.6 V before RET falls, as the datasheet states.
+       Not built yet.
      - the controller testbench's RET cases on the model
    * - 39
      - CI already takes 174 of its 180 CPU-minutes, and a retention run, a VIN ramp, a run at 20 uA and a no-load wake
@@ -332,4 +357,6 @@ covers it. "Open" means the case is on ``signoff/pending`` with its reason.
      - serious
      - The ff_hot converter run becomes the 1:2 run on transistors, the sequences of the modes run on the model in CI,
        and the other transistor runs are make targets whose results the README records beside a ledger of CPU time.
+       Built for the ledger: the mode runs on transistors are make targets, and the README keeps each bench's CPU
+       time in CI.
      - .ci/run's CPU times
