@@ -151,6 +151,7 @@ STORAGE = {
     "sg13g2_dfrbp_1": FLOP,
     "sg13g2_dfrbp_2": FLOP,
     "sg13g2_dlhq_1": (("Q", "GATE", "D"), lambda q, clock, d: {"qint": q, "qint_b": 1 - q}),
+    "sg13g2_dllrq_1": (("Q", "GATE_N", "D"), lambda q, clock, d: {"qint": q, "qint_b": 1 - q}),
 }
 
 SPICE_ESCAPES = "$\\[]()<>="
