@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
 MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
-.PHONY: all rtl routed unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
+.PHONY: all rtl synth routed unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
 all: converter
 
@@ -20,7 +20,12 @@ $(BUILD)/ctrl/ctrl.vvp: $(RTL)
 	mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -o $@ $(RTL)
 
-# The core through the stock OpenROAD flow, once: the flow bench times this result and the replays run it
+# The core synthesized for the transistor replays of its power
+synth: $(BUILD)/ctrl/stackcap_core.v
+$(BUILD)/ctrl/stackcap_core.v: rtl/stackcap_ctrl.sv flow/synth.tcl
+	yosys -q -c flow/synth.tcl
+
+# The core through the stock OpenROAD flow, once: the flow bench times this result
 routed: $(BUILD)/flow/sources.sha256
 $(BUILD)/flow/sources.sha256: $(shell cat flow/sources)
 	bash flow/route.sh
@@ -36,11 +41,11 @@ $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 # benches, one corner at a time while designing, each corner in its own folder
 RUN = $(BUILD)/sim/$@/$(CORNER)
 
-powerdown quiescent comparator nonoverlap devices: rtl routed layout
+powerdown quiescent comparator nonoverlap devices: rtl synth routed layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN)
 
 # The plot is made even when a row misses, and make still fails with the bench's status.
-converter wake: rtl routed layout
+converter wake: rtl synth routed layout
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN) || status=$$?; \
 	python3 doc/plot_converter.py $(RUN)/spec/$@/$(CORNER)/run.raw $(RUN)/$@_$(CORNER).png || status=1; \
@@ -52,11 +57,11 @@ converter wake: rtl routed layout
 # fires lift VOUT by about 40 mV, which the load takes 2 us to draw down. The efficiency window can therefore
 # start as late as 2.4 us and close as late as 6.3 us, and the stop of 8 us is only a limit.
 .PHONY: converter_20u wake_noload
-converter_20u: rtl routed layout
+converter_20u: rtl synth routed layout
 	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=8e-6 \
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(RUN)
 
-wake_noload: rtl routed layout
+wake_noload: rtl synth routed layout
 	STACKCAP_LOAD_OHM=0 STACKCAP_STOP=12e-6 \
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out $(RUN)
 
@@ -75,13 +80,13 @@ unit:
 	python3 -m pytest -q tests
 
 # Both configurations run even when the first fails, and make fails if either did.
-signoff: rtl routed layout
+signoff: rtl synth routed layout
 	status=0; \
 	$(SIGNOFF) run signoff/stackcap_s3.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: rtl routed unit signoff
+test: rtl synth routed unit signoff
 
 clean:
 	rm -rf $(BUILD)

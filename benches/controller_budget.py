@@ -3,11 +3,14 @@
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import controller_power as cp  # noqa: E402
@@ -35,12 +38,16 @@ def pattern_run(bits, windows, vdd, period=PERIOD):
     return cp.sampled_run(bits * windows, vdd, period)
 
 
-def routed_counts(folder):
-    """Cells, flip-flops and latches of the routed netlist that the replays run."""
-    _, _, parts = cp.netlist_subckt(Path(folder) / "core")
-    kinds = [cell for _, cell, _ in parts["storage"]]
-    return {"controller_cells": parts["cells"], "controller_flops": sum(cell.startswith("sg13g2_df") for cell in kinds),
-            "controller_latches": sum(cell.startswith("sg13g2_dl") for cell in kinds)}
+def synthesis_counts(root=cp.ROOT):
+    """Cell and flip-flop counts from a fresh synthesis."""
+    done = subprocess.run(["yosys", "-q", "-c", "flow/synth.tcl"], cwd=root, capture_output=True, text=True,
+                          env={**os.environ, "TMPDIR": os.environ.get("TMPDIR", "/tmp")})
+    if done.returncode:
+        raise cp.PowerError(f"synthesis failed: {done.stderr.strip()[-400:]}")
+    counts = dict(re.findall(r"(?m)^(controller_\w+|free_running_\w+) = (\d+)", done.stdout))
+    if "controller_cells" not in counts:
+        raise cp.PowerError("synthesis printed no cell count")
+    return {key: int(value) for key, value in counts.items()}
 
 
 def header(folder):
@@ -49,25 +56,26 @@ def header(folder):
     return cp.corner_header("tt", folder)
 
 
-def replay(name, setting, head, vdd, folder):
+def replay(name, setting, windows, head, vdd, folder):
     bits = spread(setting["fires"])
-    time, clk, en, below = pattern_run(bits, 5, vdd)
-    t0 = 16 * PERIOD
-    power, details = cp.replay_power(time, clk, en, below, t0, t0 + 2 * cp.WINDOW * PERIOD, head, vdd,
-                                     folder / name, segments=setting["segments"], window_start=True, halves=True)
+    time, clk, en, below = pattern_run(bits, windows + 2, vdd)
+    t0, t1 = 32 * PERIOD, (32 + 16 * windows) * PERIOD
+    power, details = cp.replay_power(time, clk, en, below, t0, t1, head, vdd, folder / name,
+                                     segments=setting["segments"])
     return name, power, details
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(cp.ROOT / "build/controller_budget"))
+    parser.add_argument("--windows", type=int, default=1, help="16-decision windows measured in each replay")
     parser.add_argument("--only", choices=sorted(PATTERNS), action="append")
     parser.add_argument("--powerdown", action="store_true", help="also the static power-down at ff_hot")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    for key, value in routed_counts(folder).items():
+    for key, value in synthesis_counts().items():
         print(f"{key} = {value}")
 
     head, vdd = header(folder)
@@ -75,7 +83,7 @@ def main():
     start = clock.time()
     # Two replays at once at most
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(replay, name, PATTERNS[name], head, vdd, folder) for name in names]
+        jobs = [pool.submit(replay, name, PATTERNS[name], arguments.windows, head, vdd, folder) for name in names]
         results = [job.result() for job in jobs]
     failed = False
     for name, power, details in results:
@@ -85,8 +93,7 @@ def main():
         print(f"{name}_uw = {power * 1e6:.3f}")
         print(f"# {name}: {setting['fires']} fires in 16 on {setting['segments']} segment(s), "
               f"controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
-              f"phase toggles {details['phase_toggles']}, spread {details['spread_pct']:.2f}%, "
-              f"budget {setting['budget_uw']:g} uW {verdict}")
+              f"phase toggles {details['phase_toggles']}, budget {setting['budget_uw']:g} uW {verdict}")
         print(f"{name}_cpu_seconds = {details['cpu_seconds']:.1f}")
     print(f"# wall {clock.time() - start:.0f} s, header {head}")
 

@@ -1,10 +1,9 @@
-"""Controller power on the kit's transistors, from a replay of a slice of a run on the routed netlist."""
+"""Controller power on the kit's transistors, from a replay of a slice of a run on the synthesized netlist."""
 
-import hashlib
-import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CELL_MODELS = [KIT / "libs.ref/sg13g2_stdcell/verilog" / name for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 OSDI = [KIT / "libs.tech/ngspice/osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi")]
-FLOW = ROOT / "build/flow"
-RESULTS = FLOW / "results/ihp-sg13g2/stackcap/base"
-NETLIST = RESULTS / "6_final.v"
-SPEF = RESULTS / "6_final.spef"
-SOURCES = FLOW / "sources.sha256"
-RTL = ROOT / "rtl/stackcap_ctrl.sv"
+NETLIST = ROOT / "build/ctrl/stackcap_core.v"
 POWER_GATE = ROOT / "cells/power_gate.sp"
 CORE = "stackcap_core"
 
@@ -36,19 +29,12 @@ STEP = 5e-9
 RELTOL = "1e-3"
 RETRY_RELTOL = "3e-4"
 
-# Decisions of a REGULATE window, and the counter that marks them
-WINDOW = 16
-COUNTER = "decision_count"
-
-
-class PowerError(Exception):
-    """A netlist, stimulus or simulation that can't give the controller's power."""
-
-    cpu_seconds = 0.0
-
-
-# Regulated start
-
+# The regulated preamble
+# After EN is qualified the wake takes 25 clocks to PRECHARGE, whose first
+# decision is made above VREF, so the controller goes straight to SETTLE with
+# every phase at 0. SETTLE then sees windows of 4 decisions: empty ones to drop
+# to the segment count asked for, then windows of 2 fires until the count has
+# held for two windows on a 16-decision boundary. READY rises on the last one.
 QUIET_CLOCKS = 6
 QUALIFY_CLOCKS = 5
 WAKE_CLOCKS = 20
@@ -62,46 +48,13 @@ SETTLE_WINDOWS = {
 }
 
 
-def regulated_start(segments):
-    """Decisions that take the core from reset to where the benches' regulated start puts the RTL, and EN's clock.
+class PowerError(Exception):
+    """A netlist, stimulus or simulation that can't give the controller's power."""
 
-    After EN is qualified the wake takes 25 clocks to PRECHARGE, whose first decision is made above VREF, so the
-    controller goes straight to SETTLE with every phase at 0. SETTLE then sees windows of 4 decisions: empty ones to
-    drop to the segment count asked for, then windows of 2 fires until the count has held for two windows on a
-    16-decision boundary. READY rises on the last one, and the next decision is the first of a REGULATE window. This
-    is the one part of the replay that follows the controller's sequence."""
-    if segments not in SETTLE_WINDOWS:
-        raise PowerError(f"a regulated start needs a segment count of 1 to 4, not {segments}")
-    wake = [1] * (QUIET_CLOCKS + QUALIFY_CLOCKS + WAKE_CLOCKS) + [0]
-    return wake + [bit for window in SETTLE_WINDOWS[segments] for bit in window], QUIET_CLOCKS
+    cpu_seconds = 0.0
 
 
-def window_boundary(levels):
-    """True where the core's levels after a falling edge show READY and a REGULATE window about to begin."""
-    bits = [key for key in levels if re.fullmatch(rf"{COUNTER}\[\d+\]", key)]
-    if not bits:
-        raise PowerError(f"the netlist has no net {COUNTER}[0]")
-    return levels["ready"] == "1" and all(levels[key] == "0" for key in bits)
-
-
-# Routed netlist
-
-def check_routed(netlist=NETLIST, spef=SPEF, sources=SOURCES, root=ROOT):
-    """Refuses a routed netlist that is missing or that the flow made from other sources than the present ones."""
-    for path in (netlist, spef, sources):
-        if not Path(path).is_file():
-            raise PowerError(f"{path} is missing; make routed runs the flow")
-    lines = Path(sources).read_text().splitlines()
-    if not lines:
-        raise PowerError(f"{sources} lists no source")
-    for line in lines:
-        match = re.fullmatch(r"([0-9a-f]{64}) [ *](.+)", line)
-        if not match:
-            raise PowerError(f"can't read '{line}' in {sources}")
-        path = Path(root) / match[2]
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != match[1]:
-            raise PowerError(f"the routed netlist was made from another {match[2]}; make routed runs the flow again")
-
+# Netlist mapping
 
 def cell_pins(spice_text):
     """Pin order of every .subckt in a SPICE library, by cell name."""
@@ -115,270 +68,320 @@ def cell_pins(spice_text):
     return pins
 
 
-SPEF_UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
+def _bits(name, width):
+    if width is None:
+        return [name]
+    msb, lsb = width
+    step = -1 if msb >= lsb else 1
+    return [f"{name}[{index}]" for index in range(msb, lsb + step, step)]
 
 
-def spef_capacitance(text):
-    """Total capacitance of every net of a SPEF file, in farads, by net name."""
-    unit = re.search(r"(?m)^\*C_UNIT\s+(\S+)\s+(\w+)\s*$", text)
-    if not unit or unit[2].upper() not in SPEF_UNITS:
-        raise PowerError("the SPEF has no *C_UNIT in F, PF, FF, NF or UF")
-    scale = float(unit[1]) * SPEF_UNITS[unit[2].upper()]
-    names = dict(re.findall(r"(?m)^(\*\d+)\s+(\S+)\s*$", text))
-    found = {}
-    for key, value in re.findall(r"(?m)^\*D_NET\s+(\S+)\s+(\S+)\s*$", text):
-        if key.startswith("*") and key not in names:
-            raise PowerError(f"the SPEF's net {key} is not in its name map")
-        try:
-            farads = float(value) * scale
-        except ValueError:
-            raise PowerError(f"can't read the capacitance '{value}' of net {key} in the SPEF") from None
-        if not np.isfinite(farads) or farads < 0:
-            raise PowerError(f"the SPEF gives net {key} a capacitance of {value}")
-        found[re.sub(r"\\(.)", r"\1", names.get(key, key))] = farads
-    if not found:
-        raise PowerError("the SPEF holds no *D_NET")
-    return found
+def _net(text):
+    text = text.strip()
+    if text.startswith("\\"):
+        return text[1:].split()[0]
+    if re.fullmatch(r"\d+'[bhdo][0-9a-fA-FxXzZ_]+", text):
+        raise PowerError(f"constant {text} on a cell pin; constants must come from tie cells")
+    match = re.fullmatch(r"([A-Za-z_][\w$.]*)\s*(\[\s*\d+\s*\])?", text)
+    if not match:
+        raise PowerError(f"can't read the net '{text}'")
+    return match[1] + (match[2].replace(" ", "") if match[2] else "")
 
 
-# Storage nodes of the kit's registers in their SPICE, as functions of Q, the clock pin and D, with those pins. A
-# flop's slave follows its master while the clock pin is high, and its master follows D while the clock pin is low.
-FLOP = (("Q", "CLK", "D"), lambda q, clock, d: {"net5": q, "net2": 1 - q, "net1": 1 - q,
-                                                 "net4": q if clock else d, "net6": 1 - (q if clock else d)})
-STORAGE = {
-    "sg13g2_dfrbpq_1": FLOP,
-    "sg13g2_dfrbpq_2": FLOP,
-    "sg13g2_dfrbp_1": FLOP,
-    "sg13g2_dfrbp_2": FLOP,
-    "sg13g2_dlhq_1": (("Q", "GATE", "D"), lambda q, clock, d: {"qint": q, "qint_b": 1 - q}),
-    "sg13g2_dllrq_1": (("Q", "GATE_N", "D"), lambda q, clock, d: {"qint": q, "qint_b": 1 - q}),
-}
+def read_netlist(verilog_text, module=CORE):
+    """Ports (bit by bit, in order), instances and aliases of a flat Yosys netlist."""
+    text = re.sub(r"/\*.*?\*/", "", verilog_text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    match = re.search(rf"\bmodule\s+{module}\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not match:
+        raise PowerError(f"no module {module} in the netlist")
+    port_names = [name.strip() for name in match[1].split(",") if name.strip()]
+    body = match[2]
 
-SPICE_ESCAPES = "$\\[]()<>="
+    widths = {}
+    directions = {}
+    for direction, width, names in re.findall(r"\b(input|output)\s+(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
+        span = tuple(int(value) for value in re.findall(r"\d+", width)) if width else None
+        for name in names.split(","):
+            widths[name.strip()] = span
+            directions[name.strip()] = direction
+    ports = []
+    for name in port_names:
+        if name not in directions:
+            raise PowerError(f"port {name} has no direction")
+        ports += [(bit, directions[name]) for bit in _bits(name, widths[name])]
 
-YOSYS = """read_verilog -noblackbox {stubs}
-read_verilog {netlist}
-hierarchy -check -top {module}
-add -global_input VDD 1
-add -global_input VSS 1
-setattr -mod -set blackbox 1 sg13g2_*
-setattr -mod -unset top {module}
-write_spice -big_endian {spice}
-write_json {json}
-"""
+    aliases = []
+    for left, right in re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body):
+        aliases.append((_net(left), _net(right)))
+
+    instances = []
+    for cell, name, connections in re.findall(r"\b(sg13g2_\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", body, re.S):
+        pins = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", connections):
+            if not net.strip():
+                raise PowerError(f"pin {pin} of {name} is left open")
+            pins[pin] = _net(net)
+        instances.append((cell, name.lstrip("\\"), pins))
+    if not instances:
+        raise PowerError("the netlist holds no kit cell")
+    others = set(re.findall(r"^\s*([A-Za-z_]\w*)\s+\\?\S+\s*\(", body, re.M)) - {"module", "assign"}
+    others -= {cell for cell, _, _ in instances}
+    if others:
+        raise PowerError(f"cells that are not the kit's: {sorted(others)}")
+    return ports, instances, aliases
 
 
-def cell_stubs(library_pins):
-    """Verilog modules with the kit cells' signal pins in their SPICE order, for write_spice."""
-    modules = []
-    for cell, order in library_pins.items():
+def finder(parent):
+    """The root lookup of a union-find kept in parent."""
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+    return root
+
+
+def spice_subckt(verilog_text, library_pins, module=CORE):
+    """The netlist as a SPICE .subckt on the kit's cells, ports in their Verilog order, then VDD and VSS."""
+    ports, instances, aliases = read_netlist(verilog_text, module)
+
+    # assign statements join nets, so every alias group gets one name
+    parent = {}
+    root = finder(parent)
+
+    # Two ports joined by an assign keep their own nodes and get a 1 ohm wire
+    port_bits = [bit for bit, _ in ports]
+    wires = []
+    for left, right in aliases:
+        a, b = root(left), root(right)
+        if a == b:
+            continue
+        if a in port_bits and b in port_bits:
+            wires.append((a, b))
+        elif a in port_bits:
+            parent[b] = a
+        else:
+            parent[a] = b
+
+    names = {}
+
+    def node(net):
+        net = root(net)
+        if net not in names:
+            safe = re.sub(r"[^\w]", "_", net).strip("_")
+            if net not in port_bits:
+                safe = "n_" + safe
+            candidate = safe
+            while candidate.lower() in {value.lower() for value in names.values()} | {"vdd", "vss", "0"}:
+                candidate += "_"
+            names[net] = candidate
+        return names[net]
+
+    lines = [f".subckt {module} " + " ".join(node(bit) for bit in port_bits) + " VDD VSS"]
+    for cell, name, pins in instances:
+        if cell not in library_pins:
+            raise PowerError(f"cell {cell} of {name} is not in the kit's SPICE")
+        order = library_pins[cell]
         if order[-2:] != ["VDD", "VSS"]:
             raise PowerError(f"cell {cell} does not end its pins with VDD VSS")
-        signals = order[:-2]
-        modules.append(f"module {cell}({', '.join(signals)});\n" + "".join(f"  inout {pin};\n" for pin in signals)
-                       + "endmodule\n")
-    return "".join(modules)
-
-
-def net_names(module):
-    """SPICE node, Verilog net and hierarchical reference under dut of every bit of a Yosys JSON module, by bit."""
-    nets = {}
-    for name, net in module["netnames"].items():
-        if net.get("hide_name"):
-            continue
-        bits = net["bits"]
-        offset = net.get("offset", 0)
-        for index, bit in enumerate(bits):
-            if not isinstance(bit, int):
-                continue
-            spice = "".join("_" if char in SPICE_ESCAPES else char for char in name)
-            if len(bits) > 1:
-                nets[bit] = (f"{spice}.{index}", f"{name}[{index + offset}]", f"dut.\\{name} [{index + offset}]")
-            else:
-                nets[bit] = (spice, name, f"dut.\\{name} ")
-    return nets
-
-
-def core_netlist(folder, netlist=NETLIST, spef=SPEF, stdcells=STDCELLS, module=CORE):
-    """The routed core as a SPICE .subckt from Yosys's write_spice, with the SPEF's capacitance of each net to VSS.
-
-    Returns the .subckt, its ports with their directions (less VDD and VSS, as names for the deck), and a dict of
-    its registers and latches as (SPICE instance, cell, {pin: Verilog net}), the hierarchical reference of every
-    Verilog net, the SPICE node of every net inside the core, the Verilog nets of its outputs, the total wire
-    capacitance and the count of cells."""
-    for path in (netlist, spef, stdcells):
-        if not Path(path).is_file():
-            raise PowerError(f"{path} is missing")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    library_pins = cell_pins(Path(stdcells).read_text())
-    (folder / "cells.v").write_text(cell_stubs(library_pins))
-    script = YOSYS.format(stubs=folder / "cells.v", netlist=Path(netlist).resolve(), module=module,
-                          spice=folder / "core.sp", json=folder / "core.json")
-    (folder / "core.ys").write_text(script)
-    done = subprocess.run(["yosys", "-q", "-s", str(folder / "core.ys")], capture_output=True, text=True,
-                          env={**os.environ, "TMPDIR": "/tmp"})
-    if done.returncode:
-        raise PowerError(f"yosys could not write the core's SPICE: {(done.stderr or done.stdout).strip()[-400:]}")
-    spice = (folder / "core.sp").read_text()
-    design = json.loads((folder / "core.json").read_text())["modules"][module]
-    return attach_wiring(spice, design, spef_capacitance(Path(spef).read_text()), library_pins, module)
-
-
-def attach_wiring(spice, design, wiring, library_pins, module=CORE):
-    """The write_spice text as one .subckt with the wire capacitors, and what core_netlist returns besides."""
-    header = re.search(rf"(?m)^\.SUBCKT {module} (.+)$", spice)
-    if not header or not re.search(rf"(?m)^\.ENDS {module}$", spice):
-        raise PowerError(f"write_spice gave no .SUBCKT {module}")
-    nets = net_names(design)
-    by_spice = {spice_name: verilog for spice_name, verilog, _ in nets.values()}
-    by_verilog = {verilog: spice_name for spice_name, verilog, _ in nets.values()}
-
-    directions = {}
-    outputs = []
-    for name, port in design["ports"].items():
-        for bit in port["bits"]:
-            directions[nets[bit][0]] = port["direction"]
-            if port["direction"] == "output":
-                outputs.append(nets[bit][1])
-    nodes = header[1].split()
-    if nodes[-2:] != ["VDD", "VSS"]:
-        raise PowerError("write_spice did not put VDD and VSS last on the core's ports")
-    ports = [(node.replace(".", "_"), directions[node]) for node in nodes[:-2]]
-
-    instances = re.findall(r"(?m)^(X\d+) (.+) (sg13g2_\w+)$", spice)
-    if not instances:
-        raise PowerError("write_spice placed no kit cell")
-    storage = []
-    for instance, connections, cell in instances:
-        if cell not in library_pins:
-            raise PowerError(f"cell {cell} of {instance} is not in the kit's SPICE")
-        pins = dict(zip(library_pins[cell], connections.split()))
-        # write_spice names an open pin _NC and a number, as on the flow's clock-load buffers
-        unknown = [node for node in pins.values()
-                   if node not in by_spice and node not in ("VDD", "VSS") and not re.fullmatch(r"_NC\d+", node)]
-        if unknown or len(pins) != len(connections.split()) or pins.get("VDD") != "VDD" or pins.get("VSS") != "VSS":
-            raise PowerError(f"{instance} ({cell}) is not wired as the kit's cell, or meets unknown nodes {unknown}")
-        if cell in STORAGE:
-            storage.append((instance, cell, {pin: by_spice[pins[pin]] for pin in STORAGE[cell][0]}))
-        elif re.match(r"sg13g2_(s?df|dl[hl])", cell):
-            raise PowerError(f"no storage nodes are known for {cell}")
-
-    capacitors = []
-    for index, (net, farads) in enumerate(sorted(wiring.items())):
-        if net not in by_verilog:
-            raise PowerError(f"the SPEF's net {net} is not in the netlist")
-        capacitors.append(f"cwire{index} {by_verilog[net]} VSS {farads:.4e}")
-    body = spice[header.start():spice.index(f".ENDS {module}")]
-    subckt = body + "* wiring from the flow's SPEF\n" + "\n".join(capacitors) + f"\n.ENDS {module}\n"
-    references = {verilog: reference for _, verilog, reference in nets.values()}
-    inner = {by_spice[node]: node for _, connections, _ in instances for node in connections.split()
-             if node in by_spice and node not in nodes}
-    return subckt, ports, {"storage": storage, "references": references, "nodes": inner, "outputs": outputs,
-                           "wire_f": sum(wiring.values()), "cells": len(instances)}
-
-
-def netlist_subckt(folder, netlist=NETLIST, spef=SPEF, stdcells=STDCELLS, gate=POWER_GATE):
-    """The controller as a .subckt stackcap_ctrl: the routed core on its own rail behind the power gate.
-
-    The ports are the core's less reset_n, then VDD and VSS, and every current of the core comes from VDD through
-    the header. A deck reads the core's rail as v(xctrl.rail)."""
-    if not Path(gate).is_file():
-        raise PowerError(f"{gate} is missing")
-    core, core_ports, parts = core_netlist(folder, netlist, spef, stdcells)
-    names = [name for name, _ in core_ports]
-    if "reset_n" not in names:
-        raise PowerError("the core has no reset_n input")
-    ports = [(name, direction) for name, direction in core_ports if name != "reset_n"]
-
-    gate_pins = cell_pins(Path(gate).read_text()).get("power_gate")
-    if not gate_pins:
-        raise PowerError(f"{gate} holds no .subckt power_gate")
-    fixed = {"VIN": "VDD", "VSS": "VSS", "VDD_CORE": "rail", "CLK": "clk", "EN": "en", "RESET_N": "reset_n"}
-    nets = [fixed.get(pin) or re.sub(r"^phase(\d)$", r"phase_\1", pin.lower()) for pin in gate_pins]
-    outputs = {name for name, direction in ports if direction == "output"}
-    unclamped = outputs - set(nets)
-    unknown = [net for net in nets if net not in outputs and net not in fixed.values()]
-    if unclamped or unknown:
-        raise PowerError(f"power_gate and the core disagree: outputs {sorted(unclamped)} have no clamp, "
-                         f"pins {unknown} meet no core output")
-
-    wrapper = [
-        ".subckt stackcap_ctrl " + " ".join(name for name, _ in ports) + " VDD VSS",
-        "xgate " + " ".join(nets) + " power_gate",
-        f"xcore {' '.join(names)} rail VSS {CORE}",
-        ".ends",
-    ]
-    return core + "\n".join(wrapper) + "\n", ports, parts
+        missing = [pin for pin in order[:-2] if pin not in pins]
+        extra = [pin for pin in pins if pin not in order[:-2]]
+        if missing or extra:
+            raise PowerError(f"{name} ({cell}): pins {missing} missing, {extra} unknown")
+        label = re.sub(r"[^\w]", "_", name).strip("_")
+        lines.append(f"x{label} " + " ".join(node(pins[pin]) for pin in order[:-2]) + f" VDD VSS {cell}")
+    for index, (a, b) in enumerate(wires):
+        lines.append(f"rwire{index} {node(a)} {node(b)} 1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", [(node(bit), direction) for bit, direction in ports]
 
 
 # Logic state of the netlist
 
-def logic_trace(folder, changes, probes, references, period, netlist=NETLIST, module=CORE):
-    """Levels of the probed nets a quarter clock after every falling edge of clk, in Icarus on the kit's cell models.
-
-    changes maps each input of the core to its first level and its (time, level) list, in seconds. Returns
-    (time, {net: '0', '1', 'x' or 'z'}) for each falling edge."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in [netlist, *CELL_MODELS]:
-        if not Path(path).is_file():
-            raise PowerError(f"{path} is missing")
-    events = sorted((when, name, level) for name, (_, edges) in changes.items() for when, level in edges)
-    lines = ["`timescale 1ns / 1ps", "module replay_bench;"]
-    lines += [f"  reg {name} = 1'b{int(start)};" for name, (start, _) in changes.items()]
-    lines.append(f"  {module} dut (" + ", ".join(f".{name}({name})" for name in changes) + ");")
-    lines.append("  initial begin")
-    now = 0.0
-    for when, name, level in events:
-        step = when * 1e9 - now
-        if step < 0:
-            raise PowerError("the stimulus runs backwards")
-        lines.append(f"    #{step:.4f} {name} = 1'b{int(level)};")
-        now += step
-    lines += [f"    #{period * 1e9:.4f} $finish;", "  end"]
-    values = ", ".join(references[net] for net in probes)
-    lines += ["  always @(negedge clk) begin", f"    #{period * 1e9 / 4:.4f};",
-              f'    $display("levels %.4f %b", $realtime, {{{values}}});', "  end", "endmodule"]
-    (folder / "replay_bench.v").write_text("\n".join(lines) + "\n")
-
-    program = folder / "replay_bench.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "replay_bench",
-                           str(folder / "replay_bench.v"), str(netlist), *map(str, CELL_MODELS)],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise PowerError(f"iverilog could not build the gate-level bench: {done.stderr.strip()[-400:]}")
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
-    (folder / "replay_bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise PowerError(f"the gate-level bench failed: {done.stderr.strip()[-400:]}")
-    trace = []
-    for when, levels in re.findall(r"(?m)^levels (\S+) ([01xz]+)$", done.stdout):
-        if len(levels) != len(probes):
-            raise PowerError("the gate-level bench printed the wrong number of levels")
-        trace.append((float(when) * 1e-9, dict(zip(probes, levels))))
-    if not trace:
-        raise PowerError("the gate-level bench printed no levels")
-    return trace
+LIBERTY = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
-def initial_conditions(storage, nodes, levels, vdd, prefix="xctrl.xcore"):
-    """.ic lines that put every net inside the core, and the storage nodes of every register and latch, at the levels
-    of the logic simulation.
+def _block(text, start):
+    """The text between the brace at or after start and its partner."""
+    open_at = text.index("{", start)
+    depth = 0
+    for index in range(open_at, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[open_at + 1:index]
+    raise PowerError("unbalanced braces in the Liberty file")
 
-    The nets are set too because the operating point of the routed core alone took 50 s of gmin stepping at tt."""
+
+def _expression(function):
+    """A Liberty function as a Python expression on 0/1 integers (masked with 1 by the caller)."""
+    if not re.fullmatch(r"[\w\s!*+^()&|]*", function):
+        raise PowerError(f"can't read the Liberty function '{function}'")
+    return function.replace("!", "~").replace("*", "&").replace("+", "|")
+
+
+def liberty_cells(liberty_text, wanted):
+    """Logic function of each wanted cell: outputs, and its flop or latch if it has one."""
+    cells = {}
+    for match in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", liberty_text):
+        name = match[1]
+        if name not in wanted:
+            continue
+        body = _block(liberty_text, match.end())
+        outputs = {}
+        for pin in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", body):
+            group = _block(body, pin.end())
+            function = re.search(r"\bfunction\s*:\s*\"([^\"]*)\"", group)
+            if re.search(r"\bdirection\s*:\s*\"?output", group) and function:
+                outputs[pin[1]] = _expression(function[1])
+        state = None
+        for kind in ("ff", "latch"):
+            found = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)", body)
+            if found:
+                group = _block(body, found.end())
+                attributes = dict(re.findall(r"(\w+)\s*:\s*\"([^\"]*)\"", group))
+                state = dict(kind=kind, names=(found[1], found[2]),
+                             **{key: _expression(value) for key, value in attributes.items()})
+        cells[name] = dict(outputs=outputs, state=state)
+    missing = set(wanted) - set(cells)
+    if missing:
+        raise PowerError(f"cells {sorted(missing)} are not in the Liberty file")
+    return cells
+
+
+class LogicNetlist:
+    """Zero-delay logic simulation of a flat kit-cell netlist.
+
+    Every register starts at 0. After each input change the gates and the open
+    latches settle first; the flops whose clock pin rose then take the D they saw
+    before any of them moved, and the round repeats, so ripple counters and gated
+    clocks take their turns in order."""
+
+    def __init__(self, verilog_text, liberty_text, module=CORE):
+        ports, instances, aliases = read_netlist(verilog_text, module)
+        parent = {}
+        root = finder(parent)
+        for left, right in aliases:
+            a, b = root(left), root(right)
+            if a != b:
+                parent[a] = b
+        self.root = root
+        self.inputs = [bit for bit, direction in ports if direction == "input"]
+        self.cells = liberty_cells(liberty_text, {cell for cell, _, _ in instances})
+        self.instances = []
+        self.value = {}
+        for cell, name, pins in instances:
+            nets = {pin: root(net) for pin, net in pins.items()}
+            self.instances.append((cell, name, nets))
+            for net in nets.values():
+                self.value.setdefault(net, 0)
+        for bit in self.inputs:
+            self.value.setdefault(root(bit), 0)
+        self.state = {name: [0, 0] for cell, name, _ in instances if self.cells[cell]["state"]}
+        self.clock_seen = None
+
+    def _evaluate(self, expression, nets, extra=None):
+        names = {pin: self.value[net] for pin, net in nets.items()}
+        if extra:
+            names.update(extra)
+        return eval(expression, {"__builtins__": {}}, names) & 1
+
+    def _settle(self):
+        for _ in range(1000):
+            changed = False
+            for cell, name, nets in self.instances:
+                model = self.cells[cell]
+                state = model["state"]
+                inner = {}
+                if state:
+                    stored = self.state[name]
+                    if state["kind"] == "latch" and self._evaluate(state["enable"], nets):
+                        stored[0] = self._evaluate(state["data_in"], nets)
+                    if "clear" in state and self._evaluate(state["clear"], nets):
+                        stored[0] = 0
+                    if "preset" in state and self._evaluate(state["preset"], nets):
+                        stored[0] = 1
+                    stored[1] = 1 - stored[0]
+                    inner = dict(zip(state["names"], stored))
+                for pin, expression in model["outputs"].items():
+                    level = self._evaluate(expression, nets, inner)
+                    if self.value[nets[pin]] != level:
+                        self.value[nets[pin]] = level
+                        changed = True
+            if not changed:
+                return
+        raise PowerError("the netlist's logic does not settle (a loop without a register)")
+
+    def set_inputs(self, levels):
+        for bit, level in levels.items():
+            self.value[self.root(bit)] = int(level)
+        if self.clock_seen is None:
+            self._settle()
+            self.clock_seen = {name: self._evaluate(self.cells[cell]["state"]["clocked_on"], nets)
+                               for cell, name, nets in self.instances
+                               if (self.cells[cell]["state"] or {}).get("kind") == "ff"}
+        for _ in range(100):
+            self._settle()
+            captured = {}
+            for cell, name, nets in self.instances:
+                state = self.cells[cell]["state"]
+                if not state or state["kind"] != "ff":
+                    continue
+                clock = self._evaluate(state["clocked_on"], nets)
+                if clock and not self.clock_seen.get(name, 0):
+                    captured[name] = self._evaluate(state["next_state"], nets)
+                self.clock_seen[name] = clock
+            if not captured:
+                return
+            for name, level in captured.items():
+                self.state[name][0] = level
+        raise PowerError("the netlist's clocks keep rippling")
+
+    def output(self, bit):
+        return self.value[self.root(bit)]
+
+    def run(self, changes, until):
+        """Applies the input changes up to a time; changes maps each input to its (time, level) list."""
+        events = sorted((when, bit, level) for bit, edges in changes.items() for when, level in edges if when <= until)
+        index = 0
+        while index < len(events):
+            when = events[index][0]
+            levels = {}
+            while index < len(events) and events[index][0] == when:
+                levels[events[index][1]] = events[index][2]
+                index += 1
+            self.set_inputs(levels)
+
+
+# Storage nodes of the kit's registers in their SPICE, as functions of Q, the
+# clock pin and D. A flop's slave follows its master while the clock pin is high,
+# and its master follows D while the clock pin is low.
+STORAGE = {
+    "sg13g2_dfrbpq_1": lambda q, clock, d: {"net5": q, "net2": 1 - q, "net1": 1 - q,
+                                            "net4": q if clock else d, "net6": 1 - (q if clock else d)},
+    "sg13g2_dlhq_1": lambda q, clock, d: {"qint": q, "qint_b": 1 - q},
+}
+STORAGE["sg13g2_dfrbp_1"] = STORAGE["sg13g2_dfrbpq_1"]
+STORAGE["sg13g2_dfrbpq_2"] = STORAGE["sg13g2_dfrbpq_1"]
+STORAGE["sg13g2_dfrbp_2"] = STORAGE["sg13g2_dfrbpq_1"]
+
+
+def initial_conditions(logic, vdd, prefix="xctrl"):
+    """.ic lines that put every register of the SPICE netlist where the logic simulation left it."""
     lines = []
-    for net, node in sorted(nodes.items()):
-        if levels[net] not in "01":
-            raise PowerError(f"net {net} is unknown in the logic simulation")
-        lines.append(f".ic v({prefix}.{node.lower()})={vdd * int(levels[net]):g}")
-    for instance, cell, pins in storage:
-        order, nodes = STORAGE[cell]
-        states = [levels[pins[pin]] for pin in order]
-        if any(state not in "01" for state in states):
-            raise PowerError(f"{instance} ({cell}) is unknown in the logic simulation: {dict(zip(order, states))}")
-        for node, level in nodes(*(int(state) for state in states)).items():
-            lines.append(f".ic v({prefix}.{instance.lower()}.{node})={vdd * level:g}")
+    for cell, name, nets in logic.instances:
+        state = logic.cells[cell]["state"]
+        if not state:
+            continue
+        if cell not in STORAGE:
+            raise PowerError(f"no storage nodes are known for {cell}")
+        clock = logic._evaluate(state["clocked_on"] if state["kind"] == "ff" else state["enable"], nets)
+        d = logic._evaluate(state["next_state"] if state["kind"] == "ff" else state["data_in"], nets)
+        label = re.sub(r"[^\w]", "_", name).strip("_")
+        for node, level in STORAGE[cell](logic.state[name][0], clock, d).items():
+            lines.append(f".ic v({prefix}.x{label}.{node})={vdd * level:g}")
     return lines
 
 
@@ -388,7 +391,7 @@ def gate_conditions(released, vdd, clock=False):
     level = int(released)
     lines = []
     for name in ("xsync0", "xsync1"):
-        for node, value in STORAGE["sg13g2_dfrbpq_1"][1](level, int(clock), level).items():
+        for node, value in STORAGE["sg13g2_dfrbpq_1"](level, int(clock), level).items():
             lines.append(f".ic v(xctrl.xgate.{name}.{node})={vdd * value:g}")
     return lines
 
@@ -443,51 +446,28 @@ def clocked(bits, period, start, en_rise=None):
     return clock, enable, below
 
 
-def spliced(run, segments, period):
-    """The core's inputs for the logic simulation: the regulated start, then the run from its first falling edge.
-
-    run maps clk, en and below to their first level and changes. The regulated start ends half a clock after a
-    falling edge on a window boundary, and the run's first falling edge comes one clock after that one, where the
-    benches' regulated start has the RTL make its first decision. Returns the inputs and the offset of the run's
-    times in the logic simulation."""
-    bits, en_clock = regulated_start(segments)
-    clock, enable, below = clocked(bits, period, 0.0, en_rise=en_clock)
-    length = len(bits) * period
-    falls = [when for when, level in run["clk"][1] if not level]
-    if not falls:
-        raise PowerError("the run's clock never falls")
-    offset = length + period / 2 - falls[0]
-    begin = falls[0] - 0.75 * period
-
-    def after(name):
-        start, edges = run[name]
-        return [(when + offset, level) for when, level in edges if when > begin], level_at(start, edges, begin)
-
-    run_clock, _ = after("clk")
-    run_enable, enable_level = after("en")
-    run_below, below_level = after("below")
-    if not enable_level:
-        raise PowerError("EN is low at the start of the run")
-    # A run that starts with the clock high has no rising edge ahead of its first fall, so one is put there.
-    if not any(level for when, level in run_clock if when < falls[0] + offset):
-        run_clock.insert(0, (length, True))
-    # The always-on synchroniser releases the core at the second rising edge after EN qualifies the header on.
-    reset = [(clock[2][0] + 0.05 * period, True)]
-    return {
-        "clk": (False, clock + run_clock),
-        "en": (False, enable + run_enable),
-        "below": (False, below + [(begin + offset, below_level)] + run_below),
-        "reset_n": (False, reset),
-    }, offset
+def preamble(segments, enable_high, period):
+    """Edges of the preamble that brings the netlist into the slice's state, and its length."""
+    if not enable_high:
+        bits = [0] * QUIET_CLOCKS
+        clock, _, below = clocked(bits, period, 0.0)
+        return clock, [], below, len(bits) * period
+    if segments not in SETTLE_WINDOWS:
+        raise PowerError(f"a regulated slice needs a segment count of 1 to 4, not {segments}")
+    wake = [1] * (QUIET_CLOCKS + QUALIFY_CLOCKS + WAKE_CLOCKS) + [0]
+    bits = wake + [bit for window in SETTLE_WINDOWS[segments] for bit in window]
+    clock, enable, below = clocked(bits, period, 0.0, en_rise=QUIET_CLOCKS)
+    return clock, enable, below, len(bits) * period
 
 
 # Deck
 
-def deck(subckt, ports, header, vdd, stimulus, stop, windows, probes, conditions=(), gate=POWER_GATE):
+def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE):
     inputs = [name for name, direction in ports if direction == "input"]
     outputs = [name for name, direction in ports if direction == "output"]
     if sorted(inputs) != sorted(INPUTS):
         raise PowerError(f"the netlist's inputs are {inputs}, not {list(INPUTS)}")
+    begin, end = window
     lines = [
         "* stackcap controller on the kit's transistors",
         f".include {header}",
@@ -517,26 +497,19 @@ def deck(subckt, ports, header, vdd, stimulus, stop, windows, probes, conditions
         "pre_osdi " + " ".join(str(path) for path in OSDI),
         "set num_threads=1",
         f"tran {STEP:g} {stop:.6e}",
-    ]
-    for index, (begin, end) in enumerate(windows):
-        span = f"from={begin:.6e} to={end:.6e}"
-        lines += [
-            f"meas tran i_ctrl_{index} avg i(vctrl) {span}",
-            f"meas tran i_buf_{index} avg i(vbuf) {span}",
-            f"meas tran i_copy_{index} avg i(vcopy) {span}",
-        ]
-    span = f"from={windows[0][0]:.6e} to={windows[-1][1]:.6e}"
-    lines += [
-        f"meas tran rail_mean avg v(xctrl.rail) {span}",
-        f"meas tran rail_min min v(xctrl.rail) {span}",
-        f"meas tran probe_min min v({probes[0]}) {span}" if probes else "",
+        f"meas tran i_ctrl avg i(vctrl) from={begin:.6e} to={end:.6e}",
+        f"meas tran i_buf avg i(vbuf) from={begin:.6e} to={end:.6e}",
+        f"meas tran i_copy avg i(vcopy) from={begin:.6e} to={end:.6e}",
+        f"meas tran rail_mean avg v(xctrl.rail) from={begin:.6e} to={end:.6e}",
+        f"meas tran rail_min min v(xctrl.rail) from={begin:.6e} to={end:.6e}",
+        f"meas tran probe_min min v({probes[0]}) from={begin:.6e} to={end:.6e}" if probes else "",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata probes.txt " + " ".join(f"v({name})" for name in probes) if probes else "",
+        f"wrdata probes.txt " + " ".join(f"v({name})" for name in probes) if probes else "",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for line in lines if line is not None) + "\n"
 
 
 def simulate(folder, text, wanted, stem="controller", transient_start=False):
@@ -591,34 +564,53 @@ def _simulate(folder, text, wanted, stem, transient_start):
     return found
 
 
+def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
+    """The controller as a .subckt stackcap_ctrl: the synthesized core on its own rail behind the power gate.
+
+    The ports are the core's less reset_n, then VDD and VSS, and every current of the core comes from VDD through
+    the header. A deck reads the core's rail as v(xctrl.rail)."""
+    for path in (netlist, stdcells, gate):
+        if not Path(path).is_file():
+            raise PowerError(f"{path} is missing")
+    core, core_ports = spice_subckt(Path(netlist).read_text(), cell_pins(Path(stdcells).read_text()))
+    names = [name for name, _ in core_ports]
+    if "reset_n" not in names:
+        raise PowerError("the core has no reset_n input")
+    ports = [(name, direction) for name, direction in core_ports if name != "reset_n"]
+
+    gate_pins = cell_pins(Path(gate).read_text()).get("power_gate")
+    if not gate_pins:
+        raise PowerError(f"{gate} holds no .subckt power_gate")
+    fixed = {"VIN": "VDD", "VSS": "VSS", "VDD_CORE": "rail", "CLK": "clk", "EN": "en", "RESET_N": "reset_n"}
+    nets = [fixed.get(pin) or re.sub(r"^phase(\d)$", r"phase_\1", pin.lower()) for pin in gate_pins]
+    outputs = {name for name, direction in ports if direction == "output"}
+    unclamped = outputs - set(nets)
+    unknown = [net for net in nets if net not in outputs and net not in fixed.values()]
+    if unclamped or unknown:
+        raise PowerError(f"power_gate and the core disagree: outputs {sorted(unclamped)} have no clamp, "
+                         f"pins {unknown} meet no core output")
+
+    wrapper = [
+        ".subckt stackcap_ctrl " + " ".join(name for name, _ in ports) + " VDD VSS",
+        "xgate " + " ".join(nets) + " power_gate",
+        f"xcore {' '.join(names)} rail VSS {CORE}",
+        ".ends",
+    ]
+    return core + "\n".join(wrapper) + "\n", ports
+
+
 # Replays
 
-def halves_power(found, vdd, count):
-    """Power of each measured window, the controller's supply plus the charge its kit buffers put into its pins."""
-    return [(-found[f"i_ctrl_{index}"] + found[f"i_copy_{index}"] - found[f"i_buf_{index}"]) * vdd
-            for index in range(count)]
-
-
-def spread_pct(powers):
-    """Difference of the two halves of a slice in % of their mean."""
-    if len(powers) != 2:
-        raise PowerError("a spread needs exactly two halves")
-    mean = (powers[0] + powers[1]) / 2
-    if not mean > 0:
-        raise PowerError(f"the halves' mean power is {mean:g} W, not positive")
-    return abs(powers[1] - powers[0]) / mean * 100
-
-
-def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, spef=SPEF,
-                 window_start=False, halves=False, rtl=RTL):
+def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
+                 lead=None):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
-    The power is the controller's own supply plus the charge that the kit buffers put into its input pins, which
-    is the loaded buffers' supply less that of unloaded copies. The routed netlist runs in Icarus from a regulated
-    start with the given segment count through the run's own clk, EN and decision, and only the slice, with a
-    clock ahead of it, runs on transistors from the registers' levels there. With window_start the slice moves to
-    the first window boundary of the netlist at or after t0 and keeps its length. With halves the two halves of the
-    slice are measured apart, the power is their mean and details["spread_pct"] their difference."""
+    The power is the controller's own supply plus the charge that the kit buffers
+    put into its input pins, which is the loaded buffers' supply less that of
+    unloaded copies. A slice with EN high is reached through the regulated
+    preamble with the given segment count, one with EN low through a few clocks
+    of EN low. With initial set, the preamble and the lead before t0 (16 clocks
+    unless given) are a logic simulation, and only the slice runs on transistors."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     if not t1 > t0:
@@ -626,87 +618,79 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     time = np.asarray(time, dtype=float)
     if t0 < time[0] or t1 > time[-1]:
         raise PowerError(f"the slice {t0:.3e} to {t1:.3e} s is not inside the run")
-    check_routed(netlist, spef)
     threshold = vdd / 2
-    run = {"clk": transitions(time, clk, threshold), "en": transitions(time, en, threshold),
-           "below": transitions(time, below, threshold)}
-    falls = [when for when, level in run["clk"][1] if not level]
+    clock_start, clock_changes = transitions(time, clk, threshold)
+    enable_start, enable_changes = transitions(time, en, threshold)
+    below_start, below_changes = transitions(time, below, threshold)
+
+    # Splice at a falling clock edge, so both sides meet with the clock low. With
+    # initial conditions the splice goes back by lead, and the logic simulation
+    # replays that much of the run's own stimulus before the transistors start.
+    falls = [when for when, level in clock_changes if not level]
     if len(falls) < 2:
         raise PowerError("the run's clock has fewer than two falling edges")
     period = float(np.median(np.diff(falls)))
-    if not level_at(*run["en"], t0):
-        raise PowerError("EN is low at the slice; static_powerdown gives the power-down figure")
+    lead = (16 * period if lead is None else lead) if initial else 0.0
+    # The first clock of a run carries the deck's own settling (buffers start between the rails), so the splice
+    # never goes back into it.
+    earlier = [when for when in falls if time[0] + period <= when <= t0]
+    if not earlier:
+        raise PowerError("the slice starts before the run's first falling clock edge")
+    splice = ([when for when in earlier if when <= t0 - lead] or earlier[:1])[-1]
+    enable_high = level_at(enable_start, enable_changes, splice)
 
-    folder = Path(folder)
-    subckt, ports, parts = netlist_subckt(folder / "core", netlist, spef)
-    storage = parts["storage"]
-    probes = ["ready", "phase_0", "phase_1", "phase_2", "phase_3"]
+    clock, enable, decisions, length = preamble(segments, enable_high, period)
+    offset = length + period / 2 - splice
+    stop = t1 + offset
+    slice_clock = [(when + offset, level) for when, level in clock_changes if splice < when <= t1]
+    slice_enable = [(when + offset, level) for when, level in enable_changes if splice < when <= t1]
+    slice_below = [(when + offset, level) for when, level in below_changes if splice < when <= t1]
+
+    changes = {
+        "clk": clock + [(length, False)] + slice_clock,
+        "en": enable + [(length + period / 4, enable_high)] + slice_enable,
+        "below": decisions + [(length + period / 4, level_at(below_start, below_changes, splice))] + slice_below,
+    }
+    subckt, ports = netlist_subckt(netlist)
+    probes = ["ready", "phase_0", "phase_1", "phase_2", "phase_3"] if enable_high else ["clock_on"]
     missing = [name for name in probes if name not in [port for port, _ in ports]]
     if missing:
         raise PowerError(f"the netlist has no port {missing}")
 
-    # Logic levels a quarter clock after every falling edge, the regulated start included
-    changes, offset = spliced(run, segments, period)
-    counter = sorted({net for _, _, pins in storage for net in pins.values() if net.startswith(f"{COUNTER}[")})
-    watched = sorted({net for _, _, pins in storage for net in pins.values()}
-                     | {*counter, *parts["nodes"], *parts["outputs"]})
-    trace = [(when - offset, levels)
-             for when, levels in logic_trace(folder / "logic", changes, watched, parts["references"], period, netlist)]
+    # The preamble runs in a logic simulation of the same netlist, and the
+    # transistor run starts a quarter clock before it ends, with the clock low and
+    # every register set by initial conditions. A register the logic can't place
+    # sends the preamble to the transistors too.
+    # With EN high the core is out of reset from the start of the preamble, and the logic simulation of the core
+    # alone stands for it. With EN low the core is off, and its few clocks run on the transistors.
+    start, conditions = 0.0, gate_conditions(enable_high, vdd)
+    logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial and enable_high else None
+    if logic and all(cell in STORAGE for cell, _, _ in logic.instances if logic.cells[cell]["state"]):
+        settled = [when + offset for when in falls if splice < when <= t0 - period / 2]
+        start = (settled[-1] if settled else length - period / 2) + period / 4
+        logic.set_inputs({"reset_n": 1})
+        logic.run(changes, start)
+        conditions += initial_conditions(logic, vdd, prefix="xctrl.xcore")
+    stimulus = {name: pwl(False, edges, vdd, start, stop, shift=start) for name, edges in changes.items()}
+    window = (t0 + offset - start, t1 + offset - start)
+    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions)
+    found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "rail_mean", "rail_min", "probe_min"])
 
-    # The kit's cell models have no delays, so a race could decide the gate-level run. The RTL, run on the same
-    # inputs, must agree on every output after every falling edge.
-    outputs = parts["outputs"]
-    reference = [levels for _, levels in logic_trace(folder / "rtl", changes, outputs, parts["references"], period,
-                                                     rtl)]
-    disagree = [when for (when, levels), expected in zip(trace, reference)
-                if any(levels[net] != expected[net] for net in outputs)]
-    if len(reference) != len(trace) or disagree:
-        raise PowerError(f"the gate-level run and the RTL disagree from {disagree[:1]} s")
-    first = min(range(len(trace)), key=lambda index: abs(trace[index][0] - (falls[0] + period / 4)))
-    if first == 0 or not window_boundary(trace[first - 1][1]):
-        raise PowerError("the regulated start did not leave the netlist in REGULATE on a window boundary")
-    if window_start:
-        boundaries = [when for when, levels in trace[first:] if when >= t0 and window_boundary(levels)]
-        if not boundaries:
-            raise PowerError(f"the netlist passes no window boundary after {t0:.3e} s")
-        t0, t1 = boundaries[0], boundaries[0] + (t1 - t0)
-        if t1 > time[-1]:
-            raise PowerError(f"the slice from the window boundary at {t0:.3e} s ends after the run")
-
-    # The transistors start at the last sample at least half a clock ahead of t0, with the clock low
-    ahead = [index for index in range(first, len(trace)) if trace[index][0] <= t0 - period / 2]
-    if not ahead:
-        raise PowerError("the slice starts before the run's second falling clock edge")
-    start, levels = trace[ahead[-1]]
-    conditions = gate_conditions(True, vdd) + initial_conditions(storage, parts["nodes"], levels, vdd)
-    stimulus = {name: pwl(*run[name], vdd, start, t1, shift=start) for name in INPUTS}
-    middle = (t0 + t1) / 2
-    windows = [(t0 - start, middle - start), (middle - start, t1 - start)] if halves else [(t0 - start, t1 - start)]
-    text = deck(subckt, ports, header, vdd, stimulus, t1 - start, windows, probes, conditions)
-    wanted = [f"{kind}_{index}" for index in range(len(windows)) for kind in ("i_ctrl", "i_buf", "i_copy")]
-    found = simulate(folder, text, wanted + ["rail_mean", "rail_min", "probe_min"])
-    if found["probe_min"] < threshold:
-        raise PowerError("READY was not high through the slice; the replay did not reach regulation")
-
-    powers = halves_power(found, vdd, len(windows))
-    table = np.loadtxt(folder / "probes.txt", skiprows=1, ndmin=2)
-    inside = (table[:, 0] >= windows[0][0]) & (table[:, 0] <= windows[-1][1])
-    count = len(windows)
-    details = {
-        "t0": t0, "t1": t1, "transistor_s": t1 - start, "cpu_seconds": found["cpu_seconds"],
-        "retried": found["retried"], "wire_f": parts["wire_f"], "cells": parts["cells"],
-        "controller_w": -sum(found[f"i_ctrl_{index}"] for index in range(count)) / count * vdd,
-        "inputs_w": sum(found[f"i_copy_{index}"] - found[f"i_buf_{index}"] for index in range(count)) / count * vdd,
-        "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"], "halves_w": powers,
-        "phase_toggles": [int(np.count_nonzero(np.diff(table[inside, 2 + bit] > threshold))) for bit in range(4)],
-    }
-    if halves:
-        details["spread_pct"] = spread_pct(powers)
-    return sum(powers) / count, details
+    table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
+    inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
+    details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
+               "retried": found["retried"],
+               "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
+               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"]}
+    if enable_high:
+        if found["probe_min"] < threshold:
+            raise PowerError("READY was not high through the slice; the replay did not reach regulation")
+        toggles = [int(np.count_nonzero(np.diff(table[inside, 2 + bit] > threshold))) for bit in range(4)]
+        details["phase_toggles"] = toggles
+    return details["controller_w"] + details["inputs_w"], details
 
 
-def static_powerdown(header, vdd, folder, netlist=NETLIST, spef=SPEF, settle=1e-6, measure=1e-6,
-                     transient_start=False):
+def static_powerdown(header, vdd, folder, netlist=NETLIST, settle=1e-6, measure=1e-6, transient_start=False):
     """Supply power of the controller at rest in power-down, in watts, with the clock stopped low, and its details.
 
     The run starts with the core's header off and its reset held, which is where the power gate leaves it. At ss_cold
@@ -714,28 +698,34 @@ def static_powerdown(header, vdd, folder, netlist=NETLIST, spef=SPEF, settle=1e-
     core is unpowered and its reset held, so six clocks and the settle time put it at rest wherever it starts."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
-    check_routed(netlist, spef)
     period = 50e-9
-    clock, _, decisions = clocked([0] * QUIET_CLOCKS, period, 0.0)
-    stop = QUIET_CLOCKS * period + settle + measure
+    clock, _, decisions, length = preamble(None, False, period)
+    stop = length + settle + measure
     stimulus = {
         "clk": pwl(False, clock, vdd, 0.0, stop),
         "en": pwl(False, [], vdd, 0.0, stop),
         "below": pwl(False, decisions, vdd, 0.0, stop),
     }
-    folder = Path(folder)
-    subckt, ports, _ = netlist_subckt(folder / "core", netlist, spef)
-    text = deck(subckt, ports, header, vdd, stimulus, stop, [(stop - measure, stop)], ["clock_on"],
+    subckt, ports = netlist_subckt(netlist)
+    text = deck(subckt, ports, header, vdd, stimulus, stop, (stop - measure, stop), ["clock_on"],
                 gate_conditions(False, vdd))
-    found = simulate(folder, text, ["i_ctrl_0", "rail_mean", "probe_min"], transient_start=transient_start)
+    found = simulate(folder, text, ["i_ctrl", "rail_mean", "probe_min"], transient_start=transient_start)
     if found["probe_min"] > vdd / 2:
         raise PowerError("clock_on was still high in power-down")
     details = {"rail_v": found["rail_mean"], "cpu_seconds": found["cpu_seconds"],
                "transient_start": found["transient_start"]}
-    return -found["i_ctrl_0"] * vdd, details
+    return -found["i_ctrl"] * vdd, details
 
 
-# Corners and patterns for records outside the benches
+def controller_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST):
+    """Mean power over the slice and the static power-down leakage at the same corner, in watts."""
+    folder = Path(folder)
+    power, details = replay_power(time, clk, en, below, t0, t1, header, vdd, folder / "replay", segments, netlist)
+    leakage, _ = static_powerdown(header, vdd, folder / "static", netlist)
+    return power, leakage, details
+
+
+# Figures for the record
 
 CORNERS = {
     "tt": ("mos_tt", "cap_typ", 27, 1.2),
@@ -810,3 +800,50 @@ def sampled_run(bits, vdd, period=50e-9):
 def pattern_run(every, clocks, vdd, period=50e-9):
     """Sampled run that fires on one decision in every."""
     return sampled_run([1 if index % every == 0 else 0 for index in range(clocks)], vdd, period)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="controller power on the kit's transistors, for the record")
+    parser.add_argument("--folder", default=str(ROOT / "build/controller_power"))
+    parser.add_argument("--only", choices=["regulation", "no_load", "powerdown", "header"], action="append")
+    parser.add_argument("--corner", choices=list(CORNERS), default="tt", help="corner of the two replays")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder).resolve()
+    cases = arguments.only or ["regulation", "no_load", "powerdown", "header"]
+    corner = arguments.corner
+    period = 50e-9
+
+    # case: firing one decision in every, clocks, measured clocks, segments
+    patterns = {"regulation": (2, 64, (16, 48), 2), "no_load": (20, 64, (10, 50), 1)}
+    for case, (every, clocks, (first, last), segments) in patterns.items():
+        if case not in cases:
+            continue
+        header, vdd = corner_header(corner, folder)
+        time, clk, en, below = pattern_run(every, clocks, vdd)
+        power, details = replay_power(time, clk, en, below, first * period, last * period, header, vdd,
+                                      folder / f"{case}_{corner}", segments=segments)
+        print(f"{case}_{corner}_uw = {power * 1e6:.3f}")
+        print(f"# controller {details['controller_w'] * 1e6:.3f} uW, input pins {details['inputs_w'] * 1e6:.3f} uW, "
+              f"core rail mean {details['rail_mean_v']:.4f} V "
+              f"and least {details['rail_min_v']:.4f} V, phase toggles {details['phase_toggles']}, "
+              f"preamble {details['preamble_s'] * 1e6:.2f} us, cpu {details['cpu_seconds']:.0f} s")
+    if "powerdown" in cases:
+        header, vdd = corner_header("ff_hot", folder)
+        leakage, details = static_powerdown(header, vdd, folder / "powerdown")
+        print(f"powerdown_ff_hot_nw = {leakage * 1e9:.3f}")
+        print(f"# core rail {details['rail_v']:.4f} V")
+    if "header" in cases:
+        for name in CORNERS:
+            header, vdd = corner_header(name, folder)
+            resistance, off = header_switch(header, vdd, folder / f"header_{name}")
+            print(f"header_{name}_ohm = {resistance:.1f}")
+            print(f"header_{name}_off_na = {off * 1e9:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PowerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -44,14 +44,14 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 # Each bench: how it starts, its EN waveform (rise, fall), load resistance (0 for none), run length and measured
 # part.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
-# the run stops once the window has closed, so its stop is only a limit. The controller slice is one REGULATE window
-# from the first window boundary of the routed netlist after slice_after.
+# the run stops once the window has closed, so its stop is only a limit. The controller slice is 16 clocks of the
+# window.
 BENCHES = {
     "converter": dict(start="regulated", enable=(None, None), load_ohm=LOAD_OHM, stop=3.6e-6, settle=0.25e-6,
-                      window=2.5e-6, slice_after=0.45e-6),
+                      window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=1.5e-6),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
-    "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=3e-6, settle=1e-6, slice_after=0.5e-6),
+    "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=3e-6, settle=1e-6, slice=0.8e-6),
 }
 
 # Bootstrap drivers of each cell, whose capacitors start charged to VIN
@@ -343,24 +343,16 @@ def simulate(name, setting, vdd, corner, devices, folder, top, netlist_text):
     print(f"timepoints = {points[1]}")
 
 
-def replay(waves, after, vdd, folder, segments=None):
-    """The controller's power over one REGULATE window from the first window boundary after a time, on the kit's
-    transistors from the routed netlist, with this run's own clk, EN and decision. The window's two halves are
-    measured apart for the spread."""
+def replay(waves, t0, t1, vdd, folder, segments=None):
+    """The controller's power over [t0, t1] on the kit's transistors, from this run's own clk, EN and decision."""
     t = measure.vector(waves, "time")
-    slice_length = controller_power.WINDOW * CLOCK
     power, details = controller_power.replay_power(
         t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
-        after, after + slice_length, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments,
-        window_start=True, halves=True)
-    print(f"controller_slice_us = {details['t0'] * 1e6:.3f} {details['t1'] * 1e6:.3f}")
+        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments)
+    print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
     print(f"controller_uw = {power * 1e6:.3f}")
-    print(f"controller_spread_pct = {details['spread_pct']:.2f}")
     print(f"controller_rail_min = {details['rail_min_v']:.4f}")
     print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
-    first, second = details["halves_w"]
-    print(f"# controller {first * 1e6:.3f} and {second * 1e6:.3f} uW in the two halves, routed netlist of "
-          f"{details['cells']} cells with {details['wire_f'] * 1e12:.3f} pF of wiring from its SPEF")
     if details["retried"]:
         print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}")
     return power
@@ -401,7 +393,11 @@ def report(name, setting, vdd, devices, folder):
     if name == "converter":
         fires = measure.crossings(t, measure.vector(waves, "xtop.phase0"), vdd / 2, +1)
         t0, t1 = measure.firing_window(fires, setting["settle"], setting["window"])
-        power = replay(waves, max(t0, setting["slice_after"]), vdd, folder,
+        # The replay slice keeps its start at the first fire after 0.45 us. Its 16 clocks are not a whole number of
+        # firing patterns, so the controller's figure moves with the start (11.32 uW from 0.575 us and 10.94 uW from
+        # 0.275 us at tt).
+        begin = fires[fires >= max(t0, setting["slice_after"])][0]
+        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder,
                        start_segments(setting, os.environ["SIGNOFF_CORNER"]))
         print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
@@ -450,7 +446,7 @@ def report(name, setting, vdd, devices, folder):
         print(f"iin_ua = {current * 1e6:.4f}")
     elif name == "quiescent":
         t0, t1 = setting["settle"], t[-1]
-        power = replay(waves, setting["slice_after"], vdd, folder, 1)
+        power = replay(waves, t0, min(t1, t0 + setting["slice"]), vdd, folder, 1)
         current = measure.mean(t, iin, t0, t1) + power / vdd
         print(f"iq_ua = {current * 1e6:.4f}")
         print(f"iq_analog_ua = {measure.mean(t, iin, t0, t1) * 1e6:.4f}")

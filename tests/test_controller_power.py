@@ -1,4 +1,3 @@
-import hashlib
 import shutil
 import sys
 from pathlib import Path
@@ -11,211 +10,109 @@ import controller_power as power  # noqa: E402
 from controller_power import PowerError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = CASES / "routed_core.v"
-SPEF = CASES / "routed_core.spef"
-CELLS = CASES / "small_cells.spice"
-
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="needs yosys")
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or not all(path.is_file() for path in
-                                                                            power.CELL_MODELS),
-                                  reason="needs Icarus Verilog and the kit's cell models")
 
 
-# routed netlist and its sources
-
-def stamped(tmp_path, text="module a; endmodule\n"):
-    (tmp_path / "rtl.sv").write_text(text)
-    digest = hashlib.sha256(text.encode()).hexdigest()
-    (tmp_path / "sources.sha256").write_text(f"{digest}  rtl.sv\n")
-    (tmp_path / "core.v").write_text("")
-    (tmp_path / "core.spef").write_text("")
-    return tmp_path / "core.v", tmp_path / "core.spef", tmp_path / "sources.sha256"
+def small():
+    pins = power.cell_pins((CASES / "small_cells.spice").read_text())
+    return power.spice_subckt((CASES / "small_netlist.v").read_text(), pins)
 
 
-def test_fresh_routed_netlist_passes(tmp_path):
-    power.check_routed(*stamped(tmp_path), root=tmp_path)
-
-
-def test_stale_missing_or_garbled_routed_netlist_fails(tmp_path):
-    netlist, spef, sources = stamped(tmp_path)
-    (tmp_path / "rtl.sv").write_text("module a; wire b; endmodule\n")
-    with pytest.raises(PowerError, match="made from another rtl.sv"):
-        power.check_routed(netlist, spef, sources, root=tmp_path)
-    sources.write_text("not a checksum\n")
-    with pytest.raises(PowerError, match="can't read"):
-        power.check_routed(netlist, spef, sources, root=tmp_path)
-    sources.write_text("")
-    with pytest.raises(PowerError, match="lists no source"):
-        power.check_routed(netlist, spef, sources, root=tmp_path)
-    spef.unlink()
-    with pytest.raises(PowerError, match="make routed"):
-        power.check_routed(netlist, spef, sources, root=tmp_path)
-
-
-# cells and wiring
+# netlist mapping
 
 def test_cell_pins_keep_the_subckt_order():
-    pins = power.cell_pins(CELLS.read_text())
+    pins = power.cell_pins((CASES / "small_cells.spice").read_text())
     assert pins["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
-    assert pins["sg13g2_dlhq_1"] == ["Q", "D", "GATE", "VDD", "VSS"]
+    assert pins["sg13g2_inv_1"] == ["Y", "A", "VDD", "VSS"]
     assert pins["sg13g2_tiehi"] == ["L_HI", "VDD", "VSS"]
+
+
+def test_instances_follow_the_library_pin_order():
+    text, ports = small()
+    lines = text.splitlines()
+    assert lines[0] == ".subckt stackcap_core clk en q q_copy state_1 state_0 VDD VSS"
+    assert ports == [("clk", "input"), ("en", "input"), ("q", "output"), ("q_copy", "output"),
+                     ("state_1", "output"), ("state_0", "output")]
+    assert "x1 n_0 clk VDD VSS sg13g2_inv_1" in lines
+    assert "x2 state_1 n_0 en n_inner_flag VDD VSS sg13g2_dfrbpq_1" in lines
+    assert "x4 state_0 state_1 VDD VSS sg13g2_inv_1" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_tie_cells_are_real_and_port_aliases_are_wires():
+    text, _ = small()
+    assert "x3 n_inner_flag VDD VSS sg13g2_tiehi" in text.splitlines()
+    wires = [line.split()[1:3] for line in text.splitlines() if line.startswith("rwire")]
+    assert sorted(map(sorted, wires)) == [["q", "q_copy"], ["q", "state_1"]]
+
+
+def test_internal_alias_is_one_node():
+    netlist = (CASES / "small_netlist.v").read_text().replace(".Y(_0_)", ".Y(_9_)")
+    netlist = netlist.replace("  assign q = state[1];", "  assign q = state[1];\n  assign _0_ = _9_;")
+    text, _ = power.spice_subckt(netlist, power.cell_pins((CASES / "small_cells.spice").read_text()))
+    assert "x1 n_9 clk VDD VSS sg13g2_inv_1" in text.splitlines()
+    assert "x2 state_1 n_9 en n_inner_flag VDD VSS sg13g2_dfrbpq_1" in text.splitlines()
+
+
+def test_missing_pin_unknown_cell_and_constant_fail():
+    pins = power.cell_pins((CASES / "small_cells.spice").read_text())
+    netlist = (CASES / "small_netlist.v").read_text()
+    with pytest.raises(PowerError, match="missing"):
+        power.spice_subckt(netlist.replace("    .D(en),\n", ""), pins)
+    with pytest.raises(PowerError, match="not in the kit"):
+        power.spice_subckt(netlist.replace("sg13g2_inv_1 _1_", "sg13g2_inv_9 _1_"), pins)
+    with pytest.raises(PowerError, match="constant"):
+        power.spice_subckt(netlist.replace(".D(en)", ".D(1'h1)"), pins)
+    with pytest.raises(PowerError, match="open"):
+        power.spice_subckt(netlist.replace(".D(en)", ".D()"), pins)
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    pins = power.cell_pins((CASES / "small_cells.spice").read_text())
+    with pytest.raises(PowerError, match="no module"):
+        power.spice_subckt("module other(a); input a; endmodule", pins)
+    with pytest.raises(PowerError, match="no kit cell"):
+        power.spice_subckt("module stackcap_core(a); input a; wire a; endmodule", pins)
     with pytest.raises(PowerError, match="no .subckt"):
         power.cell_pins("* nothing here\n")
-
-
-def test_stubs_carry_the_signal_pins_and_need_the_supplies_last():
-    stubs = power.cell_stubs({"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]})
-    assert stubs.startswith("module sg13g2_inv_1(Y, A);\n")
-    with pytest.raises(PowerError, match="VDD VSS"):
-        power.cell_stubs({"sg13g2_inv_1": ["VDD", "Y", "A", "VSS"]})
-
-
-def test_spef_total_capacitance_by_net():
-    found = power.spef_capacitance(SPEF.read_text())
-    assert found == pytest.approx({"_0_": 2e-15, "_1_": 1.5e-15, "count[0]": 1e-15, "gate.latched": 0.5e-15,
-                                   "phase[1]": 0.25e-15})
-    femto = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
-    assert power.spef_capacitance(femto)["_0_"] == pytest.approx(2e-18)
-
-
-def test_garbled_spef_fails():
-    text = SPEF.read_text()
-    with pytest.raises(PowerError, match="C_UNIT"):
-        power.spef_capacitance(text.replace("*C_UNIT 1 PF", ""))
-    with pytest.raises(PowerError, match="C_UNIT"):
-        power.spef_capacitance(text.replace("*C_UNIT 1 PF", "*C_UNIT 1 KF"))
-    with pytest.raises(PowerError, match="can't read"):
-        power.spef_capacitance(text.replace("*D_NET *2 0.0015", "*D_NET *2 lots"))
-    with pytest.raises(PowerError, match="capacitance of"):
-        power.spef_capacitance(text.replace("*D_NET *2 0.0015", "*D_NET *2 -0.0015"))
-    with pytest.raises(PowerError, match="name map"):
-        power.spef_capacitance(text.replace("*D_NET *2 0.0015", "*D_NET *9 0.0015"))
-    with pytest.raises(PowerError, match="no \\*D_NET"):
-        power.spef_capacitance(text.split("*D_NET")[0])
-
-
-@needs_yosys
-def test_core_from_write_spice_with_wiring(tmp_path):
-    text, ports, parts = power.core_netlist(tmp_path, NETLIST, SPEF, CELLS)
-    lines = text.splitlines()
-    assert lines[0] == ".SUBCKT stackcap_core clk en reset_n ready phase.1 phase.0 VDD VSS"
-    assert lines[-1] == ".ENDS stackcap_core"
-    assert ports == [("clk", "input"), ("en", "input"), ("reset_n", "input"), ("ready", "output"),
-                     ("phase_1", "output"), ("phase_0", "output")]
-    # the kit's pin order with the supplies last, and a clock-load buffer's open output
-    assert any(line.endswith(" count_1_ _1_ _4_ reset_n VDD VSS sg13g2_dfrbpq_1") for line in lines)
-    assert any(line.endswith(" gate.latched en clk VDD VSS sg13g2_dlhq_1") for line in lines)
-    assert any(line.endswith(" _NC0 _0_ VDD VSS sg13g2_buf_1") for line in lines)
-    capacitors = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("cwire")}
-    assert capacitors == pytest.approx({"_0_": 2e-15, "_1_": 1.5e-15, "count_0_": 1e-15, "gate.latched": 0.5e-15,
-                                        "phase.1": 0.25e-15})
-    assert parts["wire_f"] == pytest.approx(5.25e-15)
-    assert parts["cells"] == 10
-    storage = {cell_pins["Q"]: cell for _, cell, cell_pins in parts["storage"]}
-    assert storage == {"count[0]": "sg13g2_dfrbpq_1", "count[1]": "sg13g2_dfrbpq_1", "gate.latched": "sg13g2_dlhq_1"}
-    assert parts["nodes"]["count[1]"] == "count_1_"
-    assert "clk" not in parts["nodes"] and "phase[1]" not in parts["nodes"]
-    assert parts["references"]["count[0]"] == "dut.\\count[0] "
-    assert parts["references"]["phase[1]"] == "dut.\\phase [1]"
-
-
-@needs_yosys
-def test_wiring_of_an_unknown_net_or_cell_fails(tmp_path):
-    spef = tmp_path / "extra.spef"
-    spef.write_text(SPEF.read_text().replace("*D_NET phase\\[1\\]", "*D_NET lost_net"))
-    with pytest.raises(PowerError, match="lost_net is not in the netlist"):
-        power.core_netlist(tmp_path / "a", NETLIST, spef, CELLS)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS.read_text().replace(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n", ""))
-    with pytest.raises(PowerError, match="yosys|not in the kit"):
-        power.core_netlist(tmp_path / "b", NETLIST, SPEF, cells)
     with pytest.raises(PowerError, match="missing"):
-        power.core_netlist(tmp_path / "c", tmp_path / "absent.v", SPEF, CELLS)
+        power.netlist_subckt(tmp_path / "absent.v", CASES / "small_cells.spice")
 
+
+# power gate around the core
 
 GATE = """* a power gate in the project's pin style, devices left out
-.subckt power_gate VIN VSS VDD_CORE CLK EN RESET_N READY
-+ PHASE1 PHASE0
+.subckt power_gate VIN VSS VDD_CORE CLK EN RESET_N Q
++ Q_COPY STATE_1 STATE_0
 .ends power_gate
 """
 
 
-@needs_yosys
+def gated_core(tmp_path, gate_text=GATE):
+    netlist = (CASES / "small_netlist.v").read_text()
+    netlist = netlist.replace("module stackcap_core(clk, en,", "module stackcap_core(clk, reset_n, en,")
+    netlist = netlist.replace("  input en;", "  input reset_n;\n  wire reset_n;\n  input en;")
+    (tmp_path / "core.v").write_text(netlist)
+    (tmp_path / "gate.sp").write_text(gate_text)
+    return power.netlist_subckt(tmp_path / "core.v", CASES / "small_cells.spice", tmp_path / "gate.sp")
+
+
 def test_core_sits_on_its_own_rail_behind_the_gate(tmp_path):
-    (tmp_path / "gate.sp").write_text(GATE)
-    text, ports, _ = power.netlist_subckt(tmp_path, NETLIST, SPEF, CELLS, tmp_path / "gate.sp")
+    text, ports = gated_core(tmp_path)
     lines = text.splitlines()
-    assert ports == [("clk", "input"), ("en", "input"), ("ready", "output"), ("phase_1", "output"),
-                     ("phase_0", "output")]
-    start = lines.index(".subckt stackcap_ctrl clk en ready phase_1 phase_0 VDD VSS")
-    assert lines[start + 1] == "xgate VDD VSS rail clk en reset_n ready phase_1 phase_0 power_gate"
-    assert lines[start + 2] == "xcore clk en reset_n ready phase_1 phase_0 rail VSS stackcap_core"
-    (tmp_path / "gate.sp").write_text(GATE.replace(" PHASE0", ""))
+    assert ports == [("clk", "input"), ("en", "input"), ("q", "output"), ("q_copy", "output"),
+                     ("state_1", "output"), ("state_0", "output")]
+    start = lines.index(".subckt stackcap_ctrl clk en q q_copy state_1 state_0 VDD VSS")
+    assert lines[start + 1] == "xgate VDD VSS rail clk en reset_n q q_copy state_1 state_0 power_gate"
+    assert lines[start + 2] == "xcore clk reset_n en q q_copy state_1 state_0 rail VSS stackcap_core"
+
+
+def test_every_core_output_needs_a_clamp(tmp_path):
     with pytest.raises(PowerError, match="no clamp"):
-        power.netlist_subckt(tmp_path, NETLIST, SPEF, CELLS, tmp_path / "gate.sp")
-
-
-# logic state
-
-def ripple_changes(clocks, period=50e-9):
-    """Reset for one clock, then a free-running clock with EN high for the clocks given."""
-    clock, _, _ = power.clocked([0] * clocks, period, 0.0)
-    return {"clk": (False, clock), "en": (False, [(0.3 * period, True)]), "reset_n": (False, [(1.05 * period, True)])}
-
-
-@needs_yosys
-@needs_icarus
-def test_logic_trace_counts_on_the_kit_models(tmp_path):
-    _, _, parts = power.core_netlist(tmp_path / "core", NETLIST, SPEF, CELLS)
-    probes = ["count[1]", "count[0]", "phase[0]", "ready", "_1_"]
-    trace = power.logic_trace(tmp_path / "logic", ripple_changes(7), probes, parts["references"], 50e-9, NETLIST)
-    assert [round(when * 1e9, 1) for when, _ in trace] == [37.5, 87.5, 137.5, 187.5, 237.5, 287.5, 337.5]
-    counts = [int(levels["count[1]"] + levels["count[0]"], 2) for _, levels in trace]
-    # reset until 52.5 ns, then one count at every falling edge, the second stage rippling from the first
-    assert counts == [0, 1, 2, 3, 0, 1, 2]
-    assert all(levels["phase[0]"] == levels["count[0]"] for _, levels in trace)
-    assert all(levels["_1_"] != levels["count[0]"] for _, levels in trace)
-    # the latch is open while clk is high, and closes with EN high
-    assert trace[-1][1]["ready"] == "1"
-
-
-@needs_yosys
-@needs_icarus
-def test_initial_conditions_from_the_trace(tmp_path):
-    _, _, parts = power.core_netlist(tmp_path / "core", NETLIST, SPEF, CELLS)
-    watched = sorted({net for _, _, pins in parts["storage"] for net in pins.values()} | set(parts["nodes"]))
-    trace = power.logic_trace(tmp_path / "logic", ripple_changes(3), watched, parts["references"], 50e-9, NETLIST)
-    _, levels = trace[1]
-    assert levels["count[0]"] == "1" and levels["count[1]"] == "0"
-    lines = power.initial_conditions(parts["storage"], parts["nodes"], levels, 1.2)
-    instance = next(name for name, _, pins in parts["storage"] if pins["Q"] == "count[0]").lower()
-    # the flop's clock pin is high after the falling edge, so its master holds Q
-    assert f".ic v(xctrl.xcore.{instance}.net5)=1.2" in lines
-    assert f".ic v(xctrl.xcore.{instance}.net4)=1.2" in lines
-    assert f".ic v(xctrl.xcore.{instance}.net6)=0" in lines
-    assert ".ic v(xctrl.xcore.count_0_)=1.2" in lines and ".ic v(xctrl.xcore._1_)=0" in lines
-    levels["count[1]"] = "x"
-    with pytest.raises(PowerError, match="unknown"):
-        power.initial_conditions(parts["storage"], parts["nodes"], levels, 1.2)
-
-
-@needs_icarus
-def test_logic_trace_of_a_broken_netlist_fails(tmp_path):
-    broken = tmp_path / "broken.v"
-    broken.write_text(NETLIST.read_text().replace("sg13g2_inv_1 _2_", "sg13g2_nothing _2_"))
-    references = {"_0_": "dut.\\_0_ "}
-    with pytest.raises(PowerError, match="iverilog"):
-        power.logic_trace(tmp_path, ripple_changes(3), ["_0_"], references, 50e-9, broken)
-
-
-def test_window_boundary_needs_ready_and_a_clear_counter():
-    levels = {"ready": "1", "decision_count[0]": "0", "decision_count[1]": "0"}
-    assert power.window_boundary(levels)
-    assert not power.window_boundary({**levels, "decision_count[1]": "1"})
-    assert not power.window_boundary({**levels, "ready": "0"})
-    assert not power.window_boundary({**levels, "decision_count[0]": "x"})
-    with pytest.raises(PowerError, match="no net"):
-        power.window_boundary({"ready": "1"})
+        gated_core(tmp_path, GATE.replace(" STATE_0", ""))
+    with pytest.raises(PowerError, match="meet no core output"):
+        gated_core(tmp_path, GATE.replace(" STATE_0", " STATE_0 EXTRA"))
+    with pytest.raises(PowerError, match="no reset_n"):
+        power.netlist_subckt(CASES / "small_netlist.v", CASES / "small_cells.spice", tmp_path / "gate.sp")
 
 
 # stimulus
@@ -250,52 +147,20 @@ def test_pwl_keeps_only_changes_inside_the_window():
     assert times[1] == pytest.approx(5e-9 + power.EDGE / 2)
 
 
-def test_regulated_start_lengths_and_decisions():
-    for segments, settle in ((1, 32), (2, 16), (3, 16), (4, 16)):
-        bits, en_clock = power.regulated_start(segments)
-        wake = power.QUIET_CLOCKS + power.QUALIFY_CLOCKS + power.WAKE_CLOCKS + 1
-        assert len(bits) == wake + settle and en_clock == power.QUIET_CLOCKS
-        # the decision that ends the precharge is the first one after the wake, and is above VREF
-        assert bits[wake - 1] == 0 and bits[wake - 2] == 1
-    with pytest.raises(PowerError, match="segment count"):
-        power.regulated_start(5)
-
-
-def test_run_is_spliced_one_clock_after_the_regulated_start():
+def test_preamble_lengths_and_decisions():
     period = 50e-9
-    time, clk, en, below = power.pattern_run(2, 8, 1.2)
-    run = {name: power.transitions(time, wave, 0.6) for name, wave in (("clk", clk), ("en", en), ("below", below))}
-    changes, offset = power.spliced(run, 2, period)
-    length = len(power.regulated_start(2)[0]) * period
-    # the run starts with the clock high, so its first fall gets a rising edge one clock after the last one
-    assert offset == pytest.approx(length + period / 2 - run["clk"][1][0][0])
-    clock = changes["clk"][1]
-    rises = [when for when, level in clock if level]
-    assert length in rises
-    falls = [when for when, level in clock if not level]
-    assert np.allclose(np.diff(falls), period, rtol=0.02)
-    assert changes["reset_n"] == (False, [(pytest.approx(1.05 * period), True)])
-    low = {**run, "en": power.transitions(time, np.zeros_like(en), 0.6)}
-    with pytest.raises(PowerError, match="EN is low"):
-        power.spliced(low, 2, period)
-
-
-# power of the halves
-
-def test_halves_power_and_spread():
-    found = {"i_ctrl_0": -5e-6, "i_buf_0": -2e-6, "i_copy_0": -1e-6,
-             "i_ctrl_1": -6e-6, "i_buf_1": -2e-6, "i_copy_1": -1e-6}
-    halves = power.halves_power(found, 1.2, 2)
-    # the controller's own supply plus what the buffers spend charging its pins
-    assert halves == pytest.approx([7.2e-6, 8.4e-6])
-    assert power.spread_pct(halves) == pytest.approx(1.2 / 7.8 * 100)
-    assert power.spread_pct(halves[::-1]) == pytest.approx(1.2 / 7.8 * 100)
-    with pytest.raises(PowerError, match="two halves"):
-        power.spread_pct(halves[:1])
-    with pytest.raises(PowerError, match="not positive"):
-        power.spread_pct([1e-6, -1e-6])
-    with pytest.raises(KeyError):
-        power.halves_power({"i_ctrl_0": -5e-6}, 1.2, 1)
+    for segments, settle in ((1, 32), (2, 16), (3, 16), (4, 16)):
+        clock, enable, below, length = power.preamble(segments, True, period)
+        wake = power.QUIET_CLOCKS + power.QUALIFY_CLOCKS + power.WAKE_CLOCKS + 1
+        assert length == pytest.approx((wake + settle) * period)
+        assert len(enable) == 1
+        # the decision that ends the precharge is the first one after the wake, and is above VREF
+        assert below[wake - 1] == (pytest.approx((wake - 1 + 0.1) * period), False)
+        assert below[wake - 2][1] is True
+    clock, enable, below, length = power.preamble(None, False, period)
+    assert enable == [] and length == pytest.approx(power.QUIET_CLOCKS * period)
+    with pytest.raises(PowerError, match="segment count"):
+        power.preamble(5, True, period)
 
 
 def test_replay_refuses_a_slice_outside_the_run(tmp_path):
@@ -306,8 +171,6 @@ def test_replay_refuses_a_slice_outside_the_run(tmp_path):
         power.replay_power(time, clk, en, below, 0.5e-6, 2e-6, header, 1.2, tmp_path, segments=2)
     with pytest.raises(PowerError, match="no corner header"):
         power.replay_power(time, clk, en, below, 0.1e-6, 0.5e-6, tmp_path / "absent", 1.2, tmp_path, segments=2)
-    with pytest.raises(PowerError, match="empty"):
-        power.replay_power(time, clk, en, below, 0.5e-6, 0.1e-6, header, 1.2, tmp_path, segments=2)
 
 
 # simulation
@@ -325,6 +188,56 @@ def test_missing_measure_raises(tmp_path):
     assert found["i_one"] == pytest.approx(-1e-3, rel=1e-3)
     with pytest.raises(PowerError, match="printed no i_two"):
         power.simulate(tmp_path, deck, ["i_two"])
+
+
+# logic state for the initial conditions
+
+LIBERTY_FLOP = """
+library (small) {
+  cell (sg13g2_inv_1) {
+    pin (A) { direction : "input"; }
+    pin (Y) { direction : "output"; function : "!A"; }
+  }
+  cell (sg13g2_dfrbpq_1) {
+    pin (Q) { direction : "output"; function : "IQ"; }
+    pin (CLK) { direction : "input"; clock : true; }
+    pin (D) { direction : "input"; }
+    pin (RESET_B) { direction : "input"; }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+  cell (sg13g2_tiehi) {
+    pin (L_HI) { direction : "output"; function : "1"; }
+  }
+}
+"""
+
+
+def test_logic_netlist_follows_the_falling_edge_flop():
+    logic = power.LogicNetlist((CASES / "small_netlist.v").read_text(), LIBERTY_FLOP)
+    logic.set_inputs({"clk": 1, "en": 1})
+    assert logic.output("q") == 0
+    logic.set_inputs({"clk": 0})
+    assert logic.output("q") == 1 and logic.output("state[0]") == 0
+    logic.set_inputs({"en": 0})
+    logic.set_inputs({"clk": 1})
+    assert logic.output("q") == 1
+    logic.run({"clk": [(1.0, False), (2.0, True)]}, 1.5)
+    assert logic.output("q") == 0
+
+
+def test_initial_conditions_set_master_and_slave():
+    logic = power.LogicNetlist((CASES / "small_netlist.v").read_text(), LIBERTY_FLOP)
+    logic.set_inputs({"clk": 1, "en": 1})
+    logic.set_inputs({"clk": 0})
+    lines = power.initial_conditions(logic, 1.2)
+    # the flop's clock pin is high after the falling edge, so the master holds Q
+    assert ".ic v(xctrl.x2.net5)=1.2" in lines
+    assert ".ic v(xctrl.x2.net4)=1.2" in lines
+    assert ".ic v(xctrl.x2.net6)=0" in lines
 
 
 def test_a_stopped_replay_runs_again_at_the_tighter_tolerance(monkeypatch, tmp_path):
