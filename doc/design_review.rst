@@ -192,9 +192,11 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - Replay the routed netlist with the wire capacitance of the flow's extraction, on a slice that starts on a window
        boundary, and print the spread of two slices.
-       Built: every replay runs the routed netlist with its SPEF wiring over one window from a window boundary, and
-       prints the spread of the window's two halves. The flow's hold uncertainty went from 0.5 to 0.1 ns and its
-       clock tree to the smallest buffer, since at 0.5 ns the routed core drew 27 uW at tt.
+       Open: a replay of the routed netlist with its SPEF wiring was built and run (27.1 uW at tt with the flow's
+       0.5 ns hold uncertainty, 12.7 uW at no load with 0.1 ns and a clock tree of the smallest buffer), but at no
+       load it takes the quiescent current to 13.0 uA against the 10 uA row, so the rows still use the synthesized
+       netlist until the routed core is brought down. The flow keeps the 0.1 ns hold uncertainty and the small
+       clock buffers.
      - converter, quiescent and powerdown benches
    * - 22
      - The controller takes 9.6 uW at tt against its 5 uW budget. Eight flops of the fire logic are clocked on every

@@ -160,42 +160,29 @@ from the configuration signoff/stackcap.toml, which was not run for this table.
 
 ## Controller power
 
-The controller's power in every row comes from its routed netlist, the one the flow bench times. `make routed` runs
-the stock OpenROAD flow once into build/flow and stamps the result with the hashes of its sources (flow/sources).
-The flow bench and every replay refuse a result whose sources have changed since, so the timed netlist and the
-replayed one are always the same.
+Every row that includes the controller takes its power from the core's synthesized netlist (flow/synth.tcl)
+replayed on the kit's standard-cell transistors, with 5 fF on each output and no wiring, over 16 clocks of the
+bench's own clock, EN and decisions (benches/controller_power.py). The flow bench times the routed core that
+`make routed` builds once into build/flow, stamped with the hashes of its sources (flow/sources), and refuses a
+result made from other sources.
 
-A replay turns the routed netlist into SPICE with Yosys's `write_spice`, in the pin order of the kit's cells, and
-gives each net a capacitor to VSS of its total capacitance in the flow's SPEF (1.46 pF over 413 nets at present).
-The physical-only fill cells that the flow places are left out, since they hold no devices, and the flow places no
-decap or tap cells here. The core sits behind the power gate of cells/power_gate.sp as before.
-
-The registers' levels at the start of the transistor run come from Icarus on the kit's Verilog cell models. The
-gate-level netlist runs from reset through a wake into REGULATE with the run's segment count, where the benches'
-regulated start puts the RTL, and then through the run's own clock, EN and decisions. The RTL runs on the same
-inputs alongside and must agree on every output after every falling edge, because the kit's models have no delays.
-The decisions of that wake, and the test for a window boundary, are the parts that follow the controller's sequence
-(`regulated_start` and `window_boundary` in benches/controller_power.py).
-
-The slice starts on the first window boundary after the bench's start time, where the decision counter is at 0 in
-REGULATE, and covers one 16-decision window after one clock of settling on transistors. The bench prints the mean
-of the window's two halves as controller_uw and their difference as controller_spread_pct.
-
-In the converter bench at tt (`signoff sim` of commit cbbb63a, not a CI run) the routed controller drew 27.08 uW on
-transistors, its two windows 0.16% apart, where the synthesized netlist over 16 clocks drew 9.59 uW in the same
-bench at 0833024. The efficiency at 200 uA fell from 65.22% to 59.53%, and the model's efficiency at 20 uA from
-48.0% to 33.8%. At no load the quiescent bench (`signoff sim` of 7617a5b) gave 15.08 uW, its windows 1.28% apart,
-and a quiescent current of 15.04 uA against 5.53 uA in the CI run of 2474c16. The routed core has 410 cells, 144 of
-them hold buffers, against 211 after synthesis.
-In power-down the routed core leaks 0.075 uW through its header at ff_hot, and the power-down input current stays
-at 1.79 uA (powerdown bench, `signoff sim` of ca23969).
+The routed core draws far more than the synthesized one. A replay of the routed netlist, made with Yosys's
+`write_spice`, each net's capacitance from the flow's SPEF and the registers' starting levels from Icarus on the
+kit's cell models, was built and run (commit cbbb63a, `signoff sim` at one corner, not CI). With the flow's hold
+uncertainty at 0.5 ns the routed core had 410 cells, 144 of them hold buffers, and drew 27.1 uW in the converter
+bench at tt against 9.6 uW for the synthesized netlist, which took the efficiency at 200 uA to 59.5%. With the
+hold uncertainty at 0.1 ns and a clock tree of sg13g2_buf_1 (the flow as it stands now) the routed core has 379
+cells and still drew 12.7 uW with no load in the quiescent bench at tt (commit 2e22d00), a quiescent current of
+13.0 uA against the 10 uA row. The routed replay therefore does not feed the rows yet, and signoff/pending keeps it
+open. Its hold-delay cells and clock buffers sit on paths that switch on every clock, and that is where the next
+work on the controller lies.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make test` | the test command: controller build, the controller's core through the OpenROAD flow, layout, measurement tests, then `signoff run` on both configurations |
-| `make routed` | the controller's core through the stock OpenROAD flow into build/flow, once for the flow bench and every replay |
+| `make routed` | the controller's core through the stock OpenROAD flow into build/flow, once for the flow bench |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
 | `make converter CORNER=ss_cold` | one bench at one corner, run in build/sim/converter/ss_cold (also wake, powerdown, quiescent, comparator, nonoverlap, devices). The converter and wake benches also plot their run there, even when a row misses. |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
@@ -249,6 +236,4 @@ including 1.7 to 4.0 minutes of controller replay (at ss_cold the replay stopped
 again at a tighter tolerance), and then 2.6 to 3.8 minutes of block runs for the model. A wake run took 12.8 to 16.1
 CPU-minutes, and the model bench about 3 at each corner, almost all of it block runs (the model itself runs in
 seconds). The whole of CI took 26 minutes of wall time and 166.8 CPU-minutes on 8 cores, as .ci/run printed, which
-also lists the CPU time of every run. With the routed netlist the converter bench at tt took 27.4 CPU-minutes in the
-`signoff sim` of cbbb63a, 11.8 of them in the controller replay (2.0 before) and 4.8 in block runs (2.8 before). The quiescent bench took 15.2,
-9.5 of them in the replay.
+also lists the CPU time of every run.

@@ -474,5 +474,12 @@ outside CI) split the difference as follows.
 
 Most of the rise comes from the flow itself: hold buffers for the 0.5 ns hold uncertainty of the SDC, which also
 applies to a register's path back to itself, and a clock tree of sg13g2_buf_4. Both variants kept positive slack in
-sign-off timing (setup 8.0 ns, hold 0.07 ns). Neither is in the flow yet, since the uncertainty is a margin the
-project chose and both change what is signed off.
+sign-off timing (setup 8.0 ns, hold 0.07 ns).
+
+Both are now in the flow: the hold uncertainty is 0.1 ns on top of the propagated clocks and the 5% derate, with
+setup keeping 0.5 ns, and the clock tree is built of sg13g2_buf_1. On the controller with READY at any load the flow
+then inserted 40 hold buffers (124 at 0.5 ns) and timed at 7.66 ns of setup and 0.07 ns of hold slack. That routed
+core of 379 cells still drew 12.7 uW with no load in the quiescent bench at tt (`signoff sim` at 2e22d00, its two
+half-windows 18% apart), a quiescent current of 13.0 uA against the 10 uA row that the synthesized netlist meets.
+The rows therefore went back to the synthesized netlist's replay, and the routed replay stays open on
+signoff/pending until the routed core's free-running part is brought down.
