@@ -98,7 +98,7 @@ running. VOUT is left floating and discharges through the load.
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 2474c16 (`signoff run signoff/stackcap.toml`) at the three corners: tt
+Every figure comes from the CI run of commit 872c573 (`signoff run signoff/stackcap.toml`) at the three corners, except the comparator and non-overlap rows, which keep the figures of the CI run of 2474c16 (their blocks did not change and the later run met the same rows): tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow MOS, flying capacitance at its low end) and ff_hot (1.32 V, 85 C, fast
 MOS, flying capacitance at its high end). "Transistors" means the whole converter in ngspice with cell_s3, the non-
 overlap generator and the S3 phase buffer from their extracted layouts (capacitance only), the other blocks from
@@ -110,17 +110,20 @@ their limit and are listed under known limitations.
 | Parameter | Conditions | Limit | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Output mean | 200 uA (3 kohm) into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | Transistors |
-| Efficiency, controller included | 200 uA | at least 60% | 66.6% | 65.2% | **59.93%** | Transistors |
-| Efficiency | 200 uA |  | 66.8% | 64.6% | 59.8% | Model |
-| Model against transistors | efficiency at 200 uA | at most 3 points | 0.18 | 0.64 | 0.13 | Both |
+| Efficiency, controller included | 200 uA | at least 60% | 65.9% | 64.6% | **59.35%** | Transistors |
+| Efficiency | 200 uA |  | 66.2% | 63.8% | 59.0% | Model |
+| Model against transistors | efficiency at 200 uA | at most 3 points | 0.32 | 0.78 | 0.39 | Both |
 | Output ripple, peak to peak | 200 uA into 1 nF | at most 40 mV | 25.0 mV | 15.0 mV | 20.8 mV | Transistors |
 | Share of clocks that fire (segments) | 200 uA |  | 0.39 (4) | 0.71 (1) | 0.43 (1) | Transistors |
 | Wake to within 3%, 16-clock mean | EN to VOUT, 1 nF and 3 kohm | at most 5 us | 1.68 us | 1.38 us | 1.94 us | Transistors |
 | READY after EN | 1 nF and 3 kohm |  | 2.18 us | 2.98 us | 3.08 us | Transistors |
 | Power-down input current | CLK running, no load | at most 2 uA at ff_hot |  |  | 1.79 uA | Transistors |
-| No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 5.53 uA |  | Transistors |
-| Controller power | 200 uA | 5 uW budget at tt | 7.4 uW | **9.6 uW** | 12.5 uW | Transistors |
-| Efficiency at 20 uA |  | 55% stretch at tt | 48.5% | **48.0%** | 37.3% | Model |
+| No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 5.82 uA |  | Transistors |
+| Output mean with no load | regulated start | 0.57 to 0.63 V |  | **0.638 V** |  | Transistors |
+| Output mean with no load | after a wake with no load | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | Model |
+| READY after EN with no load | 1 nF |  |  | 2.98 us |  | Transistors, `make wake_noload` at a9da08d |
+| Controller power, synthesized netlist | 200 uA / no load | 5 / 3 uW budget at tt | 9.3 uW | **11.3 / 4.0 uW** | 14.5 uW | Transistors |
+| Efficiency at 20 uA |  | 55% stretch at tt | 47.1% | **46.6%** | 36.0% | Model |
 | Largest gate voltage of a switch or driver, over VIN | regulation | at most 1.0 | **1.075** | **1.063** | **1.064** | Transistors |
 | The same over a wake from a discharged macro |  | at most 1.0 | **1.085** | **1.091** | **1.078** | Transistors |
 | Largest VDS over VIN | regulation / wake | at most 50 mV | 42 / 43 mV | 18 / 23 mV | 6 / 31 mV | Transistors |
@@ -129,10 +132,21 @@ their limit and are listed under known limitations.
 | Comparator offset | 20 mismatch samples | at most 12 mV at ss_cold | 0.4 to 7.4 mV |  |  | Transistors, comparator bench |
 | Comparator decision | 1 mV of overdrive | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | Transistors, comparator bench |
 | Non-overlap dead time | nominal | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | Transistors, extracted generator |
-| Load step 20 to 200 uA, dip below 0.6 V | 1 nF |  | 50.6 mV | 15.0 mV | 14.9 mV | Model |
-| Load step 200 to 20 uA, overshoot above 0.6 V | 1 nF |  | 16.4 mV | 13.1 mV | 22.1 mV | Model |
-| Recovery after the step up / down | 16-clock mean within 1%, count settled |  | 2.25 / 1.33 us | 0.25 / 0.28 us | 0.06 / 0.25 us | Model |
+| Load step 20 to 200 uA, dip below 0.6 V | 1 nF | output at least 0.57 V | 27.9 mV | 14.8 mV | 14.8 mV | Model |
+| Load step 200 to 20 uA, overshoot above 0.6 V | 1 nF |  | 16.3 mV | 13.1 mV | 22.1 mV | Model |
+| Recovery after the step up / down | 16-clock mean within 1%, count settled |  | 0.90 / 2.13 us | 0.25 / 0.38 us | 0.06 / 0.11 us | Model |
 | Wake to within 3% | 1 nF and 3 kohm |  | 1.75 us | 1.50 us | 2.29 us | Model |
+
+### Load regulation
+
+Output mean against a constant-current load, from the model (CI run of 872c573). Below about 50 uA the output sits
+above VREF by part of a packet, and with no load by up to one precharge step (table above).
+
+| Load | 2 uA | 5 uA | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.603 V | 0.603 V | 0.602 V | 0.602 V | 0.600 V | 0.601 V | 0.597 V |
+| tt | 0.607 V | 0.607 V | 0.606 V | 0.606 V | 0.605 V | 0.602 V | 0.597 V |
+| ff_hot | 0.611 V | 0.611 V | 0.611 V | 0.610 V | 0.609 V | 0.607 V | 0.602 V |
 
 The comparator offset is the largest and smallest of 20 fixed-seed mismatch samples at ss_cold. The dead time is the
 shortest and longest over the three stage pairs, both edges and the hold state, and over 20 mismatch samples it
@@ -165,7 +179,7 @@ comparator, S3 starts once VOUT is above VREF, and the count falls to one segmen
 
 A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 2474c16). One segment carries
 both loads, so VOUT dips by 15 mV after the step up, one packet of charge, and the 16-clock mean is back within 1%
-after 0.25 us. At ss_cold the count moves from one segment to three and back, and the dip grows to 51 mV.
+after 0.25 us. At ss_cold one segment cannot carry 200 uA, and the fourth or fifth fire in a row brings every segment in at once, so the dip is 28 mV.
 
 ![cell_s3 layout](cell_s3_layout.png)
 
@@ -196,10 +210,11 @@ The following stand on signoff/pending with their best figures and attempts.
 | Efficiency at 200 uA, ff_hot | 59.93% against 60% | the 5:8 ratio caps it at 72.7% at 1.32 V, and 45.2 uW goes to the ratio and the switches, 17.4 uW to gate drive, 5.3 uW to the comparator and clock and 12.5 uW to the controller |
 | Largest gate voltage over VIN, regulation | 1.063 to 1.075 | the bootstrap drivers' turn-off, where the kicked node K lags the falling top plate |
 | Largest gate voltage over VIN, wake | 1.078 to 1.091 | the same turn-off |
-| Controller power at tt | 9.6 uW against a 5 uW budget | clocked logic that sees every clock |
+| Controller power at tt | 11.3 uW against a 5 uW budget, 4.0 uW against 3 uW with no load | clocked logic that sees every clock; the routed core draws more still (README, Controller power) |
+| Output mean with no load | 0.638 V on transistors, up to 0.657 V in the model | a whole segment's packet, or the last precharge step, and nothing that draws VOUT down |
 
-The controller's power (9.6 uW at 200 uA and tt, replayed on transistors) is twice its 5 uW budget. The decision
-counter, the two clock-gate latches and the EN synchroniser alone take about 3.8 uW.
+The controller's power (11.3 uW at 200 uA and tt, its synthesized netlist replayed on transistors) is twice its
+5 uW budget. The decision counter, the two clock-gate latches and the EN synchroniser take about 4 uW by themselves.
 
 The model moves all the charge of a fire at the falling clock edge, while the transistors spread it over the phase.
 Its ripple at 200 uA is therefore wider than the transistors' (23.6 mV against 15.0 mV at tt), and its wake differs
