@@ -30,7 +30,9 @@ capacitor between VIN and V2, so its no-load output is (VIN + V2)/2 = 5/8 VIN, 7
 comparator compares VOUT with VREF at every rising edge of the 20 MHz clock, and on the falling edge the controller
 toggles the phase of every active segment if VOUT was below VREF. This is pulse-density modulation (PDM): the share
 of clocks that fire follows the load, and the controller adds or drops a segment when a window of 16 decisions has
-too many or too few fires.
+too many or too few fires. A load step that the running segments cannot follow shows as fires on every decision, and
+the fourth or fifth fire in a row brings every segment in at once; the windows then shed what the load does not
+need.
 
 ## Ports
 
@@ -157,12 +159,11 @@ stays within 1.75 ns (shortest, ff_hot) and 3.69 ns (longest, ss_cold).
 ![Efficiency against load](efficiency_load.png)
 
 Efficiency against a constant-current load from the model at each corner, with the transistor figure at 200 uA (3
-kohm) beside it (the CI run of commit 2474c16, model and transistors). Below about 50 uA the comparator, the clock
+kohm) beside it (the CI run of commit 872c573, model and transistors). Below about 50 uA the comparator, the clock
 path and the controller dominate, because they run on every clock whatever the load. At 20 uA and tt the model gives
-48.0%, short of the 55% stretch goal by 7.0 points. There the input of 25.3 uW splits into 12.1 uW to the load, 2.8
-uW lost to the ratio and the switches, 2.2 uW of gate drive and bottom plates, 3.1 uW for the comparator and clock
-path and 5.1 uW for the controller. A slower clock for the comparator and the controller at light load would remove
-most of the per-clock share.
+46.6%, short of the 55% stretch goal by 8.4 points, and the comparator and clock path and the controller take about a
+third of the input there. A slower clock for the comparator and the controller at light load would remove most of
+the per-clock share.
 
 ![VOUT and phases at tt](converter_tt.png)
 
@@ -177,7 +178,7 @@ comparator, S3 starts once VOUT is above VREF, and the count falls to one segmen
 
 ![Load step at tt](load_step.png)
 
-A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 2474c16). One segment carries
+A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 872c573). One segment carries
 both loads, so VOUT dips by 15 mV after the step up, one packet of charge, and the 16-clock mean is back within 1%
 after 0.25 us. At ss_cold one segment cannot carry 200 uA, and the fourth or fifth fire in a row brings every segment in at once, so the dip is 28 mV.
 
