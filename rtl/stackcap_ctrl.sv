@@ -77,8 +77,8 @@ endmodule
 // pulse-density modulation and puts it back to power-down when EN falls. On every
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
-// segment count moves on the share of fires; a window that opens with a run of
-// fires brings every segment in at once. Only the first EN synchroniser stage, the
+// segment count moves on the share of fires; a run of four or five fires in a
+// row brings every segment in at once. Only the first EN synchroniser stage, the
 // first stage of the ripple decision counter and two clock-gate latches see every
 // clock. The rest sits in gated groups: segment 0's phase and the fire tally on
 // fires and tally clears, the other segments' phases behind a second gate that
@@ -191,8 +191,8 @@ module stackcap_core (
 
   // Fire decision
   // The wake fires every segment on every clock, except on the decision that
-  // ends the output precharge, whether VOUT has reached VREF or time is up. Regulation fires the active segments on every
-  // decision below VREF.
+  // ends the output precharge, whether VOUT has reached VREF or time is up.
+  // Regulation fires the active segments on every decision below VREF.
   always_comb begin
     wake_fire = 1'b0;
     s3_fire   = 1'b0;
