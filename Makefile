@@ -41,11 +41,11 @@ $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 # benches, one corner at a time while designing, each corner in its own folder
 RUN = $(BUILD)/sim/$@/$(CORNER)
 
-powerdown quiescent comparator nonoverlap devices: rtl synth routed layout
+powerdown quiescent comparator nonoverlap devices: rtl synth layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN)
 
 # The plot is made even when a row misses, and make still fails with the bench's status.
-converter wake: rtl synth routed layout
+converter wake: rtl synth layout
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN) || status=$$?; \
 	python3 doc/plot_converter.py $(RUN)/spec/$@/$(CORNER)/run.raw $(RUN)/$@_$(CORNER).png || status=1; \
@@ -57,11 +57,11 @@ converter wake: rtl synth routed layout
 # fires lift VOUT by about 40 mV, which the load takes 2 us to draw down. The efficiency window can therefore
 # start as late as 2.4 us and close as late as 6.3 us, and the stop of 8 us is only a limit.
 .PHONY: converter_20u wake_noload
-converter_20u: rtl synth routed layout
+converter_20u: rtl synth layout
 	STACKCAP_LOAD_OHM=30e3 STACKCAP_STOP=8e-6 \
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --out $(RUN)
 
-wake_noload: rtl synth routed layout
+wake_noload: rtl synth layout
 	STACKCAP_LOAD_OHM=0 STACKCAP_STOP=12e-6 \
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out $(RUN)
 
