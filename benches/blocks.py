@@ -50,9 +50,14 @@ AUX_COPIES = ("held", "toggling")
 PRECHARGE_LEVELS = (0.0, 0.5)
 
 # Controller replays of 4 clocks, and the power-down run. The window starts a quarter clock after a rising edge, so
-# the transistor run begins at the falling edge before it, clear of any rounding of the sampled edges.
-REPLAY_START = 17.25 * CLOCK
+# the transistor run begins at the falling edge before it, clear of any rounding of the sampled edges. Before the
+# window the decisions either fire on every second clock, which holds the full-rate logic, or never, which enters the
+# light-load state at the window end 16 clocks into the run; in the window they fire on every second clock or never.
+# The light-load replays start 4 clocks later, because a transistor run that began on the entering edge stopped on
+# 'timestep too small' in the kit's clock driver at tt.
 REPLAY_CLOCKS = 4
+REPLAYS = {"firing": (True, True, 17.25 * CLOCK), "quiet": (True, False, 17.25 * CLOCK),
+           "light_firing": (False, True, 21.25 * CLOCK), "light_quiet": (False, False, 21.25 * CLOCK)}
 POWERDOWN_SETTLE = 0.5e-6
 POWERDOWN_MEASURE = 0.5e-6
 
@@ -63,7 +68,8 @@ PRECHARGE = re.compile(r"^xprecharge(_drive)?\b", re.I)
 SEGMENT_PORTS = ("vin", "vss", "vout", "phase", "run", "run1", "run2", "run3", "hold3", "boostb12", "boostb3")
 
 KEYS = ("seg_vnl", "seg_g", "seg_ratio", "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "aux_qchange",
-        "pre_i0", "pre_i1", "pre_v1", "ctrl_eclock", "ctrl_efire", "ctrl_pleak_off")
+        "pre_i0", "pre_i1", "pre_v1", "ctrl_eclock", "ctrl_efire", "ctrl_eclock_light", "ctrl_efire_light",
+        "ctrl_pleak_off")
 
 
 class BlockError(Exception):
@@ -314,13 +320,17 @@ def precharge_run(header, netlist, vdd, folder, top_text):
     return [measure.mean(t, measure.vector(waves, f"i(vout{index})"), stop / 2, stop) for index in range(2)], cpu
 
 
-def replay(firing, header, vdd, folder):
+def replay(kind, header, vdd, folder):
     """Controller energy over the replay window, and its fires, one segment in regulation."""
-    t0, t1 = REPLAY_START, REPLAY_START + REPLAY_CLOCKS * CLOCK
+    lead_fires, window_fires, t0 = REPLAYS[kind]
+    t1 = t0 + REPLAY_CLOCKS * CLOCK
     clocks = math.ceil(t1 / CLOCK) + 1
-    stimulus = controller_power.pattern_run(2, clocks, vdd) if firing else \
-        controller_power.sampled_run([0] * clocks, vdd)
-    power, details = controller_power.replay_power(*stimulus, t0, t1, header, vdd, folder, segments=1)
+    first = math.floor(t0 / CLOCK)
+    bits = [int((lead_fires if index < first else window_fires) and index % 2 == 0) for index in range(clocks)]
+    power, details = controller_power.replay_power(*controller_power.sampled_run(bits, vdd), t0, t1, header, vdd,
+                                                   folder, segments=1, states=("light",))
+    if details["states"]["light"] != kind.startswith("light"):
+        raise BlockError(f"the {kind} replay started with the light-load state at {details['states']['light']}")
     return (power * (t1 - t0), max(details["phase_toggles"])), details["cpu_seconds"]
 
 
@@ -340,8 +350,8 @@ def block_runs(header, netlist, vdd, folder):
                               *(parent.read_text() for parent in run.PARENTS)])
     top_text = run.TOP.read_text()
     jobs = {
-        "controller_firing": lambda: replay(True, header, vdd, folder / "controller_firing"),
-        "controller_quiet": lambda: replay(False, header, vdd, folder / "controller_quiet"),
+        **{f"controller_{kind}": (lambda kind=kind: replay(kind, header, vdd, folder / f"controller_{kind}"))
+           for kind in REPLAYS},
         "controller_off": lambda: powerdown(header, vdd, folder / "controller_off"),
         "segment": lambda: segment_run(header, netlist, vdd, folder, netlist_text),
         "leak": lambda: leak_run(header, netlist, vdd, folder, netlist_text),
@@ -360,9 +370,11 @@ def block_runs(header, netlist, vdd, folder):
         raise BlockError("; ".join(errors))
 
     points = results["segment"]
-    (quiet, quiet_fires), (firing, fires) = results["controller_quiet"], results["controller_firing"]
-    if quiet_fires or not fires:
-        raise BlockError(f"the replays fired {quiet_fires} and {fires} times, where none and some were set")
+    energy, fires = {}, {}
+    for kind in REPLAYS:
+        energy[kind], fires[kind] = results[f"controller_{kind}"]
+        if bool(fires[kind]) != REPLAYS[kind][1]:
+            raise BlockError(f"the {kind} replay fired {fires[kind]} times")
     parameters = {
         **segment_figures(points),
         "seg_ileak": results["leak"]["held"][0],
@@ -371,8 +383,10 @@ def block_runs(header, netlist, vdd, folder):
         "pre_i0": results["precharge"][0],
         "pre_i1": results["precharge"][1],
         "pre_v1": PRECHARGE_LEVELS[1],
-        "ctrl_eclock": quiet / REPLAY_CLOCKS,
-        "ctrl_efire": (firing - quiet) / fires,
+        "ctrl_eclock": energy["quiet"] / REPLAY_CLOCKS,
+        "ctrl_efire": (energy["firing"] - energy["quiet"]) / fires["firing"],
+        "ctrl_eclock_light": energy["light_quiet"] / REPLAY_CLOCKS,
+        "ctrl_efire_light": (energy["light_firing"] - energy["light_quiet"]) / fires["light_firing"],
         "ctrl_pleak_off": results["controller_off"][0],
     }
     missing = [key for key in KEYS if not math.isfinite(parameters.get(key, math.nan))]
@@ -383,7 +397,8 @@ def block_runs(header, netlist, vdd, folder):
              for point in points]
     notes += [f"segment {name}: {first * 1e9:.3f} nA then {second * 1e9:.3f} nA over the two halves of the window"
               for name, (_, first, second) in results["leak"].items()]
-    notes.append(f"controller fires in the replays: {quiet_fires} and {fires} in {REPLAY_CLOCKS} clocks")
+    notes.append("controller fires in the replays: " + ", ".join(f"{fires[kind]} {kind}" for kind in REPLAYS)
+                 + f" in {REPLAY_CLOCKS} clocks")
     if results["controller_off"][1]:
         notes.append("controller in power-down: every stepping to the operating point failed, so the run started "
                      "from ngspice's transient start")

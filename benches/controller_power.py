@@ -602,7 +602,7 @@ def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
 # Replays
 
 def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
-                 lead=None):
+                 lead=None, states=()):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
     The power is the controller's own supply plus the charge that the kit buffers
@@ -610,7 +610,8 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     unloaded copies. A slice with EN high is reached through the regulated
     preamble with the given segment count, one with EN low through a few clocks
     of EN low. With initial set, the preamble and the lead before t0 (16 clocks
-    unless given) are a logic simulation, and only the slice runs on transistors."""
+    unless given) are a logic simulation, and only the slice runs on transistors. The levels of the nets named in
+    states where the transistors start come back in the details."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     if not t1 > t0:
@@ -671,6 +672,13 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
         logic.set_inputs({"reset_n": 1})
         logic.run(changes, start)
         conditions += initial_conditions(logic, vdd, prefix="xctrl.xcore")
+    if states and not (logic and start):
+        raise PowerError(f"the replay has no logic simulation to read {list(states)} from")
+    levels = {}
+    for net in states:
+        if logic.root(net) not in logic.value:
+            raise PowerError(f"the netlist has no net {net}")
+        levels[net] = logic.output(net)
     stimulus = {name: pwl(False, edges, vdd, start, stop, shift=start) for name, edges in changes.items()}
     window = (t0 + offset - start, t1 + offset - start)
     text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions)
@@ -681,7 +689,7 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
                "retried": found["retried"],
                "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
-               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"]}
+               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"], "states": levels}
     if enable_high:
         if found["probe_min"] < threshold:
             raise PowerError("READY was not high through the slice; the replay did not reach regulation")

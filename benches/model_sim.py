@@ -14,7 +14,7 @@ SOURCES = ("rtl/stackcap_ctrl.sv", "model/stackcap_model.sv", "model/stackcap_ma
 # The model's parameters, each also a plusarg of the same name
 PARAMETERS = ("vin", "vref", "cload", "load_current", "load_resistance", "seg_vnl", "seg_g", "seg_ratio",
               "seg_qpar", "seg_ileak", "seg_ileak_off", "aux_qclock", "aux_qchange", "ctrl_eclock", "ctrl_efire",
-              "ctrl_pleak_off", "pre_i0", "pre_i1", "pre_v1", "cmp_offset", "cmp_delay")
+              "ctrl_eclock_light", "ctrl_efire_light", "ctrl_pleak_off", "pre_i0", "pre_i1", "pre_v1", "cmp_offset", "cmp_delay")
 
 # The bench's own settings (model/model_bench.sv)
 SETTINGS = ("en_time_us", "clock_limit", "ready_limit", "steady_clocks", "window_fires", "window_clocks",

@@ -20,7 +20,9 @@ module stackcap_macro (
     .precharge, .clock_on, .ready
   );
 
-  stackcap_model model (.clk(core_clock), .phase, .run, .run3, .precharge, .clock_on, .below, .vout);
+  stackcap_model model (
+    .clk(core_clock), .phase, .run, .run3, .precharge, .clock_on, .light(controller.core.light), .below, .vout
+  );
 
 endmodule
 

@@ -4,7 +4,9 @@
 // the comparator, the precharge PMOS, the clock path and the output node. VOUT is
 // advanced exactly between events, and every toggle of a running S3 adds its
 // charge to the output capacitor at once. The parameters are block figures in SI
-// units and can each be set by a plusarg of the same name (+seg_g=1.1e-10).
+// units and can each be set by a plusarg of the same name (+seg_g=1.1e-10). The
+// controller's energy per clock and per fire depends on its light-load state,
+// which the macro has no pin for, so it comes from the controller's core.
 
 module stackcap_model (
   input  logic       clk,
@@ -13,6 +15,7 @@ module stackcap_model (
   input  logic       run3,
   input  logic       precharge,
   input  logic       clock_on,
+  input  logic       light,
   output logic       below,
   output real        vout
 );
@@ -41,6 +44,8 @@ module stackcap_model (
   real aux_qchange     = setting("aux_qchange", 0.015e-12);
   real ctrl_eclock     = setting("ctrl_eclock", 0.3e-12);
   real ctrl_efire      = setting("ctrl_efire", 0.5e-12);
+  real ctrl_eclock_light = setting("ctrl_eclock_light", 0.15e-12);
+  real ctrl_efire_light  = setting("ctrl_efire_light", 0.4e-12);
   real ctrl_pleak_off  = setting("ctrl_pleak_off", 5e-9);
   real pre_i0          = setting("pre_i0", 1.1e-3);
   real pre_i1          = setting("pre_i1", 0.9e-3);
@@ -224,7 +229,7 @@ module stackcap_model (
     update();
     clock_count++;
     draw(clock_energy, aux_qclock);
-    spend(ctrl_eclock);
+    spend((light === 1'b1) ? ctrl_eclock_light : ctrl_eclock);
     decision = (vout < vref + cmp_offset);
     if (decision != last_decision) begin
       change_count++;
@@ -264,7 +269,7 @@ module stackcap_model (
     toggle_count += moved;
     if (moved > 0) begin
       fire_count++;
-      spend(ctrl_efire);
+      spend((light === 1'b1) ? ctrl_efire_light : ctrl_efire);
     end
     if (vout < vout_min) vout_min = vout;
     if (vout > vout_max) vout_max = vout;

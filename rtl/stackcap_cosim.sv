@@ -45,6 +45,7 @@ module stackcap_cosim (
       force controller.core.counting = 1'b1;
       force controller.core.active = 3'((1 << (segments - 1)) - 1);
       force controller.core.stable_count = 2'd2;
+      force controller.core.light = 1'b0;
       force controller.core.fire_count = 4'd0;
       force controller.core.decision_count = 4'd0;
       force controller.core.phase = 4'd0;
@@ -67,6 +68,7 @@ module stackcap_cosim (
       release controller.core.counting;
       release controller.core.active;
       release controller.core.stable_count;
+      release controller.core.light;
       release controller.core.fire_count;
       release controller.core.decision_count;
       release controller.core.phase;

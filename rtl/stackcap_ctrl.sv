@@ -78,13 +78,15 @@ endmodule
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
 // segment count moves on the share of fires; a run of four or five fires in a
-// row brings every segment in at once. Only the first EN synchroniser stage, the
-// first stage of the ripple decision counter and two clock-gate latches see every
-// clock. The rest sits in gated groups: segment 0's phase and the fire tally on
-// fires and tally clears, the other segments' phases behind a second gate that
-// opens only while one of them runs, and the control registers on wake steps, EN
-// changes and segment-count updates. The reset puts every register in its
-// power-down state.
+// row brings every segment in at once. At light load, with one segment and a
+// sparse window, the window logic stops and only the fire path and the EN
+// synchroniser run, until a run of three or four fires brings it back. Only the first EN
+// synchroniser stage, the first stage of the ripple decision counter (stopped at
+// light load) and two clock-gate latches see every clock. The rest sits in gated
+// groups: segment 0's phase and the fire tally on fires and tally clears, the
+// other segments' phases behind a second gate that opens only while one of them
+// runs, and the control registers on wake steps, EN changes and segment-count
+// updates. The reset puts every register in its power-down state.
 
 module stackcap_core (
   input  logic       clk,
@@ -128,6 +130,7 @@ module stackcap_core (
   logic [3:1] active, active_next;
   logic [1:0] stable_count, stable_count_next;
   logic [1:0] settle_blocks, settle_blocks_next;
+  logic       light, light_next;
   logic       run_next, run2_next, run3_next, hold3_next, boost12_next, boost3_next;
   logic       precharge_next, ready_next, clock_on_next;
   logic [3:0] decision_count;
@@ -173,7 +176,7 @@ module stackcap_core (
   // long before the gated clocks read it.
   logic count_enable;
 
-  assign count_enable = counting && reset_n;
+  assign count_enable = counting && !light && reset_n;
 
   always_ff @(posedge clk or negedge count_enable)
     if (!count_enable) decision_count[0] <= 1'b0;
@@ -186,7 +189,7 @@ module stackcap_core (
   end
 
   assign last_window = (decision_count == 4'd0);
-  assign window_end  = counting && (decision_count[1:0] == 2'd0)
+  assign window_end  = counting && !light && (decision_count[1:0] == 2'd0)
                     && ((state == SETTLE) || last_window);
 
   // Fire decision
@@ -270,6 +273,25 @@ module stackcap_core (
       else if (stable_count != 2'd2)
         stable_count_next = stable_count + 2'd1;
     end
+  end
+
+  // Light-load state
+  // Entered at a REGULATE window end that finds one segment, fewer than five
+  // fires and a count that has held for two windows, so the count has nowhere
+  // lower to go. The decision counter and the fire tally then stop, while every
+  // decision below VREF still fires at once. The third or fourth fire in a row
+  // leaves, with the counter starting a whole window, and the run goes on to
+  // bring every segment in if the load needs them.
+  logic light_exit;
+
+  assign light_exit = s3_fire && (run_pairs != 2'd0);
+
+  always_comb begin
+    light_next = light;
+    if (!counting || going_off || light_exit)
+      light_next = 1'b0;
+    else if (window_end && (state == REGULATE) && (active == 3'b000) && fewer && (stable_count == 2'd2))
+      light_next = 1'b1;
   end
 
   // SETTLE time-out
@@ -372,7 +394,7 @@ module stackcap_core (
       fire_count_next = 4'd0;
     end else begin
       phase_next      = phase ^ (fire_mask & {4{fire || !fire_clear}});
-      fire_count_next = fire_clear ? 4'd0 : fire_count + 4'd1;
+      fire_count_next = (fire_clear || light) ? 4'd0 : fire_count + 4'd1;
     end
   end
 
@@ -388,8 +410,8 @@ module stackcap_core (
   logic control_clock, upper_clock;
 
   assign control_enable = (en_meta != en_sync) || (en_sync != awake) || (en_count != 2'd0)
-                       || (state != REGULATE) || !boost3 || fast_add
-                       || (window_end && (count_changed || stable_count != 2'd2));
+                       || (state != REGULATE) || !boost3 || fast_add || (light && light_exit)
+                       || (window_end && (count_changed || stable_count != 2'd2 || light_next));
   assign fire_enable    = fire || ((fire_count != 4'd0) && fire_clear)
                        || ((state_next == OFF) && (phase != 4'd0));
 
@@ -408,6 +430,7 @@ module stackcap_core (
       active         <= 3'b111;
       stable_count   <= 2'd0;
       settle_blocks  <= 2'd0;
+      light          <= 1'b0;
       run            <= 1'b0;
       run2           <= 1'b0;
       run3           <= 1'b0;
@@ -426,6 +449,7 @@ module stackcap_core (
       active         <= active_next;
       stable_count   <= stable_count_next;
       settle_blocks  <= settle_blocks_next;
+      light          <= light_next;
       run            <= run_next;
       run2           <= run2_next;
       run3           <= run3_next;

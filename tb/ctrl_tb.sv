@@ -22,7 +22,7 @@ module ctrl_tb;
   stackcap_clock_input clock_input (.clk(clk_source), .en, .clock_on, .gated(clk));
 
   // The model runs with its typical parameters unless a case below sets one
-  stackcap_model model (.clk, .phase, .run, .run3, .precharge, .clock_on, .below, .vout);
+  stackcap_model model (.clk, .phase, .run, .run3, .precharge, .clock_on, .light(dut.core.light), .below, .vout);
 
 `include "power_cycle.svh"
 
@@ -45,6 +45,23 @@ module ctrl_tb;
   function automatic int segments();
     return 1 + dut.core.active[1] + dut.core.active[2] + dut.core.active[3];
   endfunction
+
+  // Light-load monitor
+  // Counts the clocks spent in the light-load state, and any move of the decision
+  // counter during one, which must stand still there.
+  int light_clocks = 0;
+  int light_counter_moves = 0;
+  logic [3:0] count_before;
+  logic light_before = 1'b0;
+
+  always @(negedge clk) begin
+    if (light_before === 1'b1 && dut.core.light === 1'b1) begin
+      light_clocks++;
+      if (dut.core.decision_count !== count_before) light_counter_moves++;
+    end
+    light_before = dut.core.light;
+    count_before = dut.core.decision_count;
+  end
 
   // Wake monitor
   // Looks at every falling edge the controller sees, with the outputs before
@@ -252,11 +269,14 @@ module ctrl_tb;
 
   // Run in regulation and count changes of the segment count
   // The mean and ripple come from the model's exact integral and extremes of VOUT.
+  real light_share;
+
   task automatic regulate_and_check(input string name, input int clocks, input int expected_segments);
-    int changes, last_segments;
+    int changes, last_segments, start_light;
     longint start_fires;
     real start_integral, start_time, mean, ripple;
     changes = 0;
+    start_light = light_clocks;
     last_segments = segments();
     model.clear_extremes();
     start_integral = model.vout_integral;
@@ -272,8 +292,9 @@ module ctrl_tb;
     model.update();
     mean = (model.vout_integral - start_integral) / ($realtime * 1e-9 - start_time);
     ripple = (model.vout_max - model.vout_min) * 1e3;
-    $display("%s: segments %0d, changes %0d, fire density %.2f, vout mean %.4f V, ripple %.1f mV",
-             name, segments(), changes, real'(model.fire_count - start_fires) / clocks, mean, ripple);
+    light_share = real'(light_clocks - start_light) / clocks;
+    $display("%s: segments %0d, changes %0d, fire density %.2f, vout mean %.4f V, ripple %.1f mV, light load %.2f",
+             name, segments(), changes, real'(model.fire_count - start_fires) / clocks, mean, ripple, light_share);
     if (alternate_segments != 0 && segments() == alternate_segments) begin
       check(changes <= 1, $sformatf("%s: segment count changed %0d times in steady load", name, changes));
     end else begin
@@ -284,6 +305,39 @@ module ctrl_tb;
     alternate_segments = 0;
     // within 0.6 V +- 3%, and no more than 10 mV low
     check(mean > 0.59 && mean < 0.618, $sformatf("%s: output mean %.4f V out of range", name, mean));
+  endtask
+
+  // Light-load state by load
+  // One segment with fewer than five fires in 16 stays in the light-load state
+  // after its first two windows, and any busier count never enters it.
+  task automatic check_light(input string name, input bit expected);
+    if (expected)
+      check(light_share > 0.9, $sformatf("%s: light-load state on %.2f of the clocks", name, light_share));
+    else
+      check(light_share == 0.0, $sformatf("%s: light-load state on %.2f of the clocks", name, light_share));
+  endtask
+
+  // Step out of the light-load state
+  // The third or fourth fire in a row leaves it within 40 clocks, and VOUT stays
+  // above the band's floor while the run of fires brings the segments in. The
+  // step takes 400 clocks whatever the exit.
+  task automatic step_from_light(input string name, input real current);
+    int waited;
+    check(dut.core.light === 1'b1, $sformatf("%s: not in the light-load state before the step", name));
+    model.clear_extremes();
+    model.set_load(current, 0.0);
+    waited = 0;
+    repeat (40) begin
+      @(negedge clk_source);
+      #3;
+      if (dut.core.light) waited++;
+    end
+    check(!dut.core.light,
+          $sformatf("%s: light-load state %b after the step, left after %0d clocks", name, dut.core.light, waited));
+    wait_edges(360);
+    $display("%s: left the light-load state after %0d clocks, %0d segments, lowest VOUT %.4f V", name, waited,
+             segments(), model.vout_min);
+    check(model.vout_min > 0.57, $sformatf("%s: VOUT fell to %.4f V", name, model.vout_min));
   endtask
 
   // Drop EN and check power-down
@@ -304,7 +358,7 @@ module ctrl_tb;
     check(phase == 4'd0, $sformatf("%s: phase registers not reset", name));
     check(!dut.power_on && dut.isolate, $sformatf("%s: the core's header is still on in power-down", name));
     // the core's counters as the header turned off
-    check(powered_down[11:0] == 12'd0 && powered_down[35:29] == 7'd0 && powered_down[37:36] == 2'd0,
+    check(powered_down[11:0] == 12'd0 && powered_down[36:30] == 7'd0 && powered_down[38:37] == 2'd0,
           $sformatf("%s: counters not reset before the clock stopped", name));
     idle_edges = edges;
     wait_edges(20);
@@ -414,6 +468,7 @@ module ctrl_tb;
     wake_and_check("wake 200uA");
     expected = settled_segments("200uA", 4, 200e-6);
     regulate_and_check("regulate 200uA", 1600, expected);
+    check_light("regulate 200uA", 1'b0);
 
     glitch_low_in_regulation("glitch low");
     regulate_and_check("after glitches", 320, expected);
@@ -430,6 +485,8 @@ module ctrl_tb;
     model.set_load(20e-6, 0.0);
     wake_and_check("re-wake 20uA");
     regulate_and_check("regulate 20uA", 1600, settled_segments("20uA", 4, 20e-6));
+    check_light("regulate 20uA", 1'b1);
+    check(dut.core.light === 1'b1, "power-down 20uA: not in the light-load state when EN fell");
     power_down_and_check("power-down 20uA");
 
     // Slow precharge, so the precharge ends on either phase
@@ -457,14 +514,15 @@ module ctrl_tb;
     model.seg_g = 110e-12;
     wait_edges(400);
     regulate_and_check("step to 20uA", 800, settled_segments("step to 20uA", 4, 20e-6));
-    model.set_load(200e-6, 0.0);
-    wait_edges(400);
+    check_light("step to 20uA", 1'b1);
+    step_from_light("light step to 200uA", 200e-6);
     regulate_and_check("step to 200uA", 800, settled_segments("step to 200uA", 1, 200e-6));
 
     // Light load, one fire in about 160 clocks
     model.set_load(2e-6, 0.0);
     wait_edges(400);
     regulate_and_check("step to 2uA", 1600, settled_segments("step to 2uA", 1, 2e-6));
+    check_light("step to 2uA", 1'b1);
     power_down_and_check("power-down after steps");
 
     check(aligned_starts > 0 && direct_starts > 0,
@@ -544,6 +602,9 @@ module ctrl_tb;
           $sformatf("%0d power-ups of the core, %0d left it outside its power-down state", power_ups, reset_mismatches));
 
     $display("S3 starts: %0d after an extra fire, %0d directly", aligned_starts, direct_starts);
+    check(light_counter_moves == 0,
+          $sformatf("the decision counter moved on %0d clocks in the light-load state", light_counter_moves));
+    $display("light-load clocks %0d, decision counter moves in them %0d", light_clocks, light_counter_moves);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -8,11 +8,12 @@
 integer core_seed = 11;
 int     power_ups = 0;
 int     reset_mismatches = 0;
-logic [42:0] powered_down;
+logic [43:0] powered_down;
 
-function automatic logic [42:0] core_registers();
+function automatic logic [43:0] core_registers();
   return {dut.core.en_meta, dut.core.en_sync, dut.core.state, dut.core.en_count, dut.core.sequence_count,
-          dut.core.counting, dut.core.active, dut.core.stable_count, dut.core.settle_blocks, dut.core.run,
+          dut.core.counting, dut.core.active, dut.core.stable_count, dut.core.settle_blocks, dut.core.light,
+          dut.core.run,
           dut.core.run2, dut.core.run3, dut.core.hold3, dut.core.boost12, dut.core.boost3, dut.core.precharge,
           dut.core.ready, dut.core.clock_on, dut.core.decision_count, dut.core.fire_count, dut.core.phase};
 endfunction
@@ -46,6 +47,7 @@ task set_core_registers(input bit unknown);
   force dut.core.fire_count = core_value[41:38];
   force dut.core.phase = core_value[45:42];
   force dut.core.run_pairs = core_value[47:46];
+  force dut.core.light = core_value[48];
   #0.001;
   release dut.core.en_meta;
   release dut.core.en_sync;
@@ -72,6 +74,7 @@ task set_core_registers(input bit unknown);
   release dut.core.fire_count;
   release dut.core.phase;
   release dut.core.run_pairs;
+  release dut.core.light;
 endtask
 
 // The registers as the header turns off are the power-down state that the

@@ -111,9 +111,10 @@ def test_each_isolated_fire_costs_two_changes_of_the_decision(vvp):
 
 
 def test_no_load_draws_only_the_clock_controller_and_leakage(vvp):
-    result = model_sim.run(vvp, {"aux_qchange": 1e-12}, "quiescent")
+    result = model_sim.run(vvp, {"aux_qchange": 1e-12, "ctrl_eclock": 0.3e-12, "ctrl_eclock_light": 0.12e-12},
+                           "quiescent")
     assert result["window_clocks"] == 400
     assert result["window_fires"] == result["decision_changes"] == 0
     assert result["vout_mean"] > 0.6
-    # 4 x 5 nA, 0.15 pC and 0.3 pJ at 1.2 V a clock
-    assert result["iq_ua"] == pytest.approx(0.02 + 0.15e-12 * CLOCK * 1e6 + 0.3e-12 * CLOCK / 1.2 * 1e6, rel=1e-6)
+    # 4 x 5 nA, 0.15 pC and, in the light-load state, 0.12 pJ at 1.2 V a clock
+    assert result["iq_ua"] == pytest.approx(0.02 + 0.15e-12 * CLOCK * 1e6 + 0.12e-12 * CLOCK / 1.2 * 1e6, rel=1e-6)

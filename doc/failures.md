@@ -483,3 +483,12 @@ core of 379 cells still drew 12.7 uW with no load in the quiescent bench at tt (
 half-windows 18% apart), a quiescent current of 13.0 uA against the 10 uA row that the synthesized netlist meets.
 The rows therefore went back to the synthesized netlist's replay, and the routed replay stays open on
 signoff/pending until the routed core's free-running part is brought down.
+
+## Light-load state kept at full load
+
+The first light-load state left only on the run of fires that brings every segment in (the fourth or fifth fire in
+a row). In the controller's testbench, on the model's typical parameters, a step from 20 to 200 uA then left the
+controller in the light-load state for good: one segment carries 200 uA there on about 59% of the clocks, and its
+fires come in runs of two or three, so the decision counter stayed stopped with VOUT still regulated. The state now
+also ends on the third or fourth fire in a row, which the same step reaches 15 clocks after it, and the testbench
+checks the exit within 40 clocks and the lowest VOUT of the step.
