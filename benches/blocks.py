@@ -49,15 +49,17 @@ AUX_COPIES = ("held", "toggling")
 
 PRECHARGE_LEVELS = (0.0, 0.5)
 
-# Controller replays of 4 clocks, and the power-down run. The window starts a quarter clock after a rising edge, so
-# the transistor run begins at the falling edge before it, clear of any rounding of the sampled edges. Before the
-# window the decisions either fire on every second clock, which holds the full-rate logic, or never, which enters the
-# light-load state at the window end 16 clocks into the run; in the window they fire on every second clock or never.
-# The light-load replays start 4 clocks later, because a transistor run that began on the entering edge stopped on
-# 'timestep too small' in the kit's clock driver at tt.
+# Controller replays of 4 clocks, and the power-down run. Before its window a replay's decisions fire on every
+# second clock, which holds the full-rate logic, or never, which enters the light-load state at the window end 16
+# clocks into the run. At full rate the quiet and the firing window sit at the same place in the 16-clock window,
+# since the ripple counter's upper stages make the cost of a clock depend on it. In the light-load state the counter
+# stands still, so one transistor run takes both windows one after the other, which saves an operating point. Each
+# window starts a quarter clock after a rising edge, so the transistor run begins at the falling edge before it,
+# clear of any rounding of the sampled edges. The light-load replay starts 4 clocks later, because a transistor run
+# that began on the entering edge needed a largest step of 0.2 ns.
 REPLAY_CLOCKS = 4
-REPLAYS = {"firing": (True, True, 17.25 * CLOCK), "quiet": (True, False, 17.25 * CLOCK),
-           "light_firing": (False, True, 21.25 * CLOCK), "light_quiet": (False, False, 21.25 * CLOCK)}
+REPLAYS = {"quiet": (True, 17.25 * CLOCK, "q"), "firing": (True, 17.25 * CLOCK, "f"),
+           "light": (False, 21.25 * CLOCK, "qf")}
 POWERDOWN_SETTLE = 0.5e-6
 POWERDOWN_MEASURE = 0.5e-6
 
@@ -321,17 +323,25 @@ def precharge_run(header, netlist, vdd, folder, top_text):
 
 
 def replay(kind, header, vdd, folder):
-    """Controller energy over the replay window, and its fires, one segment in regulation."""
-    lead_fires, window_fires, t0 = REPLAYS[kind]
-    t1 = t0 + REPLAY_CLOCKS * CLOCK
-    clocks = math.ceil(t1 / CLOCK) + 1
+    """Controller energy and fires over each window of a replay, one segment in regulation."""
+    lead_fires, t0, windows = REPLAYS[kind]
+    parts = [(t0 + index * REPLAY_CLOCKS * CLOCK, t0 + (index + 1) * REPLAY_CLOCKS * CLOCK)
+             for index in range(len(windows))]
+    clocks = math.ceil(parts[-1][1] / CLOCK) + 1
     first = math.floor(t0 / CLOCK)
-    bits = [int((lead_fires if index < first else window_fires) and index % 2 == 0) for index in range(clocks)]
-    power, details = controller_power.replay_power(*controller_power.sampled_run(bits, vdd), t0, t1, header, vdd,
-                                                   folder, segments=1, states=("light",))
-    if details["states"]["light"] != kind.startswith("light"):
+    bits = [int((lead_fires if index < first else windows[min((index - first) // REPLAY_CLOCKS,
+                                                               len(windows) - 1)] == "f") and index % 2 == 0)
+            for index in range(clocks)]
+    _, details = controller_power.replay_power(*controller_power.sampled_run(bits, vdd), t0, parts[-1][1], header,
+                                               vdd, folder, segments=1, states=("light",), parts=parts)
+    if details["states"]["light"] != (kind == "light"):
         raise BlockError(f"the {kind} replay started with the light-load state at {details['states']['light']}")
-    return (power * (t1 - t0), max(details["phase_toggles"])), details["cpu_seconds"]
+    found = [(power * REPLAY_CLOCKS * CLOCK, max(toggles)) for power, toggles in details["parts"]]
+    for (_, fires), window in zip(found, windows):
+        if bool(fires) != (window == "f"):
+            raise BlockError(f"the {kind} replay fired {fires} times in a window set to "
+                             f"{'fire' if window == 'f' else 'hold'}")
+    return found, details["cpu_seconds"]
 
 
 def powerdown(header, vdd, folder):
@@ -370,11 +380,9 @@ def block_runs(header, netlist, vdd, folder):
         raise BlockError("; ".join(errors))
 
     points = results["segment"]
-    energy, fires = {}, {}
-    for kind in REPLAYS:
-        energy[kind], fires[kind] = results[f"controller_{kind}"]
-        if bool(fires[kind]) != REPLAYS[kind][1]:
-            raise BlockError(f"the {kind} replay fired {fires[kind]} times")
+    (quiet, _), = results["controller_quiet"]
+    (firing, fires), = results["controller_firing"]
+    (light_quiet, _), (light_firing, light_fires) = results["controller_light"]
     parameters = {
         **segment_figures(points),
         "seg_ileak": results["leak"]["held"][0],
@@ -383,10 +391,10 @@ def block_runs(header, netlist, vdd, folder):
         "pre_i0": results["precharge"][0],
         "pre_i1": results["precharge"][1],
         "pre_v1": PRECHARGE_LEVELS[1],
-        "ctrl_eclock": energy["quiet"] / REPLAY_CLOCKS,
-        "ctrl_efire": (energy["firing"] - energy["quiet"]) / fires["firing"],
-        "ctrl_eclock_light": energy["light_quiet"] / REPLAY_CLOCKS,
-        "ctrl_efire_light": (energy["light_firing"] - energy["light_quiet"]) / fires["light_firing"],
+        "ctrl_eclock": quiet / REPLAY_CLOCKS,
+        "ctrl_efire": (firing - quiet) / fires,
+        "ctrl_eclock_light": light_quiet / REPLAY_CLOCKS,
+        "ctrl_efire_light": (light_firing - light_quiet) / light_fires,
         "ctrl_pleak_off": results["controller_off"][0],
     }
     missing = [key for key in KEYS if not math.isfinite(parameters.get(key, math.nan))]
@@ -397,8 +405,8 @@ def block_runs(header, netlist, vdd, folder):
              for point in points]
     notes += [f"segment {name}: {first * 1e9:.3f} nA then {second * 1e9:.3f} nA over the two halves of the window"
               for name, (_, first, second) in results["leak"].items()]
-    notes.append("controller fires in the replays: " + ", ".join(f"{fires[kind]} {kind}" for kind in REPLAYS)
-                 + f" in {REPLAY_CLOCKS} clocks")
+    notes.append(f"controller fires in the replays' firing windows of {REPLAY_CLOCKS} clocks: {fires} at full rate, "
+                 f"{light_fires} in the light-load state")
     if results["controller_off"][1]:
         notes.append("controller in power-down: every stepping to the operating point failed, so the run started "
                      "from ngspice's transient start")

@@ -28,6 +28,9 @@ STEP = 5e-9
 # 3e-4, which costs about half as much time again, so only a run that stopped is repeated.
 RELTOL = "1e-3"
 RETRY_RELTOL = "3e-4"
+# A replay whose first edge switches the control registers together stopped on 'timestep too small' in the clock
+# driver at tt at every tolerance, and ran with a largest step of 0.2 ns.
+RETRY_STEP = 0.2e-9
 
 # The regulated preamble
 # After EN is qualified the wake takes 25 clocks to PRECHARGE, whose first
@@ -446,8 +449,10 @@ def clocked(bits, period, start, en_rise=None):
     return clock, enable, below
 
 
-def preamble(segments, enable_high, period):
-    """Edges of the preamble that brings the netlist into the slice's state, and its length."""
+def preamble(segments, enable_high, period, light=False):
+    """Edges of the preamble that brings the netlist into the slice's state, and its length.
+
+    For the light-load state a window of 16 decisions above VREF follows READY."""
     if not enable_high:
         bits = [0] * QUIET_CLOCKS
         clock, _, below = clocked(bits, period, 0.0)
@@ -455,14 +460,14 @@ def preamble(segments, enable_high, period):
     if segments not in SETTLE_WINDOWS:
         raise PowerError(f"a regulated slice needs a segment count of 1 to 4, not {segments}")
     wake = [1] * (QUIET_CLOCKS + QUALIFY_CLOCKS + WAKE_CLOCKS) + [0]
-    bits = wake + [bit for window in SETTLE_WINDOWS[segments] for bit in window]
+    bits = wake + [bit for window in SETTLE_WINDOWS[segments] for bit in window] + [0] * (16 if light else 0)
     clock, enable, below = clocked(bits, period, 0.0, en_rise=QUIET_CLOCKS)
     return clock, enable, below, len(bits) * period
 
 
 # Deck
 
-def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE):
+def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE, parts=()):
     inputs = [name for name, direction in ports if direction == "input"]
     outputs = [name for name, direction in ports if direction == "output"]
     if sorted(inputs) != sorted(INPUTS):
@@ -503,6 +508,8 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
         f"meas tran rail_mean avg v(xctrl.rail) from={begin:.6e} to={end:.6e}",
         f"meas tran rail_min min v(xctrl.rail) from={begin:.6e} to={end:.6e}",
         f"meas tran probe_min min v({probes[0]}) from={begin:.6e} to={end:.6e}" if probes else "",
+        *(f"meas tran {name}_{index} avg i({source}) from={a:.6e} to={b:.6e}" for index, (a, b) in enumerate(parts)
+          for name, source in (("i_ctrl", "vctrl"), ("i_buf", "vbuf"), ("i_copy", "vcopy"))),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata probes.txt " + " ".join(f"v({name})" for name in probes) if probes else "",
@@ -516,20 +523,23 @@ def simulate(folder, text, wanted, stem="controller", transient_start=False):
     """Runs a deck in its folder as stem.sp and returns the measures named in wanted.
 
     With transient_start, a run whose operating point failed every stepping and came from ngspice's transient start
-    instead is accepted, and found["transient_start"] says so. A run that stops on 'timestep too small' is run once
-    more at RETRY_RELTOL, and found["cpu_seconds"] holds both runs."""
-    try:
-        return _simulate(folder, text, wanted, stem, transient_start)
-    except PowerError as error:
-        tighter = text.replace(f".options method=gear reltol={RELTOL}\n",
-                               f".options method=gear reltol={RETRY_RELTOL}\n")
-        if "timestep too small" not in str(error).lower() or tighter == text:
-            raise
-        spent = error.cpu_seconds
-    found = _simulate(folder, tighter, wanted, stem, transient_start)
-    found["cpu_seconds"] += spent
-    found["retried"] = True
-    return found
+    instead is accepted, and found["transient_start"] says so. A run that stops on 'timestep too small' is run again
+    at RETRY_RELTOL, and then with a largest step of RETRY_STEP as well, and found["cpu_seconds"] holds every run."""
+    tighter = text.replace(f".options method=gear reltol={RELTOL}\n", f".options method=gear reltol={RETRY_RELTOL}\n")
+    shorter = re.sub(r"(?m)^(tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:g}", tighter)
+    spent = 0.0
+    for attempt, deck_text in enumerate(dict.fromkeys((text, tighter, shorter))):
+        try:
+            found = _simulate(folder, deck_text, wanted, stem, transient_start)
+        except PowerError as error:
+            if "timestep too small" not in str(error).lower() or deck_text == shorter:
+                raise
+            spent += error.cpu_seconds
+            continue
+        found["cpu_seconds"] += spent
+        found["retried"] = attempt > 0
+        return found
+    raise PowerError(f"no deck ran in {folder}")
 
 
 def _simulate(folder, text, wanted, stem, transient_start):
@@ -602,7 +612,7 @@ def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
 # Replays
 
 def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
-                 lead=None, states=()):
+                 lead=None, states=(), light_at=None, parts=(), early=0):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
     The power is the controller's own supply plus the charge that the kit buffers
@@ -611,7 +621,9 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     preamble with the given segment count, one with EN low through a few clocks
     of EN low. With initial set, the preamble and the lead before t0 (16 clocks
     unless given) are a logic simulation, and only the slice runs on transistors. The levels of the nets named in
-    states where the transistors start come back in the details."""
+    states where the transistors start come back in the details. light_at gives the run's light-load state at a
+    time, and a run in that state where the replay splices in gets a preamble that enters it too. Each of parts, a
+    window inside the slice, gets its own power and phase toggles in details["parts"], from the same transistor run."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     if not t1 > t0:
@@ -639,8 +651,9 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
         raise PowerError("the slice starts before the run's first falling clock edge")
     splice = ([when for when in earlier if when <= t0 - lead] or earlier[:1])[-1]
     enable_high = level_at(enable_start, enable_changes, splice)
+    light = bool(enable_high and light_at and light_at(splice))
 
-    clock, enable, decisions, length = preamble(segments, enable_high, period)
+    clock, enable, decisions, length = preamble(1 if light else segments, enable_high, period, light)
     offset = length + period / 2 - splice
     stop = t1 + offset
     slice_clock = [(when + offset, level) for when, level in clock_changes if splice < when <= t1]
@@ -668,10 +681,12 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial and enable_high else None
     if logic and all(cell in STORAGE for cell, _, _ in logic.instances if logic.cells[cell]["state"]):
         settled = [when + offset for when in falls if splice < when <= t0 - period / 2]
-        start = (settled[-1] if settled else length - period / 2) + period / 4
+        start = (settled[-1 - early] if len(settled) > early else length - period / 2) + period / 4
         logic.set_inputs({"reset_n": 1})
         logic.run(changes, start)
         conditions += initial_conditions(logic, vdd, prefix="xctrl.xcore")
+    if light_at and "light" not in states:
+        states = (*states, "light")
     if states and not (logic and start):
         raise PowerError(f"the replay has no logic simulation to read {list(states)} from")
     levels = {}
@@ -681,20 +696,32 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
         levels[net] = logic.output(net)
     stimulus = {name: pwl(False, edges, vdd, start, stop, shift=start) for name, edges in changes.items()}
     window = (t0 + offset - start, t1 + offset - start)
-    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions)
-    found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "rail_mean", "rail_min", "probe_min"])
+    if any(not t0 <= a < b <= t1 for a, b in parts):
+        raise PowerError("a part of the replay lies outside its slice")
+    shifted = [(a + offset - start, b + offset - start) for a, b in parts]
+    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions, parts=shifted)
+    found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "rail_mean", "rail_min", "probe_min",
+                                    *(f"{name}_{index}" for index in range(len(parts))
+                                      for name in ("i_ctrl", "i_buf", "i_copy"))])
 
     table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
     inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
     details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
                "retried": found["retried"],
                "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
-               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"], "states": levels}
+               "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"], "states": levels, "light": light,
+               "run_start_s": start - offset}
     if enable_high:
         if found["probe_min"] < threshold:
             raise PowerError("READY was not high through the slice; the replay did not reach regulation")
         toggles = [int(np.count_nonzero(np.diff(table[inside, 2 + bit] > threshold))) for bit in range(4)]
         details["phase_toggles"] = toggles
+        details["parts"] = []
+        for index, (a, b) in enumerate(shifted):
+            within = (table[:, 0] >= a) & (table[:, 0] <= b)
+            part_power = (-found[f"i_ctrl_{index}"] + found[f"i_copy_{index}"] - found[f"i_buf_{index}"]) * vdd
+            part_toggles = [int(np.count_nonzero(np.diff(table[within, 2 + bit] > threshold))) for bit in range(4)]
+            details["parts"].append((part_power, part_toggles))
     return details["controller_w"] + details["inputs_w"], details
 
 

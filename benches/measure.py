@@ -10,6 +10,42 @@ class MeasureError(Exception):
     """A waveform or netlist that can't give the figure asked for."""
 
 
+# Icarus VCD files
+
+def vcd_level(path, name, when):
+    """Level (0, 1 or None for x and z) of a one-bit VCD signal at a time in seconds.
+
+    name is the dotted path below the top scope, such as controller.core.light."""
+    text = Path(path).read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise MeasureError(f"{path} has no timescale")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    header, _, body = text.partition("$enddefinitions")
+    scopes, code = [], None
+    for words in (line.split() for line in header.splitlines()):
+        if words[:1] == ["$scope"]:
+            scopes.append(words[2])
+        elif words[:1] == ["$upscope"]:
+            scopes.pop()
+        elif words[:1] == ["$var"] and ".".join(scopes[1:] + [words[4]]) == name:
+            if words[2] != "1":
+                raise MeasureError(f"{name} in {path} is {words[2]} bits wide, not one")
+            code = words[3]
+    if code is None:
+        raise MeasureError(f"{path} has no signal {name}")
+    level, now = None, 0.0
+    for line in body.splitlines()[1:]:
+        line = line.strip()
+        if line.startswith("#"):
+            now = int(line[1:]) * unit
+            if now > when:
+                break
+        elif line[1:] == code and line[0] in "01xzXZ":
+            level = int(line[0]) if line[0] in "01" else None
+    return level
+
+
 # ngspice raw files
 
 def read_raw(path):

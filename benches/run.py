@@ -74,13 +74,16 @@ def fail(message):
 
 
 def flying_levels(vin, vout):
-    """Plate voltages of one segment at phase 0: cell a in its second position, cell b in its first."""
+    """Plate voltages of one segment at phase 0: cell a in its second position, cell b in its first.
+
+    Each S3 capacitor starts settled in its position, VOUT - V2 for cell a and VIN - VOUT for cell b, as it is a few
+    nanoseconds after every toggle. A start at their mean (VIN - V2)/2 lifted VOUT by about 20 mV before the first
+    fire, which a load draws down but no load never does."""
     v1, v2 = vin / 2, vin / 4
-    s3 = (vin - v2) / 2
     return {
         "xs1a.p": v1, "xs1a.n": 0.0, "xs1b.p": vin, "xs1b.n": v1,
         "xs2a.p": v2, "xs2a.n": 0.0, "xs2b.p": v1, "xs2b.n": v2,
-        "xs3a.p": vout, "xs3a.n": vout - s3, "xs3b.p": vin, "xs3b.n": vin - s3,
+        "xs3a.p": vout, "xs3a.n": v2, "xs3b.p": vin, "xs3b.n": vout,
         "v1": v1, "v2": v2,
         **{f"{cell}.{driver}.top": vin for cell, drivers in BOOTSTRAPS.items() for driver in drivers},
     }
@@ -348,13 +351,18 @@ def replay(waves, t0, t1, vdd, folder, segments=None):
     t = measure.vector(waves, "time")
     power, details = controller_power.replay_power(
         t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
-        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments)
+        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments,
+        light_at=lambda when: measure.vcd_level(folder / "controller.vcd", "controller.core.light", when))
+    run_light = measure.vcd_level(folder / "controller.vcd", "controller.core.light", details["run_start_s"])
+    print(f"# light-load state at the splice {int(details['light'])}; where the transistors start, "
+          f"{run_light} in the run and {details['states']['light']} in the replay")
     print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
     print(f"controller_uw = {power * 1e6:.3f}")
     print(f"controller_rail_min = {details['rail_min_v']:.4f}")
     print(f"controller_replay_cpu_minutes = {details['cpu_seconds'] / 60:.2f}")
     if details["retried"]:
-        print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}")
+        print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}, "
+              f"then also with a largest step of {controller_power.RETRY_STEP:g} s if it stopped again")
     return power
 
 

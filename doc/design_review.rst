@@ -232,7 +232,11 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - A light-load clock. The comparator and the controller are divided down while a window fires rarely, and return
        to full rate after consecutive decisions below VREF.
-       Not built yet, and open with the stretch row.
+       Partly built: at one segment with sparse fires the controller enters a light-load state in which the decision
+       counter and the fire tally stop, and the third or fourth fire in a row ends it. The comparator still decides
+       on every clock (case 36), and no divided comparator clock is built for the lightest loads. The controller's
+       energy per clock falls from 0.330 to 0.091 pJ at tt, and the model gives 53.3% at 20 uA (46.6% before),
+       still short of the stretch row.
      - the model bench's efficiency curve; one converter run at 20 uA on transistors
    * - 26
      - A single fire at no load lifts 1 nF by 38 mV, so the quiescent bench regulates at 0.638 V, more than 30 mV from
@@ -333,7 +337,8 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - From about 10 uA up, the comparator and the decision register stay at 20 MHz and only the window logic is
        divided. A decision below VREF fires at once and brings back full rate.
-       Not built yet.
+       Built with the light-load state of case 25: the comparator and the fire path keep the full clock, and the
+       third or fourth fire in a row restarts the windows. The testbench steps 20 to 200 uA from that state.
      - the model's step at every corner
    * - 37
      - When VIN rises through the threshold at 200 uA with one or two segments running, the new ratio starts unboosted.

@@ -176,11 +176,12 @@ module stackcap_core (
   // long before the gated clocks read it.
   logic count_enable;
 
-  assign count_enable = counting && !light && reset_n;
+  assign count_enable = counting && reset_n;
 
+  // At light load the counter holds at 0, where the state was entered.
   always_ff @(posedge clk or negedge count_enable)
     if (!count_enable) decision_count[0] <= 1'b0;
-    else               decision_count[0] <= ~decision_count[0];
+    else               decision_count[0] <= decision_count[0] ^ !light;
 
   for (genvar i = 1; i < 4; i++) begin : ripple
     always_ff @(negedge decision_count[i-1] or negedge count_enable)

@@ -257,6 +257,31 @@ def test_a_stopped_replay_runs_again_at_the_tighter_tolerance(monkeypatch, tmp_p
     assert found["retried"] and found["cpu_seconds"] == 12.0
 
 
+def test_a_replay_stopped_twice_runs_with_a_short_largest_step(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(folder, text, wanted, stem, transient_start):
+        seen.append(text)
+        if len(seen) < 3:
+            error = power.PowerError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small']")
+            error.cpu_seconds = 7.0
+            raise error
+        return {"i_ctrl": -1e-6, "cpu_seconds": 5.0, "retried": False}
+
+    monkeypatch.setattr(power, "_simulate", fake)
+    deck = ".options method=gear reltol=1e-3\ntran 5e-09 8e-07\n.end\n"
+    found = power.simulate(tmp_path, deck, ["i_ctrl"])
+    assert seen[2] == ".options method=gear reltol=3e-4\ntran 5e-09 8e-07 0 2e-10\n.end\n"
+    assert found["retried"] and found["cpu_seconds"] == 19.0
+
+    # a third stop is an error
+    seen.clear()
+    monkeypatch.setattr(power, "_simulate", lambda *args: (_ for _ in ()).throw(
+        power.PowerError("ngspice failed: ['Timestep too small']")))
+    with pytest.raises(power.PowerError):
+        power.simulate(tmp_path, deck, ["i_ctrl"])
+
+
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     calls = []
 

@@ -285,3 +285,29 @@ def test_losses_add_up_to_input_less_output():
     assert sum(split.values()) == pytest.approx(vin * (train + aux) - vout * iout)
     with pytest.raises(MeasureError):
         measure.losses(1.2, train, aux, vout, -1e-6)
+
+
+# VCD levels
+
+VCD = Path(__file__).resolve().parent / "cases" / "small.vcd"
+
+
+def test_vcd_level_follows_the_changes_of_one_signal():
+    assert measure.vcd_level(VCD, "controller.core.light", 0.5e-9) is None
+    assert measure.vcd_level(VCD, "controller.core.light", 0.5e-6) == 0
+    assert measure.vcd_level(VCD, "controller.core.light", 0.8e-6) == 1
+    assert measure.vcd_level(VCD, "controller.core.light", 1.9e-6) == 1
+    assert measure.vcd_level(VCD, "controller.core.light", 3e-6) == 0
+    # a signal of the same name in another scope is a different signal
+    assert measure.vcd_level(VCD, "controller.below", 1e-6) == 1
+
+
+def test_vcd_level_refuses_a_missing_or_wide_signal(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.vcd_level(VCD, "controller.light", 1e-6)
+    with pytest.raises(MeasureError):
+        measure.vcd_level(VCD, "controller.core.decision_count", 1e-6)
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(VCD.read_text().replace("1ps", "1 parsec"))
+    with pytest.raises(MeasureError):
+        measure.vcd_level(garbled, "controller.core.light", 1e-6)

@@ -88,8 +88,27 @@ less the comparator's offset, because the comparator only asks for a fire once V
 
 The efficiency is bounded by the ratio: at most VOUT/(5/8 VIN), 80% at 1.2 V and 72.7% at 1.32 V. The rest of the
 loss is the gate drive and bottom-plate charge of each toggle, the comparator and clock path on every clock, and the
-controller. At light load the per-clock losses dominate, since the comparator and the controller run at 20 MHz
-whatever the load.
+controller. At light load the per-clock losses dominate.
+
+### Light load
+
+Once one segment is left and a window of 16 decisions has seen fewer than five fires, with the count unchanged for
+two windows, the controller enters its light-load state. The decision counter and the fire tally stop, and only the
+EN synchroniser, the two clock-gate latches and the fire path still see the clock. The comparator keeps deciding on
+every clock and every decision below VREF still fires at once, so a load step is met exactly as in full-rate
+regulation. The third or fourth fire in a row ends the state, the windows start again, and the fourth or fifth brings
+every segment in. At 200 uA the state is entered only where one segment fires on fewer than about 5 clocks in 16, for
+example at 1.32 V with the model's typical parameters.
+
+| Controller energy at tt | Full rate | Light-load state |
+|---|---|---|
+| per clock | 0.330 pJ | 0.091 pJ |
+| per fire, on top | 0.581 pJ | 0.550 pJ |
+
+These are block replays of the synthesized controller on the kit's transistors at tt, one segment, made by the model
+bench (`signoff sim` at commit 80ac46f). At 20 MHz the light-load state takes the controller's own share from about
+6.6 uW to 1.8 uW plus its fires. The comparator and the clock path still take about 3 uW at 20 MHz, since dividing
+them would let a step to 200 uA pull 1 nF down by 10 mV for every clock skipped.
 
 ### Power-down
 

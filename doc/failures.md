@@ -492,3 +492,22 @@ controller in the light-load state for good: one segment carries 200 uA there on
 fires come in runs of two or three, so the decision counter stayed stopped with VOUT still regulated. The state now
 also ends on the third or fourth fire in a row, which the same step reaches 15 clocks after it, and the testbench
 checks the exit within 40 clocks and the lowest VOUT of the step.
+
+## Replay stopped on the light-load entry
+
+The first light-load state held the decision counter in its asynchronous clear. A transistor replay of the
+synthesized controller whose first falling edge entered the state (the control registers switching together with
+the counter's clear) stopped on 'timestep too small' in the replay's clock driver at tt, at every tolerance and
+integration method tried, and ran through only with a largest step of 0.2 ns (114 CPU-seconds for 4 clocks). It hit
+both the model's light-load block replays and the quiescent bench. The counter now holds its count through its D
+input (it is at 0 where the state is entered), so the entry is an ordinary edge of the control registers, and the
+same replay runs through at the bench's tolerance.
+
+## Replay out of step with the run at light load
+
+A replay rebuilds the controller's state from a wake preamble and the 16 clocks of the run before its slice. The
+light-load state needs two settled windows and a sparse one, so the replay of the 20 uA converter run started with
+the state clear while the co-simulated RTL had been in it since 0.9 us, and read 6.2 uW where the light-load state
+takes about 2.5 uW. The replay now reads the RTL's state at its splice from the run's VCD, and for a run in the
+light-load state its preamble adds a window of decisions above VREF that enters it too. The bench prints the state
+of the run and of the replay where the transistors start.
