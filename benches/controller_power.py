@@ -467,7 +467,8 @@ def preamble(segments, enable_high, period, light=False):
 
 # Deck
 
-def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE, parts=()):
+def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=(), gate=POWER_GATE, parts=(),
+         reltol=RELTOL):
     inputs = [name for name, direction in ports if direction == "input"]
     outputs = [name for name, direction in ports if direction == "output"]
     if sorted(inputs) != sorted(INPUTS):
@@ -495,7 +496,7 @@ def deck(subckt, ports, header, vdd, stimulus, stop, window, probes, conditions=
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD:g}" for name in outputs]
     lines += list(conditions)
     lines += [
-        f".options method=gear reltol={RELTOL}",
+        f".options method=gear reltol={reltol}",
         # KLU, because the core's decoupling MIM (with the kit's series node) makes the replay factor often
         ".options klu",
         ".control",
@@ -612,7 +613,7 @@ def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
 # Replays
 
 def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
-                 lead=None, states=(), light_at=None, parts=(), early=0):
+                 lead=None, states=(), light_at=None, parts=(), early=0, reltol=RELTOL):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
     The power is the controller's own supply plus the charge that the kit buffers
@@ -623,7 +624,8 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     unless given) are a logic simulation, and only the slice runs on transistors. The levels of the nets named in
     states where the transistors start come back in the details. light_at gives the run's light-load state at a
     time, and a run in that state where the replay splices in gets a preamble that enters it too. Each of parts, a
-    window inside the slice, gets its own power and phase toggles in details["parts"], from the same transistor run."""
+    window inside the slice, gets its own power and phase toggles in details["parts"], from the same transistor run.
+    A replay that starts at RETRY_RELTOL goes straight to the short largest step when it stops."""
     if not Path(header).is_file():
         raise PowerError(f"no corner header at {header}")
     if not t1 > t0:
@@ -699,7 +701,8 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     if any(not t0 <= a < b <= t1 for a, b in parts):
         raise PowerError("a part of the replay lies outside its slice")
     shifted = [(a + offset - start, b + offset - start) for a, b in parts]
-    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions, parts=shifted)
+    text = deck(subckt, ports, header, vdd, stimulus, stop - start, window, probes, conditions, parts=shifted,
+                reltol=reltol)
     found = simulate(folder, text, ["i_ctrl", "i_buf", "i_copy", "rail_mean", "rail_min", "probe_min",
                                     *(f"{name}_{index}" for index in range(len(parts))
                                       for name in ("i_ctrl", "i_buf", "i_copy"))])

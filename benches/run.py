@@ -35,8 +35,9 @@ OVERRIDES = {"cload": os.environ.get("STACKCAP_CLOAD"), "window": os.environ.get
 AUXILIARY = re.compile(r"^x(en_in|gate|clock_gate|clock_buf|comparator|clk_out|en_out|below_out|phase\d|run\d?|hold3|"
                        r"boost\d+|clock_on|ready|precharge_drive)\b")
 
-# Relative tolerance where 1e-3 does not get a run through
+# Relative tolerance where 1e-3 does not get a run through, for the bench's run and for its controller replay
 RELTOL = {("converter", "ss_cold"): 3e-4}
+REPLAY_RELTOL = {("converter", "ss_cold"): controller_power.RETRY_RELTOL}
 
 # Segments that a regulated start begins with, near where the controller settles at 200 uA
 SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
@@ -346,16 +347,18 @@ def simulate(name, setting, vdd, corner, devices, folder, top, netlist_text):
     print(f"timepoints = {points[1]}")
 
 
-def replay(waves, t0, t1, vdd, folder, segments=None):
+def replay(waves, t0, t1, vdd, folder, segments=None, reltol=controller_power.RELTOL):
     """The controller's power over [t0, t1] on the kit's transistors, from this run's own clk, EN and decision."""
     t = measure.vector(waves, "time")
     power, details = controller_power.replay_power(
         t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
-        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments,
+        t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments, reltol=reltol,
         light_at=lambda when: measure.vcd_level(folder / "controller.vcd", "controller.core.light", when))
     run_light = measure.vcd_level(folder / "controller.vcd", "controller.core.light", details["run_start_s"])
     print(f"# light-load state at the splice {int(details['light'])}; where the transistors start, "
           f"{run_light} in the run and {details['states']['light']} in the replay")
+    if reltol != controller_power.RELTOL:
+        print(f"# the replay ran at reltol {reltol}")
     print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
     print(f"controller_uw = {power * 1e6:.3f}")
     print(f"controller_rail_min = {details['rail_min_v']:.4f}")
@@ -405,8 +408,9 @@ def report(name, setting, vdd, devices, folder):
         # firing patterns, so the controller's figure moves with the start (11.32 uW from 0.575 us and 10.94 uW from
         # 0.275 us at tt).
         begin = fires[fires >= max(t0, setting["slice_after"])][0]
-        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder,
-                       start_segments(setting, os.environ["SIGNOFF_CORNER"]))
+        corner = os.environ["SIGNOFF_CORNER"]
+        power = replay(waves, begin, min(t1, begin + setting["slice"]), vdd, folder, start_segments(setting, corner),
+                       REPLAY_RELTOL.get((name, corner), controller_power.RELTOL))
         print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
         mean_iout, mean_iin = measure.mean(t, iout, t0, t1), measure.mean(t, iin, t0, t1)

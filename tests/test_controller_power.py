@@ -293,3 +293,26 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(power.PowerError):
         power.simulate(tmp_path, ".options method=gear reltol=1e-3\n", ["i_ctrl"])
     assert len(calls) == 1
+
+
+def test_a_replay_that_starts_at_the_tighter_tolerance_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(folder, text, wanted, stem, transient_start):
+        calls.append(text)
+        raise power.PowerError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small']")
+
+    monkeypatch.setattr(power, "_simulate", fake)
+    with pytest.raises(power.PowerError):
+        power.simulate(tmp_path, f".options method=gear reltol={power.RETRY_RELTOL}\n", ["i_ctrl"])
+    assert len(calls) == 1
+
+
+def test_the_deck_carries_the_tolerance_it_is_given():
+    ports = [("clk", "input"), ("en", "input"), ("below", "input"), ("ready", "output")]
+    stimulus = {name: "dc 0" for name in power.INPUTS}
+    for reltol in ("1e-3", "3e-4"):
+        text = power.deck(".subckt stackcap_ctrl clk en below ready VDD VSS\n.ends\n", ports, "header.spice", 1.2,
+                          stimulus, 1e-6, (0.5e-6, 1e-6), ["ready"], reltol=reltol)
+        assert text.count(".options method=gear reltol=") == 1
+        assert f".options method=gear reltol={reltol}\n" in text
