@@ -50,7 +50,7 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 BENCHES = {
     "converter": dict(start="regulated", enable=(None, None), load_ohm=LOAD_OHM, stop=3.6e-6, settle=0.25e-6,
                       window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
-    "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=1.5e-6),
+    "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=16 * CLOCK),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
     "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=3e-6, settle=1e-6, slice=0.8e-6),
 }
@@ -193,7 +193,8 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
                    *closing_fires(vdd, setting["window"], setting["stop"])]
     if "after_ready" in setting:
-        # Stop a little after READY, so the run ends once the wake criterion has had time to hold.
+        # Stop 16 clocks after READY, so the last 16-clock mean of VOUT, which the wake time must end inside,
+        # lies wholly after READY.
         control = [f"stop when v(ready) > {vdd / 2:g}", *control,
                    "let ready_time = time[length(time) - 1]",
                    f"if ready_time < {setting['stop'] * 0.999:g}",

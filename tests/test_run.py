@@ -53,6 +53,15 @@ def test_no_load_leaves_the_load_resistor_out(monkeypatch):
 
 # wake
 
+def test_the_wake_run_stops_16_clocks_after_ready(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = run.deck("wake", run.bench_setting("wake", {}), 1.2, "tt", [], "").splitlines()
+    assert lines.index("stop when v(ready) > 0.6") < lines.index("tran 1n 7e-06 uic")
+    end = next(line for line in lines if "let end_time" in line)
+    assert float(end.split("+")[1]) == pytest.approx(16 * 50e-9)
+
+
 def wake_run(park, ready_at=None):
     """VOUT rising from 0 to park over 1 us after EN at 0.3 us, in a 12 us run, and READY at ready_at."""
     t = np.linspace(0, 12e-6, 24001)
