@@ -44,6 +44,8 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 
 # Each bench: how it starts, its EN waveform (rise, fall), load resistance (0 for none), run length and measured
 # part.
+# The quiescent window is just the 16 clocks of its controller slice, because with no load nothing fires after the
+# start and the input current is the same from clock to clock.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
 # the run stops once the window has closed, so its stop is only a limit. The controller slice is 16 clocks of the
 # window.
@@ -52,7 +54,7 @@ BENCHES = {
                       window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=16 * CLOCK),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
-    "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=3e-6, settle=1e-6, slice=0.8e-6),
+    "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=1.8e-6, settle=1e-6, slice=0.8e-6),
 }
 
 # Bootstrap drivers of each cell, whose capacitors start charged to VIN

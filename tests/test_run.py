@@ -51,6 +51,12 @@ def test_no_load_leaves_the_load_resistor_out(monkeypatch):
     assert "rload" not in unloaded and "\n* no load\n" in unloaded
 
 
+def test_the_quiescent_window_is_its_controller_slice_of_16_clocks():
+    setting = run.bench_setting("quiescent", {})
+    assert setting["stop"] - setting["settle"] == pytest.approx(setting["slice"])
+    assert setting["slice"] == pytest.approx(16 * run.CLOCK)
+
+
 # wake
 
 def test_the_wake_run_stops_16_clocks_after_ready(monkeypatch):
