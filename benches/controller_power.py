@@ -623,7 +623,7 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     of EN low. With initial set, the preamble and the lead before t0 (16 clocks
     unless given) are a logic simulation, and only the slice runs on transistors. The levels of the nets named in
     states where the transistors start come back in the details. light_at gives the run's light-load state at a
-    time, and a run in that state where the replay splices in gets a preamble that enters it too. Each of parts, a
+    time, and a run in that state where the transistors start gets a preamble that enters it too. Each of parts, a
     window inside the slice, gets its own power and phase toggles in details["parts"], from the same transistor run.
     A replay that starts at RETRY_RELTOL goes straight to the short largest step when it stops."""
     if not Path(header).is_file():
@@ -653,7 +653,10 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
         raise PowerError("the slice starts before the run's first falling clock edge")
     splice = ([when for when in earlier if when <= t0 - lead] or earlier[:1])[-1]
     enable_high = level_at(enable_start, enable_changes, splice)
-    light = bool(enable_high and light_at and light_at(splice))
+    # The run's state where the transistors will start, a quarter clock after the last falling edge half a clock
+    # before the slice, so that an entry during the lead is not missed
+    last_fall = [when for when in falls if when <= t0 - period / 2][-1]
+    light = bool(enable_high and light_at and light_at(last_fall + period / 4))
 
     clock, enable, decisions, length = preamble(1 if light else segments, enable_high, period, light)
     offset = length + period / 2 - splice

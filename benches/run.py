@@ -358,8 +358,8 @@ def replay(waves, t0, t1, vdd, folder, segments=None, reltol=controller_power.RE
         t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments, reltol=reltol,
         light_at=lambda when: measure.vcd_level(folder / "controller.vcd", "controller.core.light", when))
     run_light = measure.vcd_level(folder / "controller.vcd", "controller.core.light", details["run_start_s"])
-    print(f"# light-load state at the splice {int(details['light'])}; where the transistors start, "
-          f"{run_light} in the run and {details['states']['light']} in the replay")
+    print(f"# light-load state where the transistors start: {run_light} in the run, {details['states']['light']} in "
+          f"the replay (preamble for it: {int(details['light'])})")
     if reltol != controller_power.RELTOL:
         print(f"# the replay ran at reltol {reltol}")
     print(f"controller_slice_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")

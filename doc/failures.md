@@ -511,3 +511,26 @@ the state clear while the co-simulated RTL had been in it since 0.9 us, and read
 takes about 2.5 uW. The replay now reads the RTL's state at its splice from the run's VCD, and for a run in the
 light-load state its preamble adds a window of decisions above VREF that enters it too. The bench prints the state
 of the run and of the replay where the transistors start.
+## CI over its CPU budget
+
+The CI run of 872c573 took 212.4 CPU-minutes against a budget of 180. Most of the cuts kept every figure (see
+Simulation time in the README), but two attempts did not work as first written.
+
+A larger largest step in the non-overlap deck (60, 80, 100 and 200 ps against 40 ps, `ngspice` on the deck that
+`signoff sim` wrote at tt, commit 5c50b70) cut its CPU time from 24 s to between 20 and 11 s, but moved some dead
+times by up to 0.025, 0.037, 0.029 and 0.039 ns, since the dead time is an integral of two threshold tests between
+timepoints. That is more than the 0.02 ns we allow, so the deck keeps 40 ps.
+
+The first comparator deck with coarse and fine ramps stopped on an unknown vector at every corner, because a vector
+that `let` makes after an analysis belongs to that analysis's plot and is gone after the next `tran`. Every vector
+that must outlive a pass of the ramps is now made before the first analysis.
+
+## No-load output read from the bench's start
+
+The quiescent bench's output mean read 0.638 V at tt in every run, to five digits, whatever the controller. Its
+regulated start put each S3 flying capacitor at (VIN - V2)/2, the mean of its two positions, while a capacitor is
+settled in its position a few nanoseconds after every toggle (VOUT - V2 for cell a, VIN - VOUT for cell b). The
+first nanoseconds then pushed about 20 mV into VOUT before any fire, and the one fire that followed added a packet,
+so with no load the mean read the bench's start and not the loop. The start now puts each capacitor settled in its
+position. The same bench then reads 0.622 V at tt (`signoff sim` at efaef6a), and the converter at ss_cold still
+gives 65.80% against 65.90% from the former start.
