@@ -532,5 +532,5 @@ regulated start put each S3 flying capacitor at (VIN - V2)/2, the mean of its tw
 settled in its position a few nanoseconds after every toggle (VOUT - V2 for cell a, VIN - VOUT for cell b). The
 first nanoseconds then pushed about 20 mV into VOUT before any fire, and the one fire that followed added a packet,
 so with no load the mean read the bench's start and not the loop. The start now puts each capacitor settled in its
-position. The same bench then reads 0.622 V at tt (`signoff sim` at efaef6a), and the converter at ss_cold still
+position. The same bench then reads 0.622 V at tt (`signoff sim` at c2b781e), and the converter at ss_cold still
 gives 65.80% against 65.90% from the former start.
