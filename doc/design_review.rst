@@ -196,7 +196,9 @@ built so far), and the test or run that covers it. "Open" means the case is on `
        0.5 ns hold uncertainty, 12.7 uW at no load with 0.1 ns and a clock tree of the smallest buffer), but at no
        load it takes the quiescent current to 13.0 uA against the 10 uA row, so the rows still use the synthesized
        netlist until the routed core is brought down. The flow keeps the 0.1 ns hold uncertainty and the small
-       clock buffers.
+       clock buffers. With the light-load state of case 25 the same routed replay drew 7.05 uW at no load (quiescent
+       8.35 uA, within its row), but it has not been run at 200 uA and does not yet read the run's light-load state,
+       so the rows still use the synthesized netlist.
      - converter, quiescent and powerdown benches
    * - 22
      - The controller takes 9.6 uW at tt against its 5 uW budget. Eight flops of the fire logic are clocked on every
@@ -205,8 +207,10 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - Each segment's phase flop is clocked only while that segment runs, fires are counted by a ripple counter, and
        the light-load clock (case 25) slows the rest.
-       Partly built: the phases of segments 1 to 3 sit behind a gate of their own. A ripple fire tally cost more
-       than the counter it replaced (doc/failures.md), and both budgets are open.
+       Partly built: the phases of segments 1 to 3 sit behind a gate of their own, and at one segment with sparse
+       fires the light-load state stops the decision counter and the fire tally. A ripple fire tally cost more than
+       the counter it replaced (doc/failures.md). The no-load budget is met (1.83 uW in the quiescent bench at tt);
+       the full-load budget is open, since the light-load state is not entered at 200 uA and tt.
      - controller figure of the converter and quiescent benches
    * - 23
      - Static timing finds no clock at three endpoints in the ripple stages of the decision counter, so their paths
@@ -244,7 +248,10 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - Smaller packets at light load, as part of the light-load mode, and the load regulation from 0 to 200 uA in the
        datasheet.
-       Not built yet. The no-load output rows are open, and the datasheet gives the load regulation from the model.
+       Not built yet, and the datasheet gives the load regulation from the model. The quiescent bench's 0.638 V came
+       mostly from its own start, which put S3's capacitors at the mean of their two positions and lifted VOUT by
+       about 20 mV before any fire. From a settled start it reads 0.622 V at tt, within its row. The model's row,
+       after a wake with no load, still reads the last precharge step (0.657 V at tt).
      - output mean of the quiescent bench; the model's load sweep
    * - 27
      - The gate_oxide rows cannot be met by a driver whose gate is switched by logic on the VIN rail. Its off state

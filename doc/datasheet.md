@@ -102,12 +102,13 @@ example at 1.32 V with the model's typical parameters.
 
 | Controller energy at tt | Full rate | Light-load state |
 |---|---|---|
-| per clock | 0.330 pJ | 0.091 pJ |
-| per fire, on top | 0.581 pJ | 0.550 pJ |
+| per clock | 0.322 pJ | 0.089 pJ |
+| per fire, on top | 0.592 pJ | 0.587 pJ |
 
 These are block replays of the synthesized controller on the kit's transistors at tt, one segment, made by the model
-bench (`signoff sim` at commit 80ac46f). At 20 MHz the light-load state takes the controller's own share from about
-6.6 uW to 1.8 uW plus its fires. The comparator and the clock path still take about 3 uW at 20 MHz, since dividing
+bench (`signoff sim` on the code of commit c2b781e). At 20 MHz the light-load state takes the controller's own share
+from about 6.4 uW to 1.8 uW plus its fires. With no load the quiescent bench reads 1.83 uW for the controller and
+4.01 uA in all at tt (transistors, the same commit), against 4.0 uW and 5.82 uA before. The comparator and the clock path still take about 3 uW at 20 MHz, since dividing
 them would let a step to 200 uA pull 1 nF down by 10 mV for every clock skipped.
 
 ### Power-down
