@@ -170,20 +170,30 @@ from the configuration signoff/stackcap.toml, which was not run for this table.
 
 Every row that includes the controller takes its power from the core's synthesized netlist (flow/synth.tcl)
 replayed on the kit's standard-cell transistors, with 5 fF on each output and no wiring, over 16 clocks of the
-bench's own clock, EN and decisions (benches/controller_power.py). The flow bench times the routed core that
+bench's own clock, EN and decisions (benches/controller_power.py). A logic simulation of the same netlist brings
+the replay to the run's state: a wake preamble to the run's segment count, then the 16 clocks of the run before the
+slice. When the co-simulated RTL is in its light-load state where the transistors start (read from the run's VCD),
+the preamble also enters that state, since it needs two settled windows and a sparse one that 16 clocks cannot
+rebuild. The bench prints the state of the run and of the replay there. The flow bench times the routed core that
 `make routed` builds once into build/flow, stamped with the hashes of its sources (flow/sources), and refuses a
 result made from other sources.
 
-The routed core draws far more than the synthesized one. A replay of the routed netlist, made with Yosys's
+The light-load state stops the decision counter and the fire tally at one segment with sparse fires. With no load
+the controller takes 1.83 uW in the quiescent bench at tt, against 4.0 uW before (transistors, `signoff sim` at
+c2b781e), and at 20 uA 3.08 uW (the record above). At 200 uA and tt one segment fires on about 0.7 of the clocks,
+so the state is not entered and the full-load figure is unchanged.
+
+The routed core draws more than the synthesized one. A replay of the routed netlist, made with Yosys's
 `write_spice`, each net's capacitance from the flow's SPEF and the registers' starting levels from Icarus on the
 kit's cell models, was built and run (commit cbbb63a, `signoff sim` at one corner, not CI). With the flow's hold
 uncertainty at 0.5 ns the routed core had 410 cells, 144 of them hold buffers, and drew 27.1 uW in the converter
-bench at tt against 9.6 uW for the synthesized netlist, which took the efficiency at 200 uA to 59.5%. With the
-hold uncertainty at 0.1 ns and a clock tree of sg13g2_buf_1 (the flow as it stands now) the routed core has 379
-cells and still drew 12.7 uW with no load in the quiescent bench at tt (commit 2e22d00), a quiescent current of
-13.0 uA against the 10 uA row. The routed replay therefore does not feed the rows yet, and signoff/pending keeps it
-open. Its hold-delay cells and clock buffers sit on paths that switch on every clock, and that is where the next
-work on the controller lies.
+bench at tt against 9.6 uW for the synthesized netlist. With the hold uncertainty at 0.1 ns and a clock tree of
+sg13g2_buf_1 (the flow as it stands now) it still drew 12.7 uW with no load in the quiescent bench at tt (commit
+2e22d00), a quiescent current of 13.0 uA against the 10 uA row. The same replay on the controller with the
+light-load state drew 7.05 uW with no load, a quiescent current of 8.35 uA (a scratch copy of 2e22d00 with this
+work's controller, `signoff sim` at tt, not CI). It has not been run at 200 uA on this controller, and it does not
+read the run's light-load state yet, so the rows still take the synthesized netlist and signoff/pending keeps the
+routed replay open.
 
 ## Use
 
