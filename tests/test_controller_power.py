@@ -282,30 +282,32 @@ def test_a_replay_stopped_twice_runs_with_a_short_largest_step(monkeypatch, tmp_
         power.simulate(tmp_path, deck, ["i_ctrl"])
 
 
+def failing(monkeypatch, message):
+    """_simulate replaced by one that always fails with message, and the decks it was given."""
+    calls = []
+
+    def fake(folder, text, wanted, stem, transient_start):
+        calls.append(text)
+        raise power.PowerError(f"ngspice failed: ['{message}']")
+
+    monkeypatch.setattr(power, "_simulate", fake)
+    return calls
+
+
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    calls = []
-
-    def fake(folder, text, wanted, stem, transient_start):
-        calls.append(text)
-        raise power.PowerError("ngspice failed: ['Error: no such vector']")
-
-    monkeypatch.setattr(power, "_simulate", fake)
+    calls = failing(monkeypatch, "Error: no such vector")
     with pytest.raises(power.PowerError):
-        power.simulate(tmp_path, ".options method=gear reltol=1e-3\n", ["i_ctrl"])
+        power.simulate(tmp_path, ".options method=gear reltol=1e-3\ntran 5e-09 8e-07\n", ["i_ctrl"])
     assert len(calls) == 1
 
 
-def test_a_replay_that_starts_at_the_tighter_tolerance_is_not_run_again(monkeypatch, tmp_path):
-    calls = []
-
-    def fake(folder, text, wanted, stem, transient_start):
-        calls.append(text)
-        raise power.PowerError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small']")
-
-    monkeypatch.setattr(power, "_simulate", fake)
+def test_a_replay_that_starts_at_the_tighter_tolerance_goes_straight_to_the_short_step(monkeypatch, tmp_path):
+    calls = failing(monkeypatch, "doAnalyses: TRAN:  Timestep too small")
     with pytest.raises(power.PowerError):
-        power.simulate(tmp_path, f".options method=gear reltol={power.RETRY_RELTOL}\n", ["i_ctrl"])
-    assert len(calls) == 1
+        power.simulate(tmp_path, f".options method=gear reltol={power.RETRY_RELTOL}\ntran 5e-09 8e-07\n",
+                       ["i_ctrl"])
+    assert calls == [f".options method=gear reltol={power.RETRY_RELTOL}\ntran 5e-09 8e-07\n",
+                     f".options method=gear reltol={power.RETRY_RELTOL}\ntran 5e-09 8e-07 0 2e-10\n"]
 
 
 def test_the_deck_carries_the_tolerance_it_is_given():
