@@ -59,7 +59,7 @@ the precharge PMOS, and the controller's netlist replayed on transistors. The co
 ## Results
 
 The [datasheet](doc/datasheet.md) gives the macro's characteristics and curves. Every figure below comes from the CI
-run of commit 872c573 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
+run of commit 21ca0b0 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
 pair). "Transistors" is the whole converter in ngspice with cell_s3, the non-overlap generator and the S3 phase
 buffer from their extracted layouts (capacitance only), the other blocks from their schematics, and the controller
 co-simulated from its RTL. Where a row includes the controller, its power comes from the synthesized netlist
@@ -73,52 +73,54 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | Figure | Specification | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|
 | Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | transistors |
-| Efficiency at 200 uA, controller included | at least 60% | 65.9% | 64.6% | **59.35%** | transistors |
-| Efficiency at 200 uA | | 66.2% | 63.8% | 59.0% | model |
-| Model against transistors, efficiency at 200 uA | at most 3 points | 0.32 | 0.78 | 0.39 | both |
-| Efficiency at 20 uA | 55% stretch at tt | 47.1% | 46.6% | 36.0% | model |
-| Output ripple at 200 uA into 1 nF | at most 40 mV | 25.0 mV | 15.0 mV | 20.8 mV | transistors |
+| Efficiency at 200 uA, controller included | at least 60% | 65.8% | 64.7% | **59.12%** | transistors |
+| Efficiency at 200 uA | | 66.2% | 63.9% | 58.8% | model |
+| Model against transistors, efficiency at 200 uA | at most 3 points | 0.38 | 0.88 | 0.30 | both |
+| Efficiency at 20 uA | 55% stretch at tt | 52.7% | **53.3%** | 41.0% | model |
+| Efficiency at 2 uA | | 21.2% | 18.4% | 9.6% | model |
+| Output ripple at 200 uA into 1 nF | at most 40 mV | 25.2 mV | 14.9 mV | 20.3 mV | transistors |
 | Share of clocks that fire (segments active) | | 0.39 (4) | 0.71 (1) | 0.43 (1) | transistors |
 | Wake to within 3% (16-clock mean of VOUT) | at most 5 us | 1.68 us | 1.38 us | 1.94 us | transistors |
 | READY after EN | | 2.18 us | 2.98 us | 3.08 us | transistors |
-| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.075** | **1.063** | **1.064** | transistors |
+| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.077** | **1.063** | **1.064** | transistors |
 | The same over a wake from a discharged macro | at most 1.0 | **1.085** | **1.091** | **1.078** | transistors |
 | Largest VDS over VIN (own row) | at most 50 mV | 42 mV | 18 mV | 6 mV | transistors |
 | The same over a wake (own row) | at most 50 mV | 43 mV | 23 mV | 31 mV | transistors |
-| Lowest n+ node (own row) | at least -0.3 V | -0.267 V | -0.227 V | -0.175 V | transistors |
+| Lowest n+ node (own row) | at least -0.3 V | -0.270 V | -0.228 V | -0.175 V | transistors |
 | The same over a wake (own row) | at least -0.3 V | -0.292 V | -0.263 V | -0.190 V | transistors |
-| Largest gate voltage of the logic over VIN (printed), regulation / wake | | 1.143 / 1.144 | 1.053 / 1.153 | 1.053 / 1.156 | transistors |
-| Smallest on-state VGS of a floating switch | | 0.55 V | 0.87 V | 1.00 V | transistors |
-| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.3 uW | **11.3 uW** | 14.5 uW | transistors |
-| Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | **4.0 uW** | | transistors |
-| Output mean with no load (own row) | 0.57 to 0.63 V at tt | | **0.638 V** | | transistors |
-| No-load quiescent current | at most 10 uA at tt | | 5.82 uA | | transistors |
-| No-load input current | | 5.62 uA | 6.56 uA | 11.2 uA | model |
+| Largest gate voltage of the logic over VIN (printed), regulation / wake | | 1.144 / 1.144 | 1.053 / 1.153 | 1.053 / 1.156 | transistors |
+| Smallest on-state VGS of a floating switch | | 0.54 V | 0.87 V | 1.01 V | transistors |
+| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.6 uW | **10.9 uW** | 15.1 uW | transistors |
+| Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | 1.83 uW | | transistors |
+| Output mean with no load (own row) | 0.57 to 0.63 V at tt | | 0.622 V | | transistors |
+| No-load quiescent current | at most 10 uA at tt | | 4.01 uA | | transistors |
+| No-load input current | | 3.49 uA | 3.99 uA | 8.23 uA | model |
 | Output mean with no load, after a wake with no load (own row) | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | model |
 | Lowest output over a step from 20 to 200 uA into 1 nF (own row) | at least 0.57 V | 0.572 V | 0.585 V | 0.585 V | model |
-| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.79 uA | transistors |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.80 uA | transistors |
 | Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | 7.4 mV worst, 0.4 mV best | | | transistors |
 | Comparator decision at 1 mV (own row) | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | transistors |
 | Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | transistors |
 | Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | longest 3.69 ns | | shortest 1.75 ns | transistors |
 | Model's output mean at 200 uA (own row) | 0.57 to 0.63 V | 0.597 V | 0.597 V | 0.602 V | model |
-| Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 66.3% | | | model |
+| Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 66.2% | | | model |
 | S3 pair output resistance at full rate | at most 450 ohm | 434 ohm | 320 ohm | 287 ohm | transistors, stackcap_s3 |
 | Controller bench failures and unknown outputs at reset | 0 | | 0 and 0 | | RTL around the model |
-| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.66 ns, 0.07 ns, 0, 0 | | OpenROAD flow |
+| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.73 ns, 0.10 ns, 0, 0 | | OpenROAD flow |
 
-The comparator, non-overlap and S3 pair rows keep the figures of the CI run of 2474c16: their blocks did not change, and the run of 872c573 met the same rows, but its deck figures were not read again for this table. Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts. Efficiency
-at ff_hot is capped at 72.7% by the 5:8 ratio itself, and the converter bench prints the rest of its losses there
-(ratio and switches 45.2 uW, gate drive 17.4 uW, comparator and clock 5.3 uW, controller 14.5 uW). The controller
-with READY at any load and the run-of-fires add draws 2 uW more there than the one before it, which took 0.58 points
-(59.93% before). The gate stress
-is set by the bootstrap drivers' turn-off, where the kicked node K lags the top plate as it falls, so every driver
-sits a few percent above VIN (doc/failures.md keeps the attempts). The model's efficiency at 20 uA and tt is 8.4
-points short of the 55% stretch goal, because the comparator and clock path and the controller run at 20 MHz
-whatever the load and take about a third of the input. The light-load clock that would divide them is not built yet.
-The planted faults are each caught in that run: the comparator's input pair (offset beyond 30 mV), the S2 bootstrap
-capacitor at a tenth of its size (the model's efficiency at 200 uA and ss_cold falls to 48.3%), the EN qualification
-(162 bench failures) and a unit capacitor left off cell_s3's top plate (LVS).
+Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts.
+Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio itself, and the converter bench prints the rest of its
+losses there (ratio and switches 45.1 uW, gate drive 17.8 uW, comparator and clock 5.3 uW, controller 15.1 uW). The
+light-load state is not entered there at 200 uA, and its logic costs about 0.5 uW at full rate, which took 0.23
+points (59.35% in the CI run of 872c573). The gate stress is set by the bootstrap drivers' turn-off, where the kicked
+node K lags the top plate as it falls, so every driver sits a few percent above VIN (doc/failures.md keeps the
+attempts). With the light-load state the model's efficiency at 20 uA and tt is 53.3%, 1.7 points short of the 55%
+stretch goal. There the comparator and clock path still take 3.0 uW at 20 MHz, because a step to 200 uA needs a
+decision on every clock, and each toggle's parasitic charge about 2 uW. The quiescent bench now starts with S3's
+capacitors settled in their positions, and with no load the output mean is 0.622 V and the controller draws 1.83 uW
+at tt. The planted faults are each caught in that run: the comparator's input pair (offset 61 to 74 mV), the S2
+bootstrap capacitor at a tenth of its size (the model's efficiency at 200 uA and ss_cold falls to 48.6%), the EN
+qualification (162 bench failures) and a unit capacitor left off cell_s3's top plate (LVS).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
 
@@ -248,23 +250,33 @@ one single-threaded ngspice run.
 ## Simulation time
 
 A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
-models. The converter run starts from a regulated state and runs 3.25 us, and the wake run stops 1.5 us after READY.
-The whole of CI (the CI run of 872c573, on a fresh clone with an empty HOME) took 37 minutes of wall time and 212.4
-CPU-minutes on 8 cores, as .ci/run printed. That is over the budget of 180 CPU-minutes, and signoff/pending says so.
+models. The converter run starts from a regulated state and runs 3.25 us, the wake run stops 16 clocks (0.8 us)
+after READY, and the quiescent run averages the 16 clocks of its controller slice after 1 us. The wake's tail is the
+shortest that still holds a whole 16-clock mean of VOUT after READY, and the wake itself ends before READY at every
+corner. The comparator deck finds its trip point on coarse ramps of 3 mV a clock and then resolves it on fine ramps
+of 0.5 mV a clock over 5 mV either side, on the grid of the single pair of ramps it replaced. Each bench makes its
+own block runs, so the converter and model benches at one corner both make them.
+
+The whole of CI (the CI run of 21ca0b0, on a fresh clone with an empty HOME) took 28 minutes of wall time and 162.2
+CPU-minutes on 8 cores, as .ci/run printed, within the budget of 180 CPU-minutes (212.4 in the CI run of 872c573).
 The ledger below is what .ci/run listed for each bench. Deck benches print no CPU time, so their wall time stands for
-it; those ran beside others on a loaded machine.
+it. Those ran beside others on a loaded machine.
 
 | Bench | CPU-minutes in CI | Of which |
 |---|---|---|
-| converter, tt / ss_cold / ff_hot | 19.1 / 27.0 / 18.6 | controller replay 2.3 / 6.8 / 2.5 (at ss_cold it ran again at a tighter tolerance), block runs for the model 3.4 / 3.2 / 3.5 |
-| wake, tt / ss_cold / ff_hot | 20.0 / 16.5 / 20.1 | |
-| model, tt / ss_cold / ff_hot | 3.6 / 3.8 / 3.7 | block runs (the model itself runs in seconds) |
-| quiescent, tt | 11.9 | controller replay 3.5 |
-| powerdown, ff_hot | 2.9 | |
-| comparator, 3 corners and 20 samples at ss_cold | about 12 (wall) | |
-| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | about 23 (wall) | |
-| S3 pair, 3 corners | about 2.5 (wall) | |
+| converter, tt / ss_cold / ff_hot | 17.0 / 22.3 / 15.3 | controller replay 2.5 / 3.8 / 2.5, block runs for the model 4.7 / 6.8 / 4.4 |
+| wake, tt / ss_cold / ff_hot | 12.5 / 9.8 / 12.2 | |
+| model, tt / ss_cold / ff_hot | 4.7 / 6.6 / 4.6 | block runs (the model itself runs in seconds) |
+| quiescent, tt | 5.0 | controller replay 1.2 |
+| powerdown, ff_hot | 2.3 | |
+| comparator, 3 corners and 20 samples at ss_cold | about 7 (wall) | |
+| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | about 20 (wall) | |
+| S3 pair, 3 corners | about 2.4 (wall) | |
 | flow (timing of the routed core) and logic | under 0.1 each | the flow itself runs in `make routed`, before signoff |
 
-The rest of the 212.4 CPU-minutes went to the planted faults' reruns, the OpenROAD flow, the layout, DRC, LVS and
-extraction.
+The rest went to the planted faults' reruns, the OpenROAD flow (about 6 CPU-minutes), the layout, DRC, LVS,
+extraction and the unit tests. The block runs cost more than in the CI run of 872c573 (3.2 to 3.5 CPU-minutes a
+corner), because the controller is now replayed in its light-load state as well.
+
+A store that let the model and converter benches of one corner share their block runs saved about 10 CPU-minutes in
+single-bench runs, but it was not kept: the project's benches share no results and write no cache.
