@@ -239,8 +239,8 @@ built so far), and the test or run that covers it. "Open" means the case is on `
        Partly built: at one segment with sparse fires the controller enters a light-load state in which the decision
        counter and the fire tally stop, and the third or fourth fire in a row ends it. The comparator still decides
        on every clock (case 36), and no divided comparator clock is built for the lightest loads. The controller's
-       energy per clock falls from 0.330 to 0.091 pJ at tt, and the model gives 53.3% at 20 uA (46.6% before),
-       still short of the stretch row.
+       energy per clock falls from 0.322 to 0.089 pJ at tt, and the model gives 53.3% at 20 uA (46.6% before),
+       still short of the stretch row; a converter run at 20 uA on transistors gives 51.7%.
      - the model bench's efficiency curve; one converter run at 20 uA on transistors
    * - 26
      - A single fire at no load lifts 1 nF by 38 mV, so the quiescent bench regulates at 0.638 V, more than 30 mV from
@@ -372,5 +372,7 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - The ff_hot converter run becomes the 1:2 run on transistors, the sequences of the modes run on the model in CI,
        and the other transistor runs are make targets whose results the README records beside a ledger of CPU time.
        Built for the ledger: the mode runs on transistors are make targets, and the README keeps each bench's CPU
-       time in CI.
+       time in CI. A shorter wake tail, a shorter quiescent window, coarse and fine comparator ramps and a replay
+       that starts at the tolerance it needs took CI from 212.4 to 162.2 CPU-minutes (CI runs of 872c573 and
+       21ca0b0), with the light-load replays added.
      - .ci/run's CPU times
