@@ -142,7 +142,7 @@ VREF, and the count falls to one segment before READY.
 | Wake into 10 nF at ss_cold | 9.01 us to within 3%, READY at 10.63 us, VOUT peak 0.602 V, largest gate voltage 1.10 VIN, lowest n+ node -0.283 V. Against 1.64 us at 1 nF, the wake grows by about 0.82 us per nF, the time the precharge (about 0.7 mA at ss_cold) takes to lift the load capacitor to 0.6 V | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim, before the last change of the kick capacitors in S1 and S2 |
 | Crossings of every block | every block works at every crossing; gate stress above VIN as at the corners | doc/crossings.md, benches/crossings.py |
 | Converter at 20 uA at tt | efficiency 51.7% with the controller (3.08 uW, synthesized netlist, replay in the light-load state like the run) included, against 53.4% from the model at the same 30 kohm load in the same bench (53.3% at 20 uA constant current); VOUT mean 0.605 V, ripple 11.1 mV, one segment firing on 7.3% of clocks over 1.38 to 4.13 us; 13.4 CPU-minutes. Before the light-load state: 47.8% against 46.7% (commit 5801cc9) | `make converter_20u`, transistors with the three drawn blocks extracted, commit c2b781e |
-| Wake with no load at tt | READY 2.98 us after EN (the model: 2.99 us); the precharge ended at 1.18 us, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V (the model: 0.657 V), so the wake-time row reads no figure; largest gate voltage 1.0625 VIN, of the logic 1.153 VIN; 12.6 CPU-minutes | `make wake_noload`, transistors with the three drawn blocks extracted, commit a9da08d; the model's figures from the model bench at tt on the same commit |
+| Wake with no load at tt | READY 2.98 us after EN (the model: 2.99 us); the precharge ended at 1.18 us, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V (the model: 0.657 V), so the wake-time row reads no figure; largest gate voltage 1.0625 VIN, of the logic 1.153 VIN; the run stops 16 clocks after READY; 8.0 CPU-minutes | `make wake_noload`, transistors with the three drawn blocks extracted, code of commit 21ca0b0; the model's figures from the CI run of 21ca0b0 |
 
 ## Sign-off
 
