@@ -143,7 +143,7 @@ their limit and are listed under known limitations.
 | No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 4.01 uA |  | Transistors |
 | Output mean with no load | regulated start | 0.57 to 0.63 V |  | 0.622 V |  | Transistors |
 | Output mean with no load | after a wake with no load | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | Model |
-| READY after EN with no load | 1 nF |  |  | 2.98 us |  | Transistors, `make wake_noload` at a9da08d |
+| READY after EN with no load | 1 nF |  |  | 2.98 us |  | Transistors, `make wake_noload` on the code of 21ca0b0 |
 | Controller power, synthesized netlist | 200 uA / no load | 5 / 3 uW budget at tt | 9.6 uW | **10.9** / 1.83 uW | 15.1 uW | Transistors |
 | Efficiency at 20 uA |  | 55% stretch at tt | 52.7% | **53.3%** | 41.0% | Model |
 | Efficiency at 20 uA, 30 kohm |  |  |  | 51.7% |  | Transistors, `make converter_20u` at c2b781e |
