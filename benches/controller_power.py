@@ -540,7 +540,6 @@ def simulate(folder, text, wanted, stem="controller", transient_start=False):
         found["cpu_seconds"] += spent
         found["retried"] = attempt > 0
         return found
-    raise PowerError(f"no deck ran in {folder}")
 
 
 def _simulate(folder, text, wanted, stem, transient_start):
@@ -613,7 +612,7 @@ def netlist_subckt(netlist=NETLIST, stdcells=STDCELLS, gate=POWER_GATE):
 # Replays
 
 def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=None, netlist=NETLIST, initial=True,
-                 lead=None, states=(), light_at=None, parts=(), early=0, reltol=RELTOL):
+                 lead=None, states=(), light_at=None, parts=(), reltol=RELTOL):
     """Mean power of the controller over [t0, t1] of a run, in watts, with its replay's details.
 
     The power is the controller's own supply plus the charge that the kit buffers
@@ -656,7 +655,8 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     # The run's state where the transistors will start, a quarter clock after the last falling edge half a clock
     # before the slice, so that an entry during the lead is not missed
     last_fall = [when for when in falls if when <= t0 - period / 2][-1]
-    light = bool(enable_high and light_at and light_at(last_fall + period / 4))
+    run_light = light_at(last_fall + period / 4) if light_at else None
+    light = bool(enable_high and run_light)
 
     clock, enable, decisions, length = preamble(1 if light else segments, enable_high, period, light)
     offset = length + period / 2 - splice
@@ -686,7 +686,7 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
     logic = LogicNetlist(Path(netlist).read_text(), LIBERTY.read_text()) if initial and enable_high else None
     if logic and all(cell in STORAGE for cell, _, _ in logic.instances if logic.cells[cell]["state"]):
         settled = [when + offset for when in falls if splice < when <= t0 - period / 2]
-        start = (settled[-1 - early] if len(settled) > early else length - period / 2) + period / 4
+        start = (settled[-1] if settled else length - period / 2) + period / 4
         logic.set_inputs({"reset_n": 1})
         logic.run(changes, start)
         conditions += initial_conditions(logic, vdd, prefix="xctrl.xcore")
@@ -711,23 +711,22 @@ def replay_power(time, clk, en, below, t0, t1, header, vdd, folder, segments=Non
                                       for name in ("i_ctrl", "i_buf", "i_copy"))])
 
     table = np.loadtxt(Path(folder) / "probes.txt", skiprows=1, ndmin=2)
-    inside = (table[:, 0] >= window[0]) & (table[:, 0] <= window[1])
+
+    def toggles_within(begin, end):
+        within = (table[:, 0] >= begin) & (table[:, 0] <= end)
+        return [int(np.count_nonzero(np.diff(table[within, 2 + bit] > threshold))) for bit in range(4)]
+
     details = {"preamble_s": window[0], "transistor_s": stop - start, "cpu_seconds": found["cpu_seconds"],
                "retried": found["retried"],
                "controller_w": -found["i_ctrl"] * vdd, "inputs_w": (found["i_copy"] - found["i_buf"]) * vdd,
                "rail_mean_v": found["rail_mean"], "rail_min_v": found["rail_min"], "states": levels, "light": light,
-               "run_start_s": start - offset}
+               "run_light": run_light}
     if enable_high:
         if found["probe_min"] < threshold:
             raise PowerError("READY was not high through the slice; the replay did not reach regulation")
-        toggles = [int(np.count_nonzero(np.diff(table[inside, 2 + bit] > threshold))) for bit in range(4)]
-        details["phase_toggles"] = toggles
-        details["parts"] = []
-        for index, (a, b) in enumerate(shifted):
-            within = (table[:, 0] >= a) & (table[:, 0] <= b)
-            part_power = (-found[f"i_ctrl_{index}"] + found[f"i_copy_{index}"] - found[f"i_buf_{index}"]) * vdd
-            part_toggles = [int(np.count_nonzero(np.diff(table[within, 2 + bit] > threshold))) for bit in range(4)]
-            details["parts"].append((part_power, part_toggles))
+        details["phase_toggles"] = toggles_within(*window)
+        details["parts"] = [((-found[f"i_ctrl_{index}"] + found[f"i_copy_{index}"] - found[f"i_buf_{index}"]) * vdd,
+                             toggles_within(a, b)) for index, (a, b) in enumerate(shifted)]
     return details["controller_w"] + details["inputs_w"], details
 
 

@@ -357,8 +357,8 @@ def replay(waves, t0, t1, vdd, folder, segments=None, reltol=controller_power.RE
         t, measure.vector(waves, "clk_d"), measure.vector(waves, "en_d"), measure.vector(waves, "below_d"),
         t0, t1, os.environ["SIGNOFF_HEADER"], vdd, folder / "controller", segments=segments, reltol=reltol,
         light_at=lambda when: measure.vcd_level(folder / "controller.vcd", "controller.core.light", when))
-    run_light = measure.vcd_level(folder / "controller.vcd", "controller.core.light", details["run_start_s"])
-    print(f"# light-load state where the transistors start: {run_light} in the run, {details['states']['light']} in "
+    print(f"# light-load state where the transistors start: {details['run_light']} in the run, "
+          f"{details['states']['light']} in "
           f"the replay (preamble for it: {int(details['light'])})")
     if reltol != controller_power.RELTOL:
         print(f"# the replay ran at reltol {reltol}")

@@ -80,13 +80,14 @@ endmodule
 // segment count moves on the share of fires; a run of four or five fires in a
 // row brings every segment in at once. At light load, with one segment and a
 // sparse window, the window logic stops and only the fire path and the EN
-// synchroniser run, until a run of three or four fires brings it back. Only the first EN
-// synchroniser stage, the first stage of the ripple decision counter (stopped at
-// light load) and two clock-gate latches see every clock. The rest sits in gated
-// groups: segment 0's phase and the fire tally on fires and tally clears, the
-// other segments' phases behind a second gate that opens only while one of them
-// runs, and the control registers on wake steps, EN changes and segment-count
-// updates. The reset puts every register in its power-down state.
+// synchroniser run, until a run of three or four fires brings it back. Only the
+// first EN synchroniser stage, the first stage of the ripple decision counter
+// (holding its count at light load) and two clock-gate latches see every clock.
+// The rest sits in gated groups: segment 0's phase and the fire tally on fires
+// and tally clears, the other segments' phases behind a second gate that opens
+// only while one of them runs, and the control registers on wake steps, EN
+// changes and segment-count updates. The reset puts every register in its
+// power-down state.
 
 module stackcap_core (
   input  logic       clk,

@@ -13,8 +13,8 @@ logic [43:0] powered_down;
 function automatic logic [43:0] core_registers();
   return {dut.core.en_meta, dut.core.en_sync, dut.core.state, dut.core.en_count, dut.core.sequence_count,
           dut.core.counting, dut.core.active, dut.core.stable_count, dut.core.settle_blocks, dut.core.light,
-          dut.core.run,
-          dut.core.run2, dut.core.run3, dut.core.hold3, dut.core.boost12, dut.core.boost3, dut.core.precharge,
+          dut.core.run, dut.core.run2, dut.core.run3, dut.core.hold3, dut.core.boost12, dut.core.boost3,
+          dut.core.precharge,
           dut.core.ready, dut.core.clock_on, dut.core.decision_count, dut.core.fire_count, dut.core.phase};
 endfunction
 
