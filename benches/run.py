@@ -44,6 +44,9 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 
 # Each bench: how it starts, its EN waveform (rise, fall), load resistance (0 for none), run length and measured
 # part.
+# The wake stops 16 clocks after READY, so that its last 16-clock mean of VOUT lies wholly after READY. At tt and
+# ff_hot it runs on 5 us after READY instead, over which its regulation figures are taken; ss_cold, where the load
+# needs three or four segments and the packets are smallest, is left out for CPU time. Its stop is only a limit.
 # The quiescent window is just the 16 clocks of its controller slice, because with no load nothing fires after the
 # start and the input current is the same from clock to clock.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
@@ -52,7 +55,8 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 BENCHES = {
     "converter": dict(start="regulated", enable=(None, None), load_ohm=LOAD_OHM, stop=3.6e-6, settle=0.25e-6,
                       window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
-    "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=7e-6, after_ready=16 * CLOCK),
+    "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=12e-6, after_ready=16 * CLOCK,
+                 regulation=5e-6, regulation_corners=("tt", "ff_hot")),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
     "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=1.8e-6, settle=1e-6, slice=0.8e-6),
 }
@@ -195,8 +199,6 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
                    *closing_fires(vdd, setting["window"], setting["stop"])]
     if "after_ready" in setting:
-        # Stop 16 clocks after READY, so the last 16-clock mean of VOUT, which the wake time must end inside,
-        # lies wholly after READY.
         control = [f"stop when v(ready) > {vdd / 2:g}", *control,
                    "let ready_time = time[length(time) - 1]",
                    f"if ready_time < {setting['stop'] * 0.999:g}",
@@ -251,9 +253,10 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         # S3 turn-off (2.08 us, and 3.13 us with rshunt=1e12) and ran through at 3e-4. ngspice sets trtol back to 1
         # with XSPICE devices, so none is given.
         f".options method=gear reltol={RELTOL.get((name, corner), 1e-3):g} abstol=1e-10",
-        # KLU in place of Sparse 1.3 for the converter bench: it factors the matrix (about 5,600 equations) in a third
-        # of the time, with the same iterations. The other benches have not been run with it.
-        *([".options klu"] if name == "converter" else []),
+        # KLU in place of Sparse 1.3 for the converter and wake benches: it factors the matrix (about 5,600
+        # equations) in a third of the time, with the same iterations. The wake at tt gave the same figures to four
+        # digits with it. The other benches have not been run with it.
+        *([".options klu"] if name in ("converter", "wake") else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -279,6 +282,14 @@ def bench_setting(name, overrides):
                 fail(f"{key} = {value!r} is not a number")
     if setting["load_ohm"] < 0 or (name == "converter" and setting["load_ohm"] == 0):
         fail(f"a load of {setting['load_ohm']:g} ohm does not suit the {name} bench")
+    return setting
+
+
+def corner_setting(setting, corner):
+    """The setting at one corner: the wake runs on into regulation at the corners where that is measured."""
+    setting = dict(setting)
+    if corner in setting.get("regulation_corners", ()):
+        setting["after_ready"] = setting["regulation"]
     return setting
 
 
@@ -318,6 +329,7 @@ def main():
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     if corner not in SEGMENTS:
         fail(f"no regulated start is known for corner {corner}")
+    setting = corner_setting(setting, corner)
     top = split_top(TOP.read_text())
     netlist_text = "\n".join([Path(os.environ["SIGNOFF_NETLIST"]).read_text(), STDCELLS.read_text(),
                               *(parent.read_text() for parent in PARENTS), top])
@@ -370,6 +382,14 @@ def replay(waves, t0, t1, vdd, folder, segments=None, reltol=controller_power.RE
         print(f"# the replay stopped on 'timestep too small' and ran again at reltol {controller_power.RETRY_RELTOL}, "
               f"then also with a largest step of {controller_power.RETRY_STEP:g} s if it stopped again")
     return power
+
+
+def firing_figures(waves, t, clock_falls, vdd, t0, t1):
+    """Share of clocks on which any segment fires in [t0, t1), and how many segments fired there."""
+    fired = [measure.crossings(t, measure.vector(waves, f"xtop.phase{k}"), vdd / 2) for k in range(4)]
+    firing = measure.edges_with_event(clock_falls, np.concatenate(fired), CLOCK / 2)
+    return [f"fire_density = {measure.share_of(firing, clock_falls, t0, t1):.4f}",
+            f"segments_active = {sum(measure.share_of(f, clock_falls, t0, t1) > 0 for f in fired)}"]
 
 
 def agreement(efficiency, load_ohm, vdd, folder):
@@ -428,10 +448,8 @@ def report(name, setting, vdd, devices, folder):
             print(f"loss_{key}_uw = {value * 1e6:.3f}")
         print(f"loss_controller_uw = {power * 1e6:.3f}")
         print(f"ripple_mv = {measure.peak_to_peak(t, vout, t0, t1) * 1e3:.3f}")
-        fired = [measure.crossings(t, measure.vector(waves, f"xtop.phase{k}"), vdd / 2) for k in range(4)]
-        firing = measure.edges_with_event(clock_falls, np.concatenate(fired), CLOCK / 2)
-        print(f"fire_density = {measure.share_of(firing, clock_falls, t0, t1):.4f}")
-        print(f"segments_active = {sum(measure.share_of(f, clock_falls, t0, t1) > 0 for f in fired)}")
+        for line in firing_figures(waves, t, clock_falls, vdd, t0, t1):
+            print(line)
         inside = (t >= t0) & (t <= t1)
         for rail in ("v1", "v2"):
             level = measure.vector(waves, f"xtop.xseg0.{rail}")[inside]
@@ -448,6 +466,20 @@ def report(name, setting, vdd, devices, folder):
             print(f"precharge_us = {(precharge_off[-1] - enable[0]) * 1e6:.4f}")
         print(f"vout_peak = {vout[t >= enable[0]].max():.4f}")
         print(f"run_end_us = {t[-1] * 1e6:.4f}")
+        ready = measure.crossings(t, measure.vector(waves, "ready"), vdd / 2, +1)
+        if setting["after_ready"] != setting["regulation"]:
+            print("# no regulation figures: the run stops 16 clocks after READY at this corner")
+        elif ready.size and t[-1] - ready[0] >= setting["after_ready"] * 0.999:
+            t0, t1 = ready[0], t[-1]
+            print(f"window_us = {t0 * 1e6:.3f} {t1 * 1e6:.3f}")
+            print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
+            print(f"vout_min = {vout[(t >= t0) & (t <= t1)].min():.4f}")
+            print(f"ripple_mv = {measure.peak_to_peak(t, vout, t0, t1) * 1e3:.3f}")
+            for line in firing_figures(waves, t, clock_falls, vdd, t0, t1):
+                print(line)
+        else:
+            print(f"# no regulation figures: the run ended at {t[-1] * 1e6:.3f} us, short of "
+                  f"{setting['after_ready'] * 1e6:g} us after READY")
     elif name == "powerdown":
         t0, t1 = setting["settle"], t[-1]
         leakage, details = controller_power.static_powerdown(os.environ["SIGNOFF_HEADER"], vdd, folder / "controller")

@@ -62,10 +62,21 @@ def test_the_quiescent_window_is_its_controller_slice_of_16_clocks():
 def test_the_wake_run_stops_16_clocks_after_ready(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    lines = run.deck("wake", run.bench_setting("wake", {}), 1.2, "tt", [], "").splitlines()
-    assert lines.index("stop when v(ready) > 0.6") < lines.index("tran 1n 7e-06 uic")
+    lines = run.deck("wake", run.bench_setting("wake", {}), 1.2, "ss_cold", [], "").splitlines()
+    assert lines.index("stop when v(ready) > 0.6") < lines.index("tran 1n 1.2e-05 uic")
     end = next(line for line in lines if "let end_time" in line)
     assert float(end.split("+")[1]) == pytest.approx(16 * 50e-9)
+
+
+def test_the_wake_run_goes_on_5_us_after_ready_at_tt_and_ff_hot(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = {corner: run.deck("wake", run.corner_setting(run.bench_setting("wake", {}), corner), 1.2, corner, [], "")
+             for corner in ("tt", "ss_cold", "ff_hot")}
+    tails = {corner: float(next(line for line in deck.splitlines() if "let end_time" in line).split("+")[1])
+             for corner, deck in decks.items()}
+    assert tails["tt"] == tails["ff_hot"] == pytest.approx(5e-6)
+    assert tails["ss_cold"] == pytest.approx(16 * 50e-9)
 
 
 def wake_run(park, ready_at=None):
