@@ -78,9 +78,10 @@ endmodule
 // falling clock edge in regulation each active segment toggles its phase if the
 // comparator found VOUT below VREF, and at the end of each window of decisions the
 // segment count moves on the share of fires; a run of four or five fires in a
-// row brings every segment in at once. At light load, with one segment and a
-// sparse window, the window logic stops and only the fire path and the EN
-// synchroniser run, until a run of three or four fires brings it back. Only the
+// row adds a segment, and each further pair of fires in the run another. At
+// light load, with one segment and a sparse window, the window logic stops and
+// only the fire path and the EN synchroniser run, until a run of three or four
+// fires brings it back. Only the
 // first EN synchroniser stage, the first stage of the ripple decision counter
 // (holding its count at light load) and two clock-gate latches see every clock.
 // The rest sits in gated groups: segment 0's phase and the fire tally on fires
@@ -218,9 +219,10 @@ module stackcap_core (
 
   // Run of fires
   // A two-bit count, on the fire clock, of segment 0's falling phase edges in a
-  // run of fires, held clear while the decision is above VREF. The comparator
-  // settles within 15 ns of the rising edge and holds its decision through the
-  // low phase, so the clear is released at least 10 ns ahead of the fire clock.
+  // run of fires, held clear while the decision is above VREF and set back to
+  // one by each add. The comparator settles within 15 ns of the rising edge and
+  // holds its decision through the low phase, so the clear is released at least
+  // 10 ns ahead of the fire clock.
   logic       run_clear_n;
   logic [1:0] run_pairs;
 
@@ -228,13 +230,16 @@ module stackcap_core (
 
   always_ff @(posedge fire_clock or negedge run_clear_n)
     if (!run_clear_n)                       run_pairs <= 2'd0;
+    else if (fast_add)                      run_pairs <= 2'd1;
     else if (phase[0] && run_pairs != 2'd3) run_pairs <= run_pairs + 2'd1;
 
   // A load step that the present count cannot follow shows as fires on every
   // decision. The first fire after segment 0's second falling edge of a run (the
-  // fourth or fifth fire in a row) brings every segment in at once, and the
-  // windows then shed what the load does not need. A count that holds fires at
-  // most 12 times in 16 and spreads them, so it has no such runs.
+  // fourth or fifth fire in a row) adds a segment, and so does every second fire
+  // after it while the run lasts, so the count reaches four at the eighth or
+  // ninth fire. A count that carries the load makes such a run too after a dip
+  // that it recovers only over several fires, so a run adds one segment at a
+  // time and the windows shed what it added.
   assign fast_add = counting && s3_fire && (run_pairs == 2'd2) && (active != 3'b111);
 
   // Segment count
@@ -259,7 +264,7 @@ module stackcap_core (
       active_next       = 3'b111;
       stable_count_next = 2'd0;
     end else if (fast_add) begin
-      active_next       = 3'b111;
+      active_next       = {active[2:1], 1'b1};
       count_changed     = 1'b1;
       stable_count_next = 2'd0;
     end else if (window_end) begin
@@ -283,7 +288,7 @@ module stackcap_core (
   // lower to go. The decision counter and the fire tally then stop, while every
   // decision below VREF still fires at once. The third or fourth fire in a row
   // leaves, with the counter starting a whole window, and the run goes on to
-  // bring every segment in if the load needs them.
+  // add segments if the load needs them.
   logic light_exit;
 
   assign light_exit = s3_fire && (run_pairs != 2'd0);

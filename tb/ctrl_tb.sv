@@ -340,6 +340,31 @@ module ctrl_tb;
     check(model.vout_min > 0.57, $sformatf("%s: VOUT fell to %.4f V", name, model.vout_min));
   endtask
 
+  // Run of fires that the present count carries
+  // A dip of VOUT below VREF makes a run of fires that one segment recovers, as
+  // the shorter packets of back-to-back fires do on transistors. The run may add
+  // a segment for each pair of fires past the third, but must not bring every
+  // segment in, and the windows must shed what it added.
+  task automatic dip_and_check(input string name, input real depth);
+    int largest, waited;
+    model.set_vout(model.vout - depth);
+    largest = segments();
+    waited = 0;
+    repeat (32) begin
+      @(negedge clk_source);
+      #3;
+      if (segments() > largest) largest = segments();
+    end
+    while (segments() > 1 && waited < 400) begin
+      @(negedge clk_source);
+      waited++;
+    end
+    $display("%s: %.0f mV dip, at most %0d segments, back to one after %0d more clocks", name, depth * 1e3,
+             largest, waited);
+    check(largest <= 2, $sformatf("%s: a run that one segment recovers brought in %0d segments", name, largest));
+    check(segments() == 1, $sformatf("%s: %0d segments 400 clocks after the dip", name, segments()));
+  endtask
+
   // Drop EN and check power-down
   task automatic power_down_and_check(input string name);
     int waited, idle_edges;
@@ -469,6 +494,9 @@ module ctrl_tb;
     expected = settled_segments("200uA", 4, 200e-6);
     regulate_and_check("regulate 200uA", 1600, expected);
     check_light("regulate 200uA", 1'b0);
+
+    dip_and_check("dip 40mV at 200uA", 0.040);
+    regulate_and_check("after the dip", 320, expected);
 
     glitch_low_in_regulation("glitch low");
     regulate_and_check("after glitches", 320, expected);
