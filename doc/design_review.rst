@@ -325,8 +325,8 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - After a run of consecutive decisions below VREF, the controller fires at full rate and adds segments at once.
        The light-load clock comes back to full rate the same way.
-       Built: two ripple stages on segment 0's phase count a run of fires, and the fourth or fifth in a row brings
-       every segment in (model dip at ss_cold 27.9 mV).
+       Built: a two-bit count of segment 0's falling phase edges in a run of fires. The fourth or fifth fire in a
+       row adds a segment and every second fire after it another (model dip at ss_cold 28.1 mV).
      - the model bench's step at every corner; the transistor step at tt as a record
    * - 35
      - If the 1:2 ratio were chosen from a VIN sample taken on a spare decision of the main comparator, a stolen
@@ -376,3 +376,9 @@ built so far), and the test or run that covers it. "Open" means the case is on `
        that starts at the tolerance it needs took CI from 212.4 to 162.2 CPU-minutes (CI runs of 872c573 and
        21ca0b0), with the light-load replays added.
      - .ci/run's CPU times
+   * - 40
+     - Runs of four or five fires in steady regulation at 200 uA brought every segment in (reported 53 mV of ripple
+       at tt).
+     - serious
+     - A run adds one segment, then one every second fire.
+     - wake bench, 5 us after READY; testbench dip case

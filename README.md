@@ -9,8 +9,8 @@ driven through capacitive dividers to about 0.85 VIN.
 A StrongARM comparator checks VOUT against a 0.6 V reference on every cycle of a 20 MHz clock, and a SystemVerilog
 controller fires the power train by pulse-density modulation (PDM). The power train is split into four identical
 segments with private V1 and V2 rails, each held by a 2 pF capacitor, and the controller runs as many segments as
-the load needs, adding them one at a time at the end of a window of 16 decisions or all at once after a run of four
-or five fires in a row, as a load step brings. A wake from power-down builds the rails stage by stage: S1 alone,
+the load needs. It adds them one at a time, at the end of a window of 16 decisions or during a run of fires, where
+the fourth or fifth fire in a row adds one and every second fire after it another, as a load step brings. A wake from power-down builds the rails stage by stage: S1 alone,
 then S1 and S2, both unboosted, while S3 is held in one phase and a current-limited PMOS precharges VOUT under the
 comparator's control. S3 starts once VOUT is above VREF (or after 127 clocks of precharge), its first four toggles
 unboosted, and READY rises once the segment count has settled and either S3 has fired or 32 decisions in a row have
@@ -250,10 +250,10 @@ one single-threaded ngspice run.
 ## Simulation time
 
 A whole-converter run has about 1,140 transistors and ngspice spends almost all of its time evaluating the PSP
-models. The converter run starts from a regulated state and runs 3.25 us, the wake run stops 16 clocks (0.8 us)
-after READY, and the quiescent run averages the 16 clocks of its controller slice after 1 us. The wake's tail is the
-shortest that still holds a whole 16-clock mean of VOUT after READY, and the wake itself ends before READY at every
-corner. The comparator deck finds its trip point on coarse ramps of 3 mV a clock and then resolves it on fine ramps
+models. The converter run starts from a regulated state and runs 3.25 us, the wake run goes on 5 us after READY,
+and the quiescent run averages the 16 clocks of its controller slice after 1 us. The wake's 5 us of regulation hold
+its ripple and output rows and the wake-time row, whose 16-clock mean of VOUT must stay in the band to the end of
+the run. The comparator deck finds its trip point on coarse ramps of 3 mV a clock and then resolves it on fine ramps
 of 0.5 mV a clock over 5 mV either side, on the grid of the single pair of ramps it replaced. Each bench makes its
 own block runs, so the converter and model benches at one corner both make them.
 

@@ -30,9 +30,9 @@ capacitor between VIN and V2, so its no-load output is (VIN + V2)/2 = 5/8 VIN, 7
 comparator compares VOUT with VREF at every rising edge of the 20 MHz clock, and on the falling edge the controller
 toggles the phase of every active segment if VOUT was below VREF. This is pulse-density modulation (PDM): the share
 of clocks that fire follows the load, and the controller adds or drops a segment when a window of 16 decisions has
-too many or too few fires. A load step that the running segments cannot follow shows as fires on every decision, and
-the fourth or fifth fire in a row brings every segment in at once; the windows then shed what the load does not
-need.
+too many or too few fires. A load step that the running segments cannot follow shows as fires on every decision. The
+fourth or fifth fire in a row adds a segment, and every second fire after it adds another until the run ends or all
+four run. The windows then shed what the load does not need.
 
 ## Ports
 
@@ -96,8 +96,8 @@ Once one segment is left and a window of 16 decisions has seen fewer than five f
 two windows, the controller enters its light-load state. The decision counter and the fire tally stop, and only the
 EN synchroniser, the two clock-gate latches and the fire path still see the clock. The comparator keeps deciding on
 every clock and every decision below VREF still fires at once, so a load step is met exactly as in full-rate
-regulation. The third or fourth fire in a row ends the state, the windows start again, and the fourth or fifth brings
-every segment in. At 200 uA the state is entered only where one segment fires on fewer than about 5 clocks in 16, for
+regulation. The third or fourth fire in a row ends the state and the windows start again, and from the fourth or
+fifth fire on the run adds segments. At 200 uA the state is entered only where one segment fires on fewer than about 5 clocks in 16, for
 example at 1.32 V with the model's typical parameters.
 
 | Controller energy at tt | Full rate | Light-load state |

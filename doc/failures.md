@@ -534,3 +534,39 @@ first nanoseconds then pushed about 20 mV into VOUT before any fire, and the one
 so with no load the mean read the bench's start and not the loop. The start now puts each capacitor settled in its
 position. The same bench then reads 0.622 V at tt (`signoff sim` at c2b781e), and the converter at ss_cold still
 gives 65.80% against 65.90% from the former start.
+
+## A run of fires brought every segment in during steady regulation
+
+A wake at 200 uA into 1 nF that ran on into regulation was reported with runs of four or five fires well after
+READY, each of which made the fast add bring all four segments in. The fires that followed moved four packets, and
+the ripple over the last 3.5 us read 53 mV at tt and 59 mV at ff_hot, with a wake of 6.32 us at ff_hot. Our benches
+could not show it, since the converter run starts regulated and measures 2.5 us, and the wake run stopped 16 clocks
+after READY. The wake run now goes on 5 us after READY, with rows on its ripple and output mean there, and the
+wake-time row then needs the 16-clock mean to stay in the band for those 5 us. The controller's run of fires now adds
+one segment at the fourth or fifth fire and one more every second fire while the run lasts. A new testbench case
+dips VOUT by 40 mV at 200 uA, which one segment recovers over several fires: the former controller brought four
+segments in there and this one brings two, shed again within two windows. The model's step at the ss_cold block
+parameters of one `model` bench run keeps its 28.1 mV dip and overshoots 15.9 mV on the way down against 22.0 mV.
+
+The report's runs were not reproduced here. Wakes run on 5 us past READY (the bench of this change in its first form,
+started from the operating point with EN low, on the code of ef8e9b9 and on this controller) had runs of at most three
+fires at tt and single fires at ff_hot, with a 3 kohm load and also with a 200 uA sink and VREF through 1 kohm at
+tt, so the fast add never fired, and a fire after a pause lifted VOUT by 3.7 mV net against 3.2 mV for a fire in a
+run at tt.
+
+## The operating point with EN low is not the state a power-down leaves
+
+The first form of that bench started from ngspice's operating point with EN low. At ff_hot every bootstrap driver
+came out of it with its gate at 0.9 to 1.25 V and K low, so the held S3 conducted 0.3 mA from VIN into VOUT, VOUT
+stood at 0.77 V and S3 never fired in the 5 us after READY. K and the gate form a latch that its own devices hold,
+and the operating point may pick either state: at tt some drivers came out on and others off. A power-up with EN low
+(VIN ramped over 0.5 us from a discharged macro at ff_hot) left every driver off, with K at VIN and the gate at
+VSS, and the discharged start of the wake bench reaches the same state within 50 ns. A .nodeset on K did not move the
+operating point. Holding K at VIN through it (.ic without uic) gave drivers off and a regulating wake at tt and
+ff_hot (ripple 14.9 and 20.5 mV), but at ss_cold that operating point did not converge (gmin and source stepping
+failed with Sparse and with KLU, with K alone held and with K, the top plate and the gate held). The wake bench
+therefore keeps its discharged start, which holds the regulation rows as well. The rest of that operating point is a
+state that a long power-down does reach: each flying capacitor's plates sit where leakage takes them (at tt S1's at
+1.19 and 0.02 V, S3's at 0.85 and 0.00 V, against 0.12 and 0.29 V on both plates in the discharged start at 0.29
+us). From it S3's first toggles put 1.25 VIN across a gate oxide in cell a and took its bottom plate to -0.49 V at
+tt (1.24 VIN and -0.54 V at ff_hot). That finding stays open on signoff/pending.
