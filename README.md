@@ -59,7 +59,7 @@ the precharge PMOS, and the controller's netlist replayed on transistors. The co
 ## Results
 
 The [datasheet](doc/datasheet.md) gives the macro's characteristics and curves. Every figure below comes from the CI
-run of commit 21ca0b0 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
+run of commit 056dce5 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
 pair). "Transistors" is the whole converter in ngspice with cell_s3, the non-overlap generator and the S3 phase
 buffer from their extracted layouts (capacitance only), the other blocks from their schematics, and the controller
 co-simulated from its RTL. Where a row includes the controller, its power comes from the synthesized netlist
@@ -73,15 +73,18 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | Figure | Specification | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|
 | Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | transistors |
-| Efficiency at 200 uA, controller included | at least 60% | 65.8% | 64.7% | **59.12%** | transistors |
-| Efficiency at 200 uA | | 66.2% | 63.9% | 58.8% | model |
-| Model against transistors, efficiency at 200 uA | at most 3 points | 0.38 | 0.88 | 0.30 | both |
-| Efficiency at 20 uA | 55% stretch at tt | 52.7% | **53.3%** | 41.0% | model |
-| Efficiency at 2 uA | | 21.2% | 18.4% | 9.6% | model |
+| Efficiency at 200 uA, controller included | at least 60% | 65.8% | 64.7% | **59.10%** | transistors |
+| Efficiency at 200 uA | | 66.2% | 63.8% | 58.8% | model |
+| Model against transistors, efficiency at 200 uA | at most 3 points | 0.39 | 0.87 | 0.31 | both |
+| Efficiency at 20 uA | 55% stretch at tt | 52.8% | **53.4%** | 41.0% | model |
+| Efficiency at 2 uA | | 21.2% | 18.4% | 9.5% | model |
 | Output ripple at 200 uA into 1 nF | at most 40 mV | 25.2 mV | 14.9 mV | 20.3 mV | transistors |
 | Share of clocks that fire (segments active) | | 0.39 (4) | 0.71 (1) | 0.43 (1) | transistors |
-| Wake to within 3% (16-clock mean of VOUT) | at most 5 us | 1.68 us | 1.38 us | 1.94 us | transistors |
+| Wake to within 3% (16-clock mean of VOUT, held to the end of the run) | at most 5 us | 1.68 us | 1.38 us | 1.94 us | transistors |
 | READY after EN | | 2.18 us | 2.98 us | 3.08 us | transistors |
+| Output ripple over the 5 us after READY, wake into 1 nF and 200 uA (own row at tt and ff_hot) | at most 40 mV | 25.1 mV (record) | 15.3 mV | 20.7 mV | transistors |
+| Output mean over the same 5 us (own row at tt and ff_hot) | 0.57 to 0.63 V | 0.601 V (record) | 0.596 V | 0.600 V | transistors |
+| Share of clocks that fire over the same 5 us (segments active) | | 0.39 (4) (record) | 0.69 (1) | 0.42 (1) | transistors |
 | Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.077** | **1.063** | **1.064** | transistors |
 | The same over a wake from a discharged macro | at most 1.0 | **1.085** | **1.091** | **1.078** | transistors |
 | Largest VDS over VIN (own row) | at most 50 mV | 42 mV | 18 mV | 6 mV | transistors |
@@ -90,11 +93,11 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | The same over a wake (own row) | at least -0.3 V | -0.292 V | -0.263 V | -0.190 V | transistors |
 | Largest gate voltage of the logic over VIN (printed), regulation / wake | | 1.144 / 1.144 | 1.053 / 1.153 | 1.053 / 1.156 | transistors |
 | Smallest on-state VGS of a floating switch | | 0.54 V | 0.87 V | 1.01 V | transistors |
-| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.6 uW | **10.9 uW** | 15.1 uW | transistors |
-| Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | 1.83 uW | | transistors |
+| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.6 uW | **11.0 uW** | 15.1 uW | transistors |
+| Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | 1.84 uW | | transistors |
 | Output mean with no load (own row) | 0.57 to 0.63 V at tt | | 0.622 V | | transistors |
 | No-load quiescent current | at most 10 uA at tt | | 4.01 uA | | transistors |
-| No-load input current | | 3.49 uA | 3.99 uA | 8.23 uA | model |
+| No-load input current | | 3.49 uA | 3.99 uA | 8.27 uA | model |
 | Output mean with no load, after a wake with no load (own row) | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | model |
 | Lowest output over a step from 20 to 200 uA into 1 nF (own row) | at least 0.57 V | 0.572 V | 0.585 V | 0.585 V | model |
 | Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.80 uA | transistors |
@@ -106,21 +109,24 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 66.2% | | | model |
 | S3 pair output resistance at full rate | at most 450 ohm | 434 ohm | 320 ohm | 287 ohm | transistors, stackcap_s3 |
 | Controller bench failures and unknown outputs at reset | 0 | | 0 and 0 | | RTL around the model |
-| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.73 ns, 0.10 ns, 0, 0 | | OpenROAD flow |
+| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.48 ns, 0.09 ns, 0, 0 | | OpenROAD flow |
 
-Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts.
-Efficiency at ff_hot is capped at 72.7% by the 5:8 ratio itself, and the converter bench prints the rest of its
-losses there (ratio and switches 45.1 uW, gate drive 17.8 uW, comparator and clock 5.3 uW, controller 15.1 uW). The
-light-load state is not entered there at 200 uA, and its logic costs about 0.5 uW at full rate, which took 0.23
-points (59.35% in the CI run of 872c573). The gate stress is set by the bootstrap drivers' turn-off, where the kicked
-node K lags the top plate as it falls, so every driver sits a few percent above VIN (doc/failures.md keeps the
-attempts). With the light-load state the model's efficiency at 20 uA and tt is 53.3%, 1.7 points short of the 55%
-stretch goal. There the comparator and clock path still take 3.0 uW at 20 MHz, because a step to 200 uA needs a
-decision on every clock, and each toggle's parasitic charge about 2 uW. The quiescent bench now starts with S3's
-capacitors settled in their positions, and with no load the output mean is 0.622 V and the controller draws 1.83 uW
-at tt. The planted faults are each caught in that run: the comparator's input pair (offset 61 to 74 mV), the S2
-bootstrap capacitor at a tenth of its size (the model's efficiency at 200 uA and ss_cold falls to 48.6%), the EN
-qualification (162 bench failures) and a unit capacitor left off cell_s3's top plate (LVS).
+Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts. In CI the
+wake runs on 5 us after READY at tt and ff_hot only. The ss_cold figures marked "record" come from one `signoff sim`
+of the wake bench with the 5 us tail at ss_cold, on the controller logic of a33c6df and before the wake bench moved
+to KLU (33.6 CPU-minutes); there four segments fired singly or in pairs. Efficiency at ff_hot is capped at 72.7% by
+the 5:8 ratio itself, and the converter bench prints the rest of its losses there (ratio and switches 45.1 uW, gate
+drive 17.8 uW, comparator and clock 5.3 uW, controller 15.1 uW). The light-load state is not entered there at 200
+uA, and its logic costs about 0.5 uW at full rate, which took 0.23 points (59.35% in the CI run of 872c573, 59.12%
+in that of 21ca0b0). The gate stress is set by the bootstrap drivers' turn-off, where the kicked node K lags the top
+plate as it falls, so every driver sits a few percent above VIN (doc/failures.md keeps the attempts). With the
+light-load state the model's efficiency at 20 uA and tt is 53.4%, 1.6 points short of the 55% stretch goal. There
+the comparator and clock path still take 3.0 uW at 20 MHz, because a step to 200 uA needs a decision on every clock,
+and each toggle's parasitic charge about 2 uW. The quiescent bench now starts with S3's capacitors settled in their
+positions, and with no load the output mean is 0.622 V and the controller draws 1.84 uW at tt. The planted faults
+are each caught in that run: the comparator's input pair (offset 61 to 74 mV), the S2 bootstrap capacitor at a tenth
+of its size (the model's efficiency at 200 uA and ss_cold falls to 48.6%), the EN qualification (162 bench failures)
+and a unit capacitor left off cell_s3's top plate (LVS).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
 
@@ -129,9 +135,10 @@ efficiency window is 2.5 us between rising fires of the same phase after 0.45 us
 
 ![Wake at tt](doc/wake_tt.png)
 
-The wake bench at tt (transistors, CI run of 2474c16) starts with every capacitor at 0 V and raises EN at 0.3 us. S1 and S2 build V1 and
-V2 on all four segments while S3 is held and the precharge follows the comparator, S3 starts once VOUT is above
-VREF, and the count falls to one segment before READY.
+The wake bench at tt (transistors, CI run of 056dce5) starts with every capacitor at 0 V and raises EN at 0.3 us. S1
+and S2 build V1 and V2 on all four segments while S3 is held and the precharge follows the comparator, S3 starts
+once VOUT is above VREF, and the count falls to one segment before READY. The run goes on 5 us after READY, where
+one segment fires on 0.69 of the clocks and the ripple is 15.3 mV.
 
 ### Records outside CI
 
@@ -257,26 +264,27 @@ the run. The comparator deck finds its trip point on coarse ramps of 3 mV a cloc
 of 0.5 mV a clock over 5 mV either side, on the grid of the single pair of ramps it replaced. Each bench makes its
 own block runs, so the converter and model benches at one corner both make them.
 
-The whole of CI (the CI run of 21ca0b0, on a fresh clone with an empty HOME) took 28 minutes of wall time and 162.2
-CPU-minutes on 8 cores, as .ci/run printed, within the budget of 180 CPU-minutes (212.4 in the CI run of 872c573).
-The ledger below is what .ci/run listed for each bench. Deck benches print no CPU time, so their wall time stands for
-it. Those ran beside others on a loaded machine.
+The whole of CI (the CI run of 056dce5, on a fresh clone with an empty HOME) took 45 minutes of wall time and 249.5
+CPU-minutes on 8 cores, as .ci/run printed, over the budget of 180 CPU-minutes (162.2 in the CI run of 21ca0b0), so
+the budget stands on signoff/pending. The 5 us of regulation after READY in the wake at tt and ff_hot account for
+about 40 CPU-minutes. The benches that this work did not change also ran 20 to 50% longer than in the CI run of
+21ca0b0 (converter at ss_cold 30.8 against 22.3, model at ss_cold 11.0 against 6.6), which no change of theirs
+explains. The ledger below is what .ci/run listed for each bench. Deck benches print no CPU time, so their wall time
+stands for it. Those ran beside others on a loaded machine.
 
 | Bench | CPU-minutes in CI | Of which |
 |---|---|---|
-| converter, tt / ss_cold / ff_hot | 17.0 / 22.3 / 15.3 | controller replay 2.5 / 3.8 / 2.5, block runs for the model 4.7 / 6.8 / 4.4 |
-| wake, tt / ss_cold / ff_hot | 12.5 / 9.8 / 12.2 | |
-| model, tt / ss_cold / ff_hot | 4.7 / 6.6 / 4.6 | block runs (the model itself runs in seconds) |
-| quiescent, tt | 5.0 | controller replay 1.2 |
-| powerdown, ff_hot | 2.3 | |
-| comparator, 3 corners and 20 samples at ss_cold | about 7 (wall) | |
-| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | about 20 (wall) | |
-| S3 pair, 3 corners | about 2.4 (wall) | |
+| converter, tt / ss_cold / ff_hot | 23.4 / 30.8 / 20.3 | controller replay 3.1 / 5.4 / 3.4, block runs for the model 7.1 / 9.5 / 5.8 |
+| wake, tt / ss_cold / ff_hot | 33.1 / 11.6 / 30.6 | 5 us after READY at tt and ff_hot, 16 clocks at ss_cold |
+| model, tt / ss_cold / ff_hot | 7.1 / 11.0 / 7.1 | block runs (the model itself runs in seconds) |
+| quiescent, tt | 6.7 | controller replay 1.4 |
+| powerdown, ff_hot | 3.3 | |
+| comparator, 3 corners and 20 samples at ss_cold | 9.4 (wall) | |
+| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | 24.6 (wall) | |
+| S3 pair, 3 corners | 3.0 (wall) | |
 | flow (timing of the routed core) and logic | under 0.1 each | the flow itself runs in `make routed`, before signoff |
 
-The rest went to the planted faults' reruns, the OpenROAD flow (about 6 CPU-minutes), the layout, DRC, LVS,
-extraction and the unit tests. The block runs cost more than in the CI run of 872c573 (3.2 to 3.5 CPU-minutes a
-corner), because the controller is now replayed in its light-load state as well.
+The rest went to the planted faults' reruns, the OpenROAD flow, the layout, DRC, LVS, extraction and the unit tests.
 
 A store that let the model and converter benches of one corner share their block runs saved about 10 CPU-minutes in
 single-bench runs, but it was not kept: the project's benches share no results and write no cache.
