@@ -341,10 +341,10 @@ module ctrl_tb;
   endtask
 
   // Run of fires that the present count carries
-  // A dip of VOUT below VREF makes a run of fires that one segment recovers, as
-  // the shorter packets of back-to-back fires do on transistors. The run may add
-  // a segment for each pair of fires past the third, but must not bring every
-  // segment in, and the windows must shed what it added.
+  // A dip of VOUT below VREF makes a run of fires that one segment recovers over
+  // several fires. The run may add a segment for each pair of fires past the
+  // third, but must not bring every segment in, and the windows must shed what
+  // it added.
   task automatic dip_and_check(input string name, input real depth);
     int largest, waited;
     model.set_vout(model.vout - depth);
