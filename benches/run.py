@@ -253,9 +253,9 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         # S3 turn-off (2.08 us, and 3.13 us with rshunt=1e12) and ran through at 3e-4. ngspice sets trtol back to 1
         # with XSPICE devices, so none is given.
         f".options method=gear reltol={RELTOL.get((name, corner), 1e-3):g} abstol=1e-10",
-        # KLU in place of Sparse 1.3 for the converter and wake benches: it factors the matrix (about 5,600
-        # equations) in a third of the time, with the same iterations. The wake at tt gave the same figures to four
-        # digits with it. The other benches have not been run with it.
+        # KLU in place of Sparse 1.3 for the converter and wake benches. In the converter bench it factors the matrix
+        # (about 5,600 equations) in a third of the time, with the same iterations. The wake at tt gave the same
+        # figures to four digits with it, in about the same CPU time. The other benches have not been run with it.
         *([".options klu"] if name in ("converter", "wake") else []),
         ".control",
         "set num_threads=1",

@@ -81,9 +81,9 @@ endmodule
 // row adds a segment, and each further pair of fires in the run another. At
 // light load, with one segment and a sparse window, the window logic stops and
 // only the fire path and the EN synchroniser run, until a run of three or four
-// fires brings it back. Only the
-// first EN synchroniser stage, the first stage of the ripple decision counter
-// (holding its count at light load) and two clock-gate latches see every clock.
+// fires brings it back. Only the first EN synchroniser stage, the first stage of
+// the ripple decision counter (holding its count at light load) and two
+// clock-gate latches see every clock.
 // The rest sits in gated groups: segment 0's phase and the fire tally on fires
 // and tally clears, the other segments' phases behind a second gate that opens
 // only while one of them runs, and the control registers on wake steps, EN
