@@ -8,6 +8,9 @@ export VERILOG_FILES = $(STACKCAP_ROOT)/rtl/stackcap_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(STACKCAP_ROOT)/flow/constraint.sdc
 
+# Settings that each stage makes when it loads the design (clock reconvergence pessimism removal off)
+export PLATFORM_TCL = $(STACKCAP_ROOT)/flow/load.tcl
+
 # The ripple clocks go in after the clock tree, and the repair after CTS with them (flow/post_cts.tcl). The flow
 # unsets SDC_FILE by then.
 export STACKCAP_SDC = $(STACKCAP_ROOT)/flow/constraint.sdc

@@ -2,6 +2,12 @@
 
 create_clock -name clk -period 50 [get_ports clk]
 
+# Clock reconvergence pessimism removal is off. OpenSTA (the OpenROAD build here) stops on a failed assertion in
+# CheckCrpr::findCrpr under Latches::latchBorrowInfo when it times the clock-gate latches with it on, at a stage of the
+# flow that changes from run to run and with one thread too. Off, the common part of the launch and capture clock
+# paths keeps its early and late derates, which only makes setup and hold checks stricter.
+set ::sta_crpr_enabled 0
+
 # Ripple counters
 # A register clocked from another register's output through buffers and inverters is a ripple stage. Each stage gets
 # a clock generated from the primary clock and divided by 2 for each register up the chain, so its paths are timed.

@@ -570,3 +570,14 @@ state that a long power-down does reach: each flying capacitor's plates sit wher
 1.19 and 0.02 V, S3's at 0.85 and 0.00 V, against 0.12 and 0.29 V on both plates in the discharged start at 0.29
 us). From it S3's first toggles put 1.25 VIN across a gate oxide in cell a and took its bottom plate to -0.49 V at
 tt (1.24 VIN and -0.54 V at ff_hot). That finding stays open on signoff/pending.
+
+## The stock flow stopped in OpenSTA on the clock-gate latches
+
+CI on the commit after 056dce5 stopped 28 s in: OpenROAD aborted in clock tree synthesis on a failed assertion
+(an index past the end of a vector) in CheckCrpr::findCrpr, called from Latches::latchBorrowInfo as it timed the
+clock-gate latches. Run here on a copy of the same sources, the flow stopped at the same assertion in global routing
+with one thread (twice), in clock tree synthesis or the final report with two, and in the final report with eight
+once; the run of 056dce5 in CI here had gone through. Clock reconvergence pessimism removal is now off in every
+stage (flow/load.tcl, which each stage sources as it loads the design, and flow/constraint.sdc for the project's own
+timing runs). With it off the flow went through five times in a row here, with two threads three times, one and
+eight once each, and the timing checks keep the early and late derates on the common clock path, which is stricter.
