@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 RTL := rtl/stackcap_ctrl.sv rtl/stackcap_cosim.sv
 MODEL := model/stackcap_model.sv model/stackcap_macro.sv model/model_bench.sv
 
-.PHONY: all rtl synth routed unit logic model converter wake powerdown quiescent comparator nonoverlap devices layout signoff test clean
+.PHONY: all rtl synth routed unit logic model converter wake wake_powerdown powerdown quiescent comparator nonoverlap devices layout signoff test clean
 
 all: converter
 
@@ -41,7 +41,7 @@ $(BUILD)/model/model.vvp: rtl/stackcap_ctrl.sv $(MODEL) benches/model_sim.py
 # benches, one corner at a time while designing, each corner in its own folder
 RUN = $(BUILD)/sim/$@/$(CORNER)
 
-powerdown quiescent comparator nonoverlap devices: rtl synth layout
+powerdown quiescent comparator nonoverlap devices wake_powerdown: rtl synth layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(RUN)
 
 # The plot is made even when a row misses, and make still fails with the bench's status.

@@ -47,6 +47,10 @@ SEGMENTS = {"tt": 1, "ss_cold": 4, "ff_hot": 1}
 # The wake stops 16 clocks after READY, so that its last 16-clock mean of VOUT lies wholly after READY. At tt and
 # ff_hot it runs on 5 us after READY instead, over which its regulation figures are taken; ss_cold, where the load
 # needs three or four segments and the packets are smallest, is left out for CPU time. Its stop is only a limit.
+# The wake starts from a discharged macro, every node at 0 V with VIN up, the state of a power-up with EN low a
+# moment before EN rises. wake_powerdown starts from ngspice's operating point with EN low, the state that a long
+# power-down leaves: every bootstrap driver off with K and its top plate at VIN, the flying capacitors emptied and
+# the rails where leakage holds them. It stops 16 clocks after READY at every corner.
 # The quiescent window is just the 16 clocks of its controller slice, because with no load nothing fires after the
 # start and the input current is the same from clock to clock.
 # The converter window is at least 2.5 us between rising fires of phase 0, from the first after the settle time, and
@@ -57,6 +61,8 @@ BENCHES = {
                       window=2.5e-6, slice=0.8e-6, slice_after=0.45e-6),
     "wake": dict(start="discharged", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=12e-6, after_ready=16 * CLOCK,
                  regulation=5e-6, regulation_corners=("tt", "ff_hot")),
+    "wake_powerdown": dict(start="powerdown", enable=(300e-9, None), load_ohm=LOAD_OHM, stop=12e-6,
+                           after_ready=16 * CLOCK),
     "powerdown": dict(start="regulated", enable=(None, 100e-9), load_ohm=0, stop=1.6e-6, settle=0.8e-6),
     "quiescent": dict(start="regulated", enable=(None, None), load_ohm=0, stop=1.8e-6, settle=1e-6, slice=0.8e-6),
 }
@@ -194,7 +200,8 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
     arguments = '"ctrl.vvp"'
     if setting["start"] == "regulated":
         arguments += f' "+regulated={start_segments(setting, corner)}"'
-    control = [f"tran 1n {setting['stop']:g} uic"]
+    # Only the power-down start takes ngspice's operating point; the others set their nodes and start from it.
+    control = [f"tran 1n {setting['stop']:g}" + ("" if setting["start"] == "powerdown" else " uic")]
     if "window" in setting:
         control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
                    *closing_fires(vdd, setting["window"], setting["stop"])]
@@ -256,7 +263,11 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         # KLU in place of Sparse 1.3 for the converter and wake benches. In the converter bench it factors the matrix
         # (about 5,600 equations) in a third of the time, with the same iterations. The wake at tt gave the same
         # figures to four digits with it, in about the same CPU time. The other benches have not been run with it.
-        *([".options klu"] if name in ("converter", "wake") else []),
+        *([".options klu"] if name in ("converter", "wake", "wake_powerdown") else []),
+        # The operating point with EN low did not converge at ss_cold by gmin or source stepping, nor by ngspice's
+        # transient operating point. A 1 Tohm shunt from every node to ground (1 pA at 1 V) let dynamic gmin
+        # stepping converge at every corner; it is a leak of the size of the devices' own at ss_cold.
+        *([".options rshunt=1e12"] if setting["start"] == "powerdown" else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -415,6 +426,25 @@ def agreement(efficiency, load_ohm, vdd, folder):
     print(f"# model input at 20 uA: {split}")
 
 
+def powerdown_start(waves, devices):
+    """The state that the operating point gives segment 0: flying capacitor voltages and the lowest K."""
+    lines = []
+    nodes = {node for device in devices for node in device[2:6]}
+    plates = sorted({node[:-2] for node in nodes if re.search(r"\.xs\d[ab]\.p$", node) and node[:-1] + "n" in nodes})
+    across = {cell: measure.vector(waves, f"{cell}.p")[0] - measure.vector(waves, f"{cell}.n")[0] for cell in plates}
+    if not across:
+        raise measure.MeasureError("no flying capacitor plate of segment 0 was found")
+    worst = max(across, key=lambda cell: abs(across[cell]))
+    lines.append(f"start_flying_max_v = {abs(across[worst]):.4f}")
+    kicks = sorted(node for node in nodes if re.search(r"[._]k$", node))
+    if not kicks:
+        raise measure.MeasureError("no K node of segment 0 was found")
+    lowest = min(kicks, key=lambda node: measure.vector(waves, node)[0])
+    lines.append(f"start_k_min_v = {measure.vector(waves, lowest)[0]:.4f}")
+    lines.append(f"# at the start: largest flying capacitor voltage in {worst}, lowest K {lowest}")
+    return lines
+
+
 def report(name, setting, vdd, devices, folder):
     waves = measure.read_raw(folder / "run.raw")
 
@@ -454,7 +484,7 @@ def report(name, setting, vdd, devices, folder):
         for rail in ("v1", "v2"):
             level = measure.vector(waves, f"xtop.xseg0.{rail}")[inside]
             print(f"segment0_{rail}_range = {level.min():.4f} {level.max():.4f}")
-    elif name == "wake":
+    elif name in ("wake", "wake_powerdown"):
         enable = measure.crossings(t, measure.vector(waves, "en"), vdd / 2, +1)
         if enable.size != 1:
             fail("EN must rise exactly once in the wake bench")
@@ -467,7 +497,10 @@ def report(name, setting, vdd, devices, folder):
         print(f"vout_peak = {vout[t >= enable[0]].max():.4f}")
         print(f"run_end_us = {t[-1] * 1e6:.4f}")
         ready = measure.crossings(t, measure.vector(waves, "ready"), vdd / 2, +1)
-        if setting["after_ready"] != setting["regulation"]:
+        if name == "wake_powerdown":
+            for line in powerdown_start(waves, devices):
+                print(line)
+        if setting["after_ready"] != setting.get("regulation"):
             print("# no regulation figures: the run stops 16 clocks after READY at this corner")
         elif ready.size and t[-1] - ready[0] >= setting["after_ready"] * 0.999:
             t0, t1 = ready[0], t[-1]
@@ -499,9 +532,9 @@ def report(name, setting, vdd, devices, folder):
         print(f"iq_analog_ua = {measure.mean(t, iin, t0, t1) * 1e6:.4f}")
         print(f"vout_mean = {measure.mean(t, vout, t0, t1):.5f}")
 
-    if name in ("converter", "wake"):
+    if name in ("converter", "wake", "wake_powerdown"):
         # The regulated start is an approximate state that the first two clocks put right, so the converter's stress
-        # figures start at 100 ns. The wake starts from a real state, everything at 0 V, and is judged from 10 ns.
+        # figures start at 100 ns. The wakes start from real states and are judged from 10 ns.
         start = 100e-9 if setting["start"] == "regulated" else 10e-9
         ratio, where = measure.gate_stress(waves, devices, vdd, {"switch", "driver"}, start)
         print(f"gate_stress_ratio = {ratio:.4f}")

@@ -25,6 +25,12 @@ xck ONB K cap_cmim w={ckw} l={ckw} ; 6u for S3, whose drawn K adds about 8 fF; 3
 xmkcascode K VIN k_mid VSS sg13_lv_nmos w=0.3u l=0.13u
 xmkdown k_mid P bottom VSS sg13_lv_nmos w=0.3u l=0.5u
 xmkup K G top top sg13_lv_pmos w=0.3u l=0.13u
+* K lifted from VIN while the phase is off, to a level at which Mgate pulls the gate down and Mkup then takes K
+* to the top plate, so power-down has that one DC state. Without it, K low with the gate at the top plate was a
+* second one, in which the switch stays on and the next fall of ONB kicks K below VSS. ONB turns it off as it
+* kicks K down, so it never meets the kick, and its channel then adds to the kick capacitor; it cannot pull K down
+* when ONB lifts K above VIN at turn-off.
+xmknudge K ONB VIN VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * gate onto the bottom plate while K is high
 * The switch opens as soon as K is kicked, and the gate then falls with the bottom plate on ONBL, never below it,

@@ -382,3 +382,8 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - A run adds one segment, then one every second fire.
      - wake bench, 5 us after READY; testbench dip case
+   * - 41
+     - A wake from power-down's operating point kicked K below VSS: 1.54 VIN and -0.64 V at tt.
+     - serious
+     - K lifted on ONB while off; flying capacitors emptied while unboosted.
+     - wake_powerdown bench, every corner

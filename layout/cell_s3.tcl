@@ -141,6 +141,7 @@ proc bootstrap {b phase onb onbl bon ref gate switch drain source} {
     jumpers [list $gate]
     capacitor ${b}_ck 6 $onb ${b}_k
     cluster sg13_lv_nmos VSS [list \
+        [list ${b}_mknudge 0.3 0.5 1 ${b}_k $onb VIN] \
         [list ${b}_mkcascode 0.3 0.13 1 ${b}_k VIN ${b}_k_mid] \
         [list ${b}_mgate 2 0.13 1 $gate =${b}_k ${b}_bottom] \
         [list ${b}_mkdown 0.3 0.5 1 ${b}_k_mid $phase ${b}_bottom] \
@@ -149,7 +150,7 @@ proc bootstrap {b phase onb onbl bon ref gate switch drain source} {
         [list ${b}_mbon 0.45 0.13 1 ${b}_ref_mid $bon $ref] \
         [list ${b}_mbottom 0.6 0.13 1 ${b}_bottom $onbl VSS] \
         [list ${b}_munboost 0.3 0.13 1 ${b}_bottom BOOSTB VSS]]
-    jumpers [list VIN]
+    jumpers [list VIN $onb]
 }
 
 # row, left to right
@@ -160,6 +161,8 @@ cluster sg13_lv_pmos VIN {
 jumpers {gtop}
 capacitor dtop_cd 11.8 ONB1 gtop
 bootstrap bmidn P1 ONB1 ONBL1 BON1 N gmidn smidn N VOUT
+cluster sg13_lv_nmos VSS {
+    {mempty 0.3 4 1 P BOOSTB N}}
 bootstrap bmidp P2 ONB2 ONBL2 BON2 VOUT gmidp smidp P VOUT
 bootstrap bbot P2 ONB2 ONBL2 BON2 V2 gbot sbot N V2
 set row_end $x

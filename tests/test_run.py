@@ -68,6 +68,18 @@ def test_the_wake_run_stops_16_clocks_after_ready(monkeypatch):
     assert float(end.split("+")[1]) == pytest.approx(16 * 50e-9)
 
 
+def test_only_the_power_down_wake_takes_the_operating_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = {name: run.deck(name, run.bench_setting(name, {}), 1.2, "ss_cold", [], "").splitlines()
+             for name in ("wake", "wake_powerdown")}
+    assert [line for line in decks["wake"] if line.startswith("tran ")] == ["tran 1n 1.2e-05 uic"]
+    assert [line for line in decks["wake_powerdown"] if line.startswith("tran ")] == ["tran 1n 1.2e-05"]
+    assert ".options rshunt=1e12" in decks["wake_powerdown"] and ".options rshunt=1e12" not in decks["wake"]
+    end = next(line for line in decks["wake_powerdown"] if "let end_time" in line)
+    assert float(end.split("+")[1]) == pytest.approx(16 * 50e-9)
+
+
 def test_the_wake_run_goes_on_5_us_after_ready_at_tt_and_ff_hot(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")

@@ -211,7 +211,7 @@ routed replay open.
 | `make test` | the test command: controller build, the controller's core through the OpenROAD flow, layout, measurement tests, then `signoff run` on both configurations |
 | `make routed` | the controller's core through the stock OpenROAD flow into build/flow, once for the flow bench |
 | `make layout` | draws cell_s3, nonoverlap and phase_buffer_s3 into build/layout with Magic |
-| `make converter CORNER=ss_cold` | one bench at one corner, run in build/sim/converter/ss_cold (also wake, powerdown, quiescent, comparator, nonoverlap, devices). The converter and wake benches also plot their run there, even when a row misses. |
+| `make converter CORNER=ss_cold` | one bench at one corner, run in build/sim/converter/ss_cold (also wake, wake_powerdown, powerdown, quiescent, comparator, nonoverlap, devices). The converter and wake benches also plot their run there, even when a row misses. |
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
 | `make model` | builds the real-number model's scenario bench into build/model |
 | `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake, quiescent or sweep), parameters and settings as name=value |

@@ -581,3 +581,33 @@ once; the run of 056dce5 in CI here had gone through. Clock reconvergence pessim
 stage (flow/load.tcl, which each stage sources as it loads the design, and flow/constraint.sdc for the project's own
 timing runs). With it off the flow went through five times in a row here, with two threads three times, one and
 eight once each, and the timing checks keep the early and late derates on the common clock path, which is stricter.
+
+## A wake from power-down kicked K below VSS
+
+A report had a wake from the operating point with EN low put 1.84 V (1.54 VIN) across the cascode of K in S3's
+mid_n driver at tt, with K at -0.64 V. A copy of the wake deck here, started from that operating point at tt and run
+for 2 us by hand, gave the same: several drivers came out of the operating point in the second state of the K and
+gate latch (K at 0.03 V, the gate at 1.08 V on its top plate), and the first fall of ONB kicked those K nodes to -0.64
+V, with 1.53 VIN across a gate oxide and 464 mV of VDS above VIN. The same operating point held the flying
+capacitors charged by leakage (1.17 V across S1's, 0.85 V across S3's), which alone gave 1.24 VIN and -0.48 V on
+S3's bottom plate once the K kick was gone. The wake bench, which starts with every node at 0 V, reaches neither.
+
+The driver now has one DC state with the phase off: an NMOS from VIN to K, gated by ONB, lifts K far enough that
+Mgate pulls the gate down, and Mkup then takes K to the top plate. Two forms came first. A gate pull-down held by
+ONBL through a cascode removed the kick, but the node between its two devices follows the gate up in each on phase,
+and drawn in cell_s3 it took the S3 pair to 472 ohm at ss_cold (434 before, 450 allowed). The K lift gated by ONBL
+meets the kick for the two gate delays from ONB's fall to ONBL's, and cost 10 ohm there; gated by ONB it is off
+before K moves, and the pair measures 442.7 ohm. A weak NMOS across each flying capacitor, gated by the stage's
+BOOSTB, now empties it while the stage is unboosted, as in power-down, and is off in regulation. A first form, a
+stack of two gated by ONBL1 and ONBL2, left its middle node floating, and in the schematic cells, whose devices have
+no junctions, channel charge took that node to 7.6 V at S1's first toggles.
+
+ngspice's operating point with EN low did not converge at ss_cold (gmin stepping, source stepping and its transient
+operating point all failed); a shunt of 1 Tohm from every node to ground let dynamic gmin stepping converge at every
+corner in a few seconds. The new wake_powerdown bench starts there and runs to 16 clocks after READY at every corner.
+At tt (signoff sim of that bench, extracted drawn blocks) it starts with K at VIN in every driver and at most 68 mV
+across a flying capacitor, and the wake keeps n+ nodes above -0.261 V and VDS within 46.6 mV of VIN; the largest gate
+voltage is 1.093 VIN, at Mgate of S1's mid_n driver, from the turn-off lag that gate_oxide records. At ss_cold and
+ff_hot (the same bench) the lowest n+ nodes are -0.298 and -0.253 V, the gate voltages 1.085 and 1.076 VIN, and VDS
+reaches 50.54 and 30.07 mV above VIN; the 50.54 mV at ss_cold, 0.54 mV past the own row, comes from the reset node of
+S1's top-switch drive at S1's first toggle and is listed on signoff/pending.
