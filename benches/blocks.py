@@ -361,10 +361,14 @@ CACHE = run.ROOT / "build/blocks"
 
 
 def inputs_key(header, netlist, vdd):
-    """A hash of the corner's header and netlist, VIN, the project's benches, cells, RTL and built controller, and
-    the kit's standard cells."""
+    """A hash of the corner's header and netlist less their comments, VIN, the project's benches, cells, RTL and
+    built controller, and the kit's standard cells."""
     digest = hashlib.sha256(repr(vdd).encode())
-    files = [Path(header), Path(netlist), run.STDCELLS]
+    # signoff heads each bench's netlist with a comment naming the bench, so comment lines are left out of the hash
+    for path in (Path(header), Path(netlist)):
+        kept = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(kept).encode())
+    files = [run.STDCELLS]
     for pattern in ("benches/*.py", "benches/*.sp", "cells/*.sp", "rtl/*.sv", "model/*.sv", "build/ctrl/*"):
         files += sorted(run.ROOT.glob(pattern))
     for path in files:

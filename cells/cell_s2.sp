@@ -16,7 +16,7 @@ xc4 P N cap_cmim w=57.74u l=57.74u
 * flying capacitor emptied while the stage is unboosted, as in power-down, so a long power-down leaves it empty
 * rather than charged by the switches' leakage; off in regulation. Weak, since the wake's unboosted toggles run
 * with it on.
-xmempty P BOOSTB N VSS sg13_lv_nmos w=0.3u l=4u
+xmempty P BOOSTB N VSS sg13_lv_nmos w=0.3u l=2u
 
 * plate and gate wiring
 xpn N VSS cparasitic c=200f

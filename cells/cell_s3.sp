@@ -20,7 +20,7 @@ xc8 P N cap_cmim w=57.74u l=57.74u
 * flying capacitor emptied while the stage is unboosted, as in power-down, so a long power-down leaves it empty
 * rather than charged by the switches' leakage; off in regulation. Weak, since the wake's unboosted toggles run
 * with it on.
-xmempty P BOOSTB N VSS sg13_lv_nmos w=0.3u l=4u
+xmempty P BOOSTB N VSS sg13_lv_nmos w=0.3u l=2u
 
 * power switches, sized for 0.85 VIN of drive: about 136 ohm each at ss_cold
 xstop P gtop VIN VIN sg13_lv_pmos w=26u l=0.13u ng=4

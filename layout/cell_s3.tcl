@@ -162,7 +162,7 @@ jumpers {gtop}
 capacitor dtop_cd 11.8 ONB1 gtop
 bootstrap bmidn P1 ONB1 ONBL1 BON1 N gmidn smidn N VOUT
 cluster sg13_lv_nmos VSS {
-    {mempty 0.3 4 1 P BOOSTB N}}
+    {mempty 0.3 2 1 P BOOSTB N}}
 bootstrap bmidp P2 ONB2 ONBL2 BON2 VOUT gmidp smidp P VOUT
 bootstrap bbot P2 ONB2 ONBL2 BON2 V2 gbot sbot N V2
 set row_end $x

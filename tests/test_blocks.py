@@ -152,6 +152,7 @@ def test_block_runs_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
     header.write_text("* tt\n")
     netlist.write_text(".subckt a\n.ends\n")
     first = blocks.block_runs(header, netlist, 1.2, tmp_path / "model")
+    netlist.write_text("* The cells of bench converter\n.subckt a\n.ends\n")
     second = blocks.block_runs(header, netlist, 1.2, tmp_path / "converter")
     assert made == [tmp_path / "model"]
     assert second[0] == first[0] and second[1] == {}

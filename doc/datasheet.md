@@ -116,7 +116,10 @@ them would let a step to 200 uA pull 1 nF down by 10 mV for every clock skipped.
 When EN has been low for three samples the controller stops the segments with every phase at 0, clears its
 registers, drops clock_on and so closes the clock gate at CLK. The controller's core then loses its supply through a
 thick-oxide header, and only the header's gate drive and a two-flop reset synchroniser stay on VIN. CLK may keep
-running. VOUT is left floating and discharges through the load.
+running. VOUT is left floating and discharges through the load. Each bootstrap driver rests off, its gate on the
+bottom plate and K with the top plate at VIN, held there by a small device on ONB, and a weak device across each
+flying capacitor, on while the stage is unboosted, empties it, so a long power-down leaves the capacitors empty
+rather than charged by leakage. A wake after it starts from that state (the wake_powerdown bench).
 
 ## Electrical characteristics
 

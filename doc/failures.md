@@ -600,7 +600,11 @@ meets the kick for the two gate delays from ONB's fall to ONBL's, and cost 10 oh
 before K moves, and the pair measures 442.7 ohm. A weak NMOS across each flying capacitor, gated by the stage's
 BOOSTB, now empties it while the stage is unboosted, as in power-down, and is off in regulation. A first form, a
 stack of two gated by ONBL1 and ONBL2, left its middle node floating, and in the schematic cells, whose devices have
-no junctions, channel charge took that node to 7.6 V at S1's first toggles.
+no junctions, channel charge took that node to 7.6 V at S1's first toggles. At 4 um long, the single device's channel
+coupled the plates' first jumps into BOOSTB3, which overshot VIN by 70 mV at ff_hot, and the unboost device under
+it read 1.087 VIN in the wake (CI run of the first form of this change); at 1 um the power-down input current rose
+to 1.999 uA at ff_hot (2 allowed), since emptied plates let the top switches leak. At 2 um it is 1.963 uA, and the
+unboost device reads 1.066 VIN at that edge (a hand run of the wake deck to 1 us at ff_hot).
 
 ngspice's operating point with EN low did not converge at ss_cold (gmin stepping, source stepping and its transient
 operating point all failed); a shunt of 1 Tohm from every node to ground let dynamic gmin stepping converge at every

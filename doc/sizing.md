@@ -76,7 +76,7 @@ kicks K down, the top-plate switch lifts the gate, and BON puts the bottom plate
 up. While the phase is off, a small NMOS gated by ONB lifts K from VIN, so that the driver's only DC state is off,
 with the gate at its bottom plate and K at its top plate; ONB turns it off as it kicks K down. Rail switches are
 driven through a capacitor from ONB or ON with a reset stack that holds the gate at its rail while the switch is
-off. A weak NMOS (0.3/4 um) across each flying capacitor, gated by the stage's BOOSTB, empties it while the stage is
+off. A weak NMOS (0.3/2 um) across each flying capacitor, gated by the stage's BOOSTB, empties it while the stage is
 unboosted, so a long power-down leaves the capacitors empty rather than charged by the switches' leakage; it is off
 in regulation. The non-overlap generator gives 1.7 to 3.4 ns of dead time across the corners, crossings
 and mismatch samples it was run at (benches/nonoverlap.sp), with current-starved inverters whose starving gates sit
