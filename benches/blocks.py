@@ -4,9 +4,6 @@
 
 signoff runs it with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER set."""
 
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -355,49 +352,7 @@ def powerdown(header, vdd, folder):
 
 # parameters
 
-# Block runs already made, by a hash of everything they read. The model bench and the converter bench's agreement
-# both need the block runs of their corner, from the same header and netlist, so the second takes the first's.
-CACHE = run.ROOT / "build/blocks"
-
-
-def inputs_key(header, netlist, vdd):
-    """A hash of the corner's header and netlist less their comments, VIN, the project's benches, cells, RTL and
-    built controller, and the kit's standard cells."""
-    digest = hashlib.sha256(repr(vdd).encode())
-    # signoff heads each bench's netlist with a comment naming the bench, so comment lines are left out of the hash
-    for path in (Path(header), Path(netlist)):
-        kept = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
-        digest.update("\n".join(kept).encode())
-    files = [run.STDCELLS]
-    for pattern in ("benches/*.py", "benches/*.sp", "cells/*.sp", "rtl/*.sv", "model/*.sv", "build/ctrl/*"):
-        files += sorted(run.ROOT.glob(pattern))
-    for path in files:
-        if path.is_file():
-            digest.update(str(path.name).encode())
-            digest.update(path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
 def block_runs(header, netlist, vdd, folder):
-    """Every block run at one corner, or the result of the same runs made already: the model's parameters, the CPU
-    seconds of each run (none when taken from before), and notes on how well each run settled.
-
-    A lock on the hash holds a second caller until the first has written its result, so the runs are made once."""
-    key = inputs_key(header, netlist, vdd)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        saved = CACHE / f"{key}.json"
-        if saved.is_file():
-            found = json.loads(saved.read_text())
-            return found["parameters"], {}, [*found["notes"], f"block runs taken from those made in {found['folder']} "
-                                                              "from the same inputs"]
-        parameters, cpu, notes = measured_block_runs(header, netlist, vdd, folder)
-        saved.write_text(json.dumps({"parameters": parameters, "notes": notes, "folder": str(folder)}))
-        return parameters, cpu, notes
-
-
-def measured_block_runs(header, netlist, vdd, folder):
     """Every block run at one corner, two at a time: the model's parameters, the CPU seconds of each run, and notes
     on how well each run settled."""
     folder = Path(folder)

@@ -137,27 +137,3 @@ def test_segment_run_resumes_only_before_its_longest_stop():
     guard = lines.index(f"if now < {longest * 0.999:.6e}")
     assert guard < lines.index("    resume")
     assert sum(line.strip().startswith("meas tran") for line in lines) == 4
-
-
-def test_block_runs_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "CACHE", tmp_path / "cache")
-    made = []
-
-    def measured(header, netlist, vdd, folder):
-        made.append(folder)
-        return {"seg_g": 1.0 + len(made)}, {"segment": 60.0}, ["settled"]
-
-    monkeypatch.setattr(blocks, "measured_block_runs", measured)
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt a\n.ends\n")
-    first = blocks.block_runs(header, netlist, 1.2, tmp_path / "model")
-    netlist.write_text("* The cells of bench converter\n.subckt a\n.ends\n")
-    second = blocks.block_runs(header, netlist, 1.2, tmp_path / "converter")
-    assert made == [tmp_path / "model"]
-    assert second[0] == first[0] and second[1] == {}
-    assert "from the same inputs" in second[2][-1]
-    netlist.write_text(".subckt b\n.ends\n")
-    third = blocks.block_runs(header, netlist, 1.2, tmp_path / "fault")
-    assert made[-1] == tmp_path / "fault" and third[0] != first[0]
-    assert blocks.block_runs(header, netlist, 1.32, tmp_path / "other")[0] != third[0]

@@ -59,7 +59,7 @@ the precharge PMOS, and the controller's netlist replayed on transistors. The co
 ## Results
 
 The [datasheet](doc/datasheet.md) gives the macro's characteristics and curves. Every figure below comes from the CI
-run of commit 056dce5 (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
+run of commit 1324a7b (`signoff run signoff/stackcap.toml`, with `signoff run signoff/stackcap_s3.toml` for the S3
 pair). "Transistors" is the whole converter in ngspice with cell_s3, the non-overlap generator and the S3 phase
 buffer from their extracted layouts (capacitance only), the other blocks from their schematics, and the controller
 co-simulated from its RTL. Where a row includes the controller, its power comes from the synthesized netlist
@@ -73,59 +73,63 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | Figure | Specification | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|
 | Output mean at 200 uA into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | transistors |
-| Efficiency at 200 uA, controller included | at least 60% | 65.8% | 64.7% | **59.10%** | transistors |
-| Efficiency at 200 uA | | 66.2% | 63.8% | 58.8% | model |
-| Model against transistors, efficiency at 200 uA | at most 3 points | 0.39 | 0.87 | 0.31 | both |
-| Efficiency at 20 uA | 55% stretch at tt | 52.8% | **53.4%** | 41.0% | model |
+| Efficiency at 200 uA, controller included | at least 60% | 65.4% | 64.2% | **58.94%** | transistors |
+| Efficiency at 200 uA | | 65.8% | 63.7% | 58.5% | model |
+| Model against transistors, efficiency at 200 uA | at most 3 points | 0.31 | 0.55 | 0.31 | both |
+| Efficiency at 20 uA | 55% stretch at tt | 52.4% | **53.2%** | 40.9% | model |
 | Efficiency at 2 uA | | 21.2% | 18.4% | 9.5% | model |
-| Output ripple at 200 uA into 1 nF | at most 40 mV | 25.2 mV | 14.9 mV | 20.3 mV | transistors |
-| Share of clocks that fire (segments active) | | 0.39 (4) | 0.71 (1) | 0.43 (1) | transistors |
-| Wake to within 3% (16-clock mean of VOUT, held to the end of the run) | at most 5 us | 1.68 us | 1.38 us | 1.94 us | transistors |
-| READY after EN | | 2.18 us | 2.98 us | 3.08 us | transistors |
-| Output ripple over the 5 us after READY, wake into 1 nF and 200 uA (own row at tt and ff_hot) | at most 40 mV | 25.1 mV (record) | 15.3 mV | 20.7 mV | transistors |
+| Output ripple at 200 uA into 1 nF | at most 40 mV | 25.4 mV | 15.4 mV | 20.3 mV | transistors |
+| Share of clocks that fire (segments active) | | 0.41 (4) | 0.69 (1) | 0.43 (1) | transistors |
+| Wake to within 3% from a discharged macro (16-clock mean of VOUT, held to the end of the run) | at most 5 us | 1.71 us | 1.40 us | 1.96 us | transistors |
+| READY after EN | | 2.98 us | 2.98 us | 3.08 us | transistors |
+| Wake to within 3% from the operating point with EN low (own row) / READY after EN | at most 5 us | 1.60 / 2.08 us | 1.30 / 2.88 us | 1.97 / 2.88 us | transistors |
+| Output ripple over the 5 us after READY, wake into 1 nF and 200 uA (own row at tt and ff_hot) | at most 40 mV | 25.1 mV (record) | 15.5 mV | 20.6 mV | transistors |
 | Output mean over the same 5 us (own row at tt and ff_hot) | 0.57 to 0.63 V | 0.601 V (record) | 0.596 V | 0.600 V | transistors |
-| Share of clocks that fire over the same 5 us (segments active) | | 0.39 (4) (record) | 0.69 (1) | 0.42 (1) | transistors |
-| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.077** | **1.063** | **1.064** | transistors |
-| The same over a wake from a discharged macro | at most 1.0 | **1.085** | **1.091** | **1.078** | transistors |
-| Largest VDS over VIN (own row) | at most 50 mV | 42 mV | 18 mV | 6 mV | transistors |
-| The same over a wake (own row) | at most 50 mV | 43 mV | 23 mV | 31 mV | transistors |
-| Lowest n+ node (own row) | at least -0.3 V | -0.270 V | -0.228 V | -0.175 V | transistors |
-| The same over a wake (own row) | at least -0.3 V | -0.292 V | -0.263 V | -0.190 V | transistors |
+| Share of clocks that fire over the same 5 us (segments active) | | 0.39 (4) (record) | 0.69 (1) | 0.43 (1) | transistors |
+| Largest gate voltage, switches and drivers, over VIN | at most 1.0 | **1.076** | **1.056** | **1.052** | transistors |
+| The same over a wake from a discharged macro | at most 1.0 | **1.086** | **1.095** | **1.080** | transistors |
+| The same over a wake from the operating point with EN low (own row) | at most 1.0 | **1.086** | **1.095** | **1.071** | transistors |
+| Largest VDS over VIN (own row) | at most 50 mV | 43 mV | 17 mV | 6 mV | transistors |
+| The same over a wake from a discharged macro (own row) | at most 50 mV | 43 mV | 25 mV | 30 mV | transistors |
+| The same over a wake from the operating point with EN low (own row) | at most 50 mV | **53 mV** | 45 mV | 30 mV | transistors |
+| Lowest n+ node (own row) | at least -0.3 V | -0.268 V | -0.228 V | -0.174 V | transistors |
+| The same over a wake from a discharged macro (own row) | at least -0.3 V | -0.296 V | -0.260 V | -0.189 V | transistors |
+| The same over a wake from the operating point with EN low (own row) | at least -0.3 V | -0.298 V | -0.260 V | -0.256 V | transistors |
 | Largest gate voltage of the logic over VIN (printed), regulation / wake | | 1.144 / 1.144 | 1.053 / 1.153 | 1.053 / 1.156 | transistors |
-| Smallest on-state VGS of a floating switch | | 0.54 V | 0.87 V | 1.01 V | transistors |
-| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.6 uW | **11.0 uW** | 15.1 uW | transistors |
+| Smallest on-state VGS of a floating switch | | 0.52 V | 0.86 V | 1.00 V | transistors |
+| Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.3 uW | **11.6 uW** | 15.1 uW | transistors |
 | Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | 1.84 uW | | transistors |
 | Output mean with no load (own row) | 0.57 to 0.63 V at tt | | 0.622 V | | transistors |
 | No-load quiescent current | at most 10 uA at tt | | 4.01 uA | | transistors |
-| No-load input current | | 3.49 uA | 3.99 uA | 8.27 uA | model |
+| No-load input current | | 3.49 uA | 3.99 uA | 8.28 uA | model |
 | Output mean with no load, after a wake with no load (own row) | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | model |
-| Lowest output over a step from 20 to 200 uA into 1 nF (own row) | at least 0.57 V | 0.572 V | 0.585 V | 0.585 V | model |
-| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.80 uA | transistors |
+| Lowest output over a step from 20 to 200 uA into 1 nF (own row) | at least 0.57 V | 0.575 V | 0.585 V | 0.585 V | model |
+| Power-down input current, unloaded | at most 2 uA at ff_hot | | | 1.96 uA | transistors |
 | Comparator offset, 20 mismatch samples | at most 12 mV at ss_cold | 7.4 mV worst, 0.4 mV best | | | transistors |
 | Comparator decision at 1 mV (own row) | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | transistors |
 | Non-overlap dead time, nominal (own rows) | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | transistors |
 | Non-overlap dead time, 20 mismatch samples (own rows) | 1.5 to 4 ns | longest 3.69 ns | | shortest 1.75 ns | transistors |
-| Model's output mean at 200 uA (own row) | 0.57 to 0.63 V | 0.597 V | 0.597 V | 0.602 V | model |
-| Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 66.2% | | | model |
-| S3 pair output resistance at full rate | at most 450 ohm | 434 ohm | 320 ohm | 287 ohm | transistors, stackcap_s3 |
+| Model's output mean at 200 uA (own row) | 0.57 to 0.63 V | 0.596 V | 0.597 V | 0.602 V | model |
+| Model's efficiency at 200 uA (own row, guards the model fault) | at least 60% at ss_cold | 65.8% | | | model |
+| S3 pair output resistance at full rate | at most 450 ohm | 443 ohm | 320 ohm | 287 ohm | transistors, stackcap_s3 |
 | Controller bench failures and unknown outputs at reset | 0 | | 0 and 0 | | RTL around the model |
-| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.48 ns, 0.09 ns, 0, 0 | | OpenROAD flow |
+| Controller flow: setup and hold slack, routing violations, endpoints without a clock | no negative slack, 0, 0 | | 7.47 ns, 0.05 ns, 0, 0 | | OpenROAD flow |
 
 Bold figures miss their row and are on [signoff/pending](signoff/pending) with their reasons and attempts. In CI the
 wake runs on 5 us after READY at tt and ff_hot only. The ss_cold figures marked "record" come from one `signoff sim`
 of the wake bench with the 5 us tail at ss_cold, on the controller logic of a33c6df and before the wake bench moved
 to KLU (33.6 CPU-minutes); there four segments fired singly or in pairs. Efficiency at ff_hot is capped at 72.7% by
 the 5:8 ratio itself, and the converter bench prints the rest of its losses there (ratio and switches 45.1 uW, gate
-drive 17.8 uW, comparator and clock 5.3 uW, controller 15.1 uW). The light-load state is not entered there at 200
+drive 18.3 uW, comparator and clock 5.3 uW, controller 15.1 uW). The light-load state is not entered there at 200
 uA, and its logic costs about 0.5 uW at full rate, which took 0.23 points (59.35% in the CI run of 872c573, 59.12%
 in that of 21ca0b0). The gate stress is set by the bootstrap drivers' turn-off, where the kicked node K lags the top
 plate as it falls, so every driver sits a few percent above VIN (doc/failures.md keeps the attempts). With the
-light-load state the model's efficiency at 20 uA and tt is 53.4%, 1.6 points short of the 55% stretch goal. There
+light-load state the model's efficiency at 20 uA and tt is 53.2%, 1.8 points short of the 55% stretch goal. There
 the comparator and clock path still take 3.0 uW at 20 MHz, because a step to 200 uA needs a decision on every clock,
 and each toggle's parasitic charge about 2 uW. The quiescent bench now starts with S3's capacitors settled in their
 positions, and with no load the output mean is 0.622 V and the controller draws 1.84 uW at tt. The planted faults
 are each caught in that run: the comparator's input pair (offset 61 to 74 mV), the S2 bootstrap capacitor at a tenth
-of its size (the model's efficiency at 200 uA and ss_cold falls to 48.6%), the EN qualification (162 bench failures)
+of its size (the model's efficiency at 200 uA and ss_cold falls to 47.9%), the EN qualification (162 bench failures)
 and a unit capacitor left off cell_s3's top plate (LVS).
 
 ![VOUT, phases and READY at tt](doc/converter_tt.png)
@@ -135,10 +139,13 @@ efficiency window is 2.5 us between rising fires of the same phase after 0.45 us
 
 ![Wake at tt](doc/wake_tt.png)
 
-The wake bench at tt (transistors, CI run of 056dce5) starts with every capacitor at 0 V and raises EN at 0.3 us. S1
+The wake bench at tt (transistors, CI run of 1324a7b) starts with every capacitor at 0 V and raises EN at 0.3 us. S1
 and S2 build V1 and V2 on all four segments while S3 is held and the precharge follows the comparator, S3 starts
 once VOUT is above VREF, and the count falls to one segment before READY. The run goes on 5 us after READY, where
-one segment fires on 0.69 of the clocks and the ripple is 15.3 mV.
+one segment fires on 0.69 of the clocks and the ripple is 15.5 mV. The wake_powerdown bench starts instead from
+ngspice's operating point with EN low, the state that a long power-down leaves, and stops 16 clocks after READY. In
+that state every bootstrap driver is off with K at VIN, and the flying capacitors hold at most 0.064 V at tt and
+0.126 V at ff_hot (0 at ss_cold), since a weak device empties them while their stage is unboosted.
 
 ### Records outside CI
 
@@ -264,27 +271,30 @@ the run. The comparator deck finds its trip point on coarse ramps of 3 mV a cloc
 of 0.5 mV a clock over 5 mV either side, on the grid of the single pair of ramps it replaced. Each bench makes its
 own block runs, so the converter and model benches at one corner both make them.
 
-The whole of CI (the CI run of 056dce5, on a fresh clone with an empty HOME) took 45 minutes of wall time and 249.5
-CPU-minutes on 8 cores, as .ci/run printed, over the budget of 180 CPU-minutes (162.2 in the CI run of 21ca0b0), so
-the budget stands on signoff/pending. The 5 us of regulation after READY in the wake at tt and ff_hot account for
-about 40 CPU-minutes. The benches that this work did not change also ran 20 to 50% longer than in the CI run of
-21ca0b0 (converter at ss_cold 30.8 against 22.3, model at ss_cold 11.0 against 6.6), which no change of theirs
-explains. The ledger below is what .ci/run listed for each bench. Deck benches print no CPU time, so their wall time
-stands for it. Those ran beside others on a loaded machine.
+The whole of CI (the CI run of 1324a7b, on a fresh clone with an empty HOME) took 37 minutes of wall time and 223.2
+CPU-minutes on 8 cores, as .ci/run printed, over the budget of 180 CPU-minutes, so the budget stands on
+signoff/pending. In that run the converter bench took the model bench's block runs from a store keyed by their
+inputs; the store was taken out afterwards, since the project's benches share no results and write no cache, and
+without it the same benches took 239.8 CPU-minutes (CI run of 7d93396). The 5 us of regulation after READY in the
+wake at tt and ff_hot account for about 30 CPU-minutes and the wake from the power-down operating point for about
+32. The ledger below is what .ci/run listed for each bench in the CI run of 7d93396. Deck benches print no CPU time,
+so their wall time stands for it. Those ran beside others on a loaded machine.
 
 | Bench | CPU-minutes in CI | Of which |
 |---|---|---|
-| converter, tt / ss_cold / ff_hot | 23.4 / 30.8 / 20.3 | controller replay 3.1 / 5.4 / 3.4, block runs for the model 7.1 / 9.5 / 5.8 |
-| wake, tt / ss_cold / ff_hot | 33.1 / 11.6 / 30.6 | 5 us after READY at tt and ff_hot, 16 clocks at ss_cold |
-| model, tt / ss_cold / ff_hot | 7.1 / 11.0 / 7.1 | block runs (the model itself runs in seconds) |
-| quiescent, tt | 6.7 | controller replay 1.4 |
-| powerdown, ff_hot | 3.3 | |
-| comparator, 3 corners and 20 samples at ss_cold | 9.4 (wall) | |
-| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | 24.6 (wall) | |
-| S3 pair, 3 corners | 3.0 (wall) | |
+| converter, tt / ss_cold / ff_hot | 18.3 / 26.7 / 16.5 | controller replay 2.7 / 4.1 / 2.7, block runs for the model 5.2 / 9.0 / 4.9 |
+| wake, tt / ss_cold / ff_hot | 28.4 / 9.3 / 26.0 | 5 us after READY at tt and ff_hot, 16 clocks at ss_cold |
+| wake_powerdown, tt / ss_cold / ff_hot | 13.0 / 10.4 / 12.4 | 16 clocks after READY |
+| model, tt / ss_cold / ff_hot | 5.4 / 9.0 / 5.5 | block runs (the model itself runs in seconds) |
+| quiescent, tt | 5.0 | controller replay 1.2 |
+| powerdown, ff_hot | 2.3 | |
+| comparator, 3 corners and 20 samples at ss_cold | 7.1 (wall, 23 runs of 16 to 23 s) | |
+| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | 20.3 (wall, 43 runs of 24 to 40 s) | |
+| S3 pair, 3 corners | 2.4 (wall) | |
 | flow (timing of the routed core) and logic | under 0.1 each | the flow itself runs in `make routed`, before signoff |
 
 The rest went to the planted faults' reruns, the OpenROAD flow, the layout, DRC, LVS, extraction and the unit tests.
 
 A store that let the model and converter benches of one corner share their block runs saved about 10 CPU-minutes in
-single-bench runs, but it was not kept: the project's benches share no results and write no cache.
+single-bench runs, and about 17 in the CI run of 1324a7b, but it was not kept: the project's benches share no results
+and write no cache.

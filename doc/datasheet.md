@@ -123,7 +123,7 @@ rather than charged by leakage. A wake after it starts from that state (the wake
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 056dce5 (`signoff run signoff/stackcap.toml`) at the three corners, unless
+Every figure comes from the CI run of commit 1324a7b (`signoff run signoff/stackcap.toml`) at the three corners, unless
 its row names another run: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow MOS, flying capacitance at its low end) and ff_hot (1.32 V, 85 C, fast
 MOS, flying capacitance at its high end). "Transistors" means the whole converter in ngspice with cell_s3, the non-
 overlap generator and the S3 phase buffer from their extracted layouts (capacitance only), the other blocks from
@@ -135,46 +135,47 @@ their limit and are listed under known limitations.
 | Parameter | Conditions | Limit | ss_cold | tt | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Output mean | 200 uA (3 kohm) into 1 nF | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | Transistors |
-| Efficiency, controller included | 200 uA | at least 60% | 65.8% | 64.7% | **59.10%** | Transistors |
-| Efficiency | 200 uA |  | 66.2% | 63.8% | 58.8% | Model |
-| Model against transistors | efficiency at 200 uA | at most 3 points | 0.39 | 0.87 | 0.31 | Both |
-| Output ripple, peak to peak | 200 uA into 1 nF, 2.5 us from a regulated start | at most 40 mV | 25.2 mV | 14.9 mV | 20.3 mV | Transistors |
-| Output ripple, peak to peak | 200 uA into 1 nF, the 5 us after READY in a wake | at most 40 mV | 25.1 mV | 15.3 mV | 20.7 mV | Transistors (ss_cold outside CI) |
+| Efficiency, controller included | 200 uA | at least 60% | 65.4% | 64.2% | **58.94%** | Transistors |
+| Efficiency | 200 uA |  | 65.8% | 63.7% | 58.5% | Model |
+| Model against transistors | efficiency at 200 uA | at most 3 points | 0.31 | 0.55 | 0.31 | Both |
+| Output ripple, peak to peak | 200 uA into 1 nF, 2.5 us from a regulated start | at most 40 mV | 25.4 mV | 15.4 mV | 20.3 mV | Transistors |
+| Output ripple, peak to peak | 200 uA into 1 nF, the 5 us after READY in a wake | at most 40 mV | 25.1 mV | 15.5 mV | 20.6 mV | Transistors (ss_cold outside CI) |
 | Output mean | the same 5 us after READY | 0.57 to 0.63 V | 0.601 V | 0.596 V | 0.600 V | Transistors (ss_cold outside CI) |
-| Share of clocks that fire (segments) | 200 uA, regulated start |  | 0.39 (4) | 0.71 (1) | 0.43 (1) | Transistors |
-| Share of clocks that fire (segments) | the same 5 us after READY |  | 0.39 (4) | 0.69 (1) | 0.42 (1) | Transistors (ss_cold outside CI) |
-| Wake to within 3%, 16-clock mean | EN to VOUT, 1 nF and 3 kohm, held to the end of the run | at most 5 us | 1.68 us | 1.38 us | 1.94 us | Transistors |
-| READY after EN | 1 nF and 3 kohm |  | 2.18 us | 2.98 us | 3.08 us | Transistors |
-| Power-down input current | CLK running, no load | at most 2 uA at ff_hot |  |  | 1.80 uA | Transistors |
+| Share of clocks that fire (segments) | 200 uA, regulated start |  | 0.41 (4) | 0.69 (1) | 0.43 (1) | Transistors |
+| Share of clocks that fire (segments) | the same 5 us after READY |  | 0.39 (4) | 0.69 (1) | 0.43 (1) | Transistors (ss_cold outside CI) |
+| Wake to within 3%, 16-clock mean | EN to VOUT, 1 nF and 3 kohm, from a discharged macro, held to the end of the run | at most 5 us | 1.71 us | 1.40 us | 1.96 us | Transistors |
+| READY after EN | the same |  | 2.98 us | 2.98 us | 3.08 us | Transistors |
+| Wake to within 3%, 16-clock mean / READY after EN | the same, from the operating point with EN low (a long power-down) | at most 5 us | 1.60 / 2.08 us | 1.30 / 2.88 us | 1.97 / 2.88 us | Transistors |
+| Power-down input current | CLK running, no load | at most 2 uA at ff_hot |  |  | 1.96 uA | Transistors |
 | No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 4.01 uA |  | Transistors |
 | Output mean with no load | regulated start | 0.57 to 0.63 V |  | 0.622 V |  | Transistors |
 | Output mean with no load | after a wake with no load | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | Model |
 | READY after EN with no load | 1 nF |  |  | 2.98 us |  | Transistors, `make wake_noload` on the code of 21ca0b0 |
-| Controller power, synthesized netlist | 200 uA / no load | 5 / 3 uW budget at tt | 9.6 uW | **11.0** / 1.84 uW | 15.1 uW | Transistors |
-| Efficiency at 20 uA |  | 55% stretch at tt | 52.8% | **53.4%** | 41.0% | Model |
+| Controller power, synthesized netlist | 200 uA / no load | 5 / 3 uW budget at tt | 9.3 uW | **11.6** / 1.84 uW | 15.1 uW | Transistors |
+| Efficiency at 20 uA |  | 55% stretch at tt | 52.4% | **53.2%** | 40.9% | Model |
 | Efficiency at 20 uA, 30 kohm |  |  |  | 51.7% |  | Transistors, `make converter_20u` at c2b781e |
 | Efficiency at 2 uA |  |  | 21.2% | 18.4% | 9.5% | Model |
-| Largest gate voltage of a switch or driver, over VIN | regulation | at most 1.0 | **1.077** | **1.063** | **1.064** | Transistors |
-| The same over a wake from a discharged macro |  | at most 1.0 | **1.085** | **1.091** | **1.078** | Transistors |
-| Largest VDS over VIN | regulation / wake | at most 50 mV | 42 / 43 mV | 18 / 23 mV | 6 / 31 mV | Transistors |
-| Lowest n+ node | regulation / wake | at least -0.3 V | -0.270 / -0.292 V | -0.228 / -0.263 V | -0.175 / -0.190 V | Transistors |
-| Smallest on-state VGS of a floating switch | regulation |  | 0.54 V | 0.87 V | 1.01 V | Transistors |
+| Largest gate voltage of a switch or driver, over VIN | regulation | at most 1.0 | **1.076** | **1.056** | **1.052** | Transistors |
+| The same over a wake | from a discharged macro / from the operating point with EN low | at most 1.0 | **1.086** / **1.086** | **1.095** / **1.095** | **1.080** / **1.071** | Transistors |
+| Largest VDS over VIN | regulation / wake from a discharged macro / wake from the operating point with EN low | at most 50 mV | 43 / 43 / **53** mV | 17 / 25 / 45 mV | 6 / 30 / 30 mV | Transistors |
+| Lowest n+ node | the same three | at least -0.3 V | -0.268 / -0.296 / -0.298 V | -0.228 / -0.260 / -0.260 V | -0.174 / -0.189 / -0.256 V | Transistors |
+| Smallest on-state VGS of a floating switch | regulation |  | 0.52 V | 0.86 V | 1.00 V | Transistors |
 | Comparator offset | 20 mismatch samples | at most 12 mV at ss_cold | 0.4 to 7.4 mV |  |  | Transistors, comparator bench |
 | Comparator decision | 1 mV of overdrive | at most 15 ns | 4.34 ns | 3.30 ns | 3.06 ns | Transistors, comparator bench |
 | Non-overlap dead time | nominal | 1.5 to 4 ns | 3.38 to 3.57 ns | 2.36 to 2.48 ns | 1.79 to 1.92 ns | Transistors, extracted generator |
-| Load step 20 to 200 uA, dip below 0.6 V | 1 nF | output at least 0.57 V | 28.1 mV | 14.8 mV | 14.9 mV | Model |
-| Load step 200 to 20 uA, overshoot above 0.6 V | 1 nF |  | 15.9 mV | 13.1 mV | 22.1 mV | Model |
-| Recovery after the step up / down | 16-clock mean within 1%, count settled |  | 1.03 / 1.73 us | 0.28 / 0.38 us | 0.24 / 0.11 us | Model |
+| Load step 20 to 200 uA, dip below 0.6 V | 1 nF | output at least 0.57 V | 25.1 mV | 14.8 mV | 14.9 mV | Model |
+| Load step 200 to 20 uA, overshoot above 0.6 V | 1 nF |  | 21.8 mV | 13.1 mV | 22.1 mV | Model |
+| Recovery after the step up / down | 16-clock mean within 1%, count settled |  | 0.96 / 2.48 us | 0.25 / 0.38 us | 0.24 / 0.11 us | Model |
 | Wake to within 3% | 1 nF and 3 kohm |  | 1.75 us | 1.50 us | 2.29 us | Model |
 
 ### Load regulation
 
-Output mean against a constant-current load, from the model (CI run of 056dce5). Below about 50 uA the output sits
+Output mean against a constant-current load, from the model (CI run of 1324a7b). Below about 50 uA the output sits
 above VREF by part of a packet, and with no load by up to one precharge step (table above).
 
 | Load | 2 uA | 5 uA | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0.603 V | 0.603 V | 0.602 V | 0.602 V | 0.600 V | 0.601 V | 0.597 V |
+| ss_cold | 0.603 V | 0.603 V | 0.602 V | 0.602 V | 0.600 V | 0.601 V | 0.596 V |
 | tt | 0.607 V | 0.607 V | 0.606 V | 0.606 V | 0.604 V | 0.602 V | 0.597 V |
 | ff_hot | 0.611 V | 0.611 V | 0.611 V | 0.610 V | 0.609 V | 0.607 V | 0.602 V |
 
@@ -187,31 +188,31 @@ stays within 1.75 ns (shortest, ff_hot) and 3.69 ns (longest, ss_cold).
 ![Efficiency against load](efficiency_load.png)
 
 Efficiency against a constant-current load from the model at each corner, with the transistor figure at 200 uA (3
-kohm) beside it (the CI run of commit 056dce5, model and transistors). Below about 50 uA the comparator and the clock
+kohm) beside it (the CI run of commit 1324a7b, model and transistors). Below about 50 uA the comparator and the clock
 path dominate, because they decide on every clock whatever the load, while the controller's share falls in its
-light-load state. At 20 uA and tt the model gives 53.4%, short of the 55% stretch goal by 1.6 points. The
-comparator and clock path take 3.0 uW of the 22.7 uW input there, the controller 2.6 uW and the toggles' parasitic
+light-load state. At 20 uA and tt the model gives 53.2%, short of the 55% stretch goal by 1.8 points. The
+comparator and clock path take 3.0 uW of the 22.8 uW input there, the controller 2.6 uW and the toggles' parasitic
 charge 2.2 uW.
 
 ![VOUT and phases at tt](converter_tt.png)
 
-The converter at tt from a regulated start with one segment (transistors, the CI run of commit 2474c16). Each rising
+The converter at tt from a regulated start with one segment (transistors, the CI run of commit 1324a7b). Each rising
 and falling edge of a phase is one fire.
 
 ![Wake at tt](wake_tt.png)
 
-A wake from a fully discharged macro into 1 nF and 3 kohm at tt (transistors, the CI run of commit 056dce5). EN
+A wake from a fully discharged macro into 1 nF and 3 kohm at tt (transistors, the CI run of commit 1324a7b). EN
 rises at 0.3 us. S1 and S2 build the rails on all four segments while S3 is held and the precharge follows the
 comparator, S3 starts once VOUT is above VREF, and the count falls to one segment before READY. In the 5 us after
-READY one segment fires on 0.69 of the clocks, with 15.3 mV of ripple.
+READY one segment fires on 0.69 of the clocks, with 15.5 mV of ripple.
 
 ![Load step at tt](load_step.png)
 
-A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 056dce5). One segment carries
+A load step from 20 to 200 uA and back into 1 nF at tt (model, the CI run of commit 1324a7b). One segment carries
 both loads, so VOUT dips by 15 mV after the step up, one packet of charge, and the 16-clock mean is back within 1%
 after 0.25 us. At ss_cold one segment cannot carry 200 uA. The run of fires adds a segment at its fourth or fifth
-fire and another at every second fire after it, so the dip is 28 mV and the 16-clock mean is back within 1% after
-1.0 us.
+fire and another at every second fire after it, so the dip is 25 mV and the 16-clock mean is back within 1% after
+0.96 us.
 
 ![cell_s3 layout](cell_s3_layout.png)
 
@@ -239,12 +240,13 @@ The following stand on signoff/pending with their best figures and attempts.
 
 | Item | Best figure | What sets it |
 |---|---|---|
-| Efficiency at 200 uA, ff_hot | 59.93% against 60% (59.10% now) | the 5:8 ratio caps it at 72.7% at 1.32 V, and 45.1 uW goes to the ratio and the switches, 17.8 uW to gate drive, 5.3 uW to the comparator and clock and 15.1 uW to the controller |
-| Largest gate voltage over VIN, regulation | 1.063 to 1.077 | the bootstrap drivers' turn-off, where the kicked node K lags the falling top plate |
-| Largest gate voltage over VIN, wake | 1.078 to 1.091 | the same turn-off |
-| Controller power at 200 uA and tt | 11.0 uW against a 5 uW budget | clocked logic that sees every clock, since the light-load state is not entered at full load; the routed core draws more still (README, Controller power) |
+| Efficiency at 200 uA, ff_hot | 59.93% against 60% (58.94% now) | the 5:8 ratio caps it at 72.7% at 1.32 V, and 45.1 uW goes to the ratio and the switches, 18.3 uW to gate drive, 5.3 uW to the comparator and clock and 15.1 uW to the controller |
+| Largest gate voltage over VIN, regulation | 1.052 to 1.076 | the bootstrap drivers' turn-off, where the kicked node K lags the falling top plate |
+| Largest gate voltage over VIN, wake | 1.071 to 1.095, from either start | the same turn-off |
+| Largest VDS over VIN, wake from the operating point with EN low | 53 mV at ss_cold against 50 | S1's first toggle, where ON lifts the reset node of the top switch's drive while ONB kicks its gate down |
+| Controller power at 200 uA and tt | 11.6 uW against a 5 uW budget | clocked logic that sees every clock, since the light-load state is not entered at full load; the routed core draws more still (README, Controller power) |
 | Output mean with no load, after a wake | up to 0.657 V in the model | the last precharge step, a whole clock of 1.1 mA at tt, and nothing that draws VOUT down |
-| Efficiency at 20 uA, tt | 53.4% against the 55% stretch goal | the comparator and clock path at 20 MHz and each toggle's parasitic charge |
+| Efficiency at 20 uA, tt | 53.2% against the 55% stretch goal | the comparator and clock path at 20 MHz and each toggle's parasitic charge |
 
 The controller's power at 200 uA and tt (11.0 uW, its synthesized netlist replayed on transistors) is twice its 5 uW
 budget. The decision counter, the two clock-gate latches and the EN synchroniser take about 4 uW by themselves at
