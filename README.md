@@ -275,7 +275,8 @@ The whole of CI (the CI run of 1324a7b, on a fresh clone with an empty HOME) too
 CPU-minutes on 8 cores, as .ci/run printed, over the budget of 180 CPU-minutes, so the budget stands on
 signoff/pending. In that run the converter bench took the model bench's block runs from a store keyed by their
 inputs; the store was taken out afterwards, since the project's benches share no results and write no cache, and
-without it the same benches took 239.8 CPU-minutes (CI run of 7d93396). The 5 us of regulation after READY in the
+without it the same benches took 239.8 CPU-minutes in the CI run of 7d93396 and 251.0 (40 minutes of wall time) in
+that of f0822ce, which gave the same figures. The 5 us of regulation after READY in the
 wake at tt and ff_hot account for about 30 CPU-minutes and the wake from the power-down operating point for about
 32. The ledger below is what .ci/run listed for each bench in the CI run of 7d93396. Deck benches print no CPU time,
 so their wall time stands for it. Those ran beside others on a loaded machine.

@@ -569,7 +569,7 @@ therefore keeps its discharged start, which holds the regulation rows as well. T
 state that a long power-down does reach: each flying capacitor's plates sit where leakage takes them (at tt S1's at
 1.19 and 0.02 V, S3's at 0.85 and 0.00 V, against 0.12 and 0.29 V on both plates in the discharged start at 0.29
 us). From it S3's first toggles put 1.25 VIN across a gate oxide in cell a and took its bottom plate to -0.49 V at
-tt (1.24 VIN and -0.54 V at ff_hot). That finding stays open on signoff/pending.
+tt (1.24 VIN and -0.54 V at ff_hot). The later entry 'A wake from power-down kicked K below VSS' closes that finding.
 
 ## The stock flow stopped in OpenSTA on the clock-gate latches
 
