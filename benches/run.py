@@ -200,7 +200,7 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
     arguments = '"ctrl.vvp"'
     if setting["start"] == "regulated":
         arguments += f' "+regulated={start_segments(setting, corner)}"'
-    # Only the power-down start takes ngspice's operating point; the others set their nodes and start from it.
+    # Only the power-down start takes ngspice's operating point; the others set their nodes and start from them.
     control = [f"tran 1n {setting['stop']:g}" + ("" if setting["start"] == "powerdown" else " uic")]
     if "window" in setting:
         control = [f"stop when v(elapsed) > {setting['settle']:g}", *control,
@@ -266,7 +266,7 @@ def deck(name, setting, vdd, corner, devices, netlist_text):
         *([".options klu"] if name in ("converter", "wake", "wake_powerdown") else []),
         # The operating point with EN low did not converge at ss_cold by gmin or source stepping, nor by ngspice's
         # transient operating point. A 1 Tohm shunt from every node to ground (1 pA at 1 V) let dynamic gmin
-        # stepping converge at every corner; it is a leak of the size of the devices' own at ss_cold.
+        # stepping converge at every corner; its leak was not compared with the devices' own.
         *([".options rshunt=1e12"] if setting["start"] == "powerdown" else []),
         ".control",
         "set num_threads=1",

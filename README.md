@@ -271,27 +271,26 @@ the run. The comparator deck finds its trip point on coarse ramps of 3 mV a cloc
 of 0.5 mV a clock over 5 mV either side, on the grid of the single pair of ramps it replaced. Each bench makes its
 own block runs, so the converter and model benches at one corner both make them.
 
-The whole of CI (the CI run of 1324a7b, on a fresh clone with an empty HOME) took 37 minutes of wall time and 223.2
+The whole of CI (the CI run of f0822ce, on a fresh clone with an empty HOME) took 40 minutes of wall time and 251.0
 CPU-minutes on 8 cores, as .ci/run printed, over the budget of 180 CPU-minutes, so the budget stands on
-signoff/pending. In that run the converter bench took the model bench's block runs from a store keyed by their
-inputs; the store was taken out afterwards, since the project's benches share no results and write no cache, and
-without it the same benches took 239.8 CPU-minutes in the CI run of 7d93396 and 251.0 (40 minutes of wall time) in
-that of f0822ce, which gave the same figures. The 5 us of regulation after READY in the
+signoff/pending (239.8 in the CI run of 7d93396). The CI run of 1324a7b took 223.2, with a store through which the
+converter bench took the model bench's block runs; the store was taken out, since the project's benches share no
+results and write no cache, and the figures did not change. The 5 us of regulation after READY in the
 wake at tt and ff_hot account for about 30 CPU-minutes and the wake from the power-down operating point for about
-32. The ledger below is what .ci/run listed for each bench in the CI run of 7d93396. Deck benches print no CPU time,
+32. The ledger below is what .ci/run listed for each bench in the CI run of f0822ce. Deck benches print no CPU time,
 so their wall time stands for it. Those ran beside others on a loaded machine.
 
 | Bench | CPU-minutes in CI | Of which |
 |---|---|---|
-| converter, tt / ss_cold / ff_hot | 18.3 / 26.7 / 16.5 | controller replay 2.7 / 4.1 / 2.7, block runs for the model 5.2 / 9.0 / 4.9 |
-| wake, tt / ss_cold / ff_hot | 28.4 / 9.3 / 26.0 | 5 us after READY at tt and ff_hot, 16 clocks at ss_cold |
-| wake_powerdown, tt / ss_cold / ff_hot | 13.0 / 10.4 / 12.4 | 16 clocks after READY |
-| model, tt / ss_cold / ff_hot | 5.4 / 9.0 / 5.5 | block runs (the model itself runs in seconds) |
-| quiescent, tt | 5.0 | controller replay 1.2 |
-| powerdown, ff_hot | 2.3 | |
-| comparator, 3 corners and 20 samples at ss_cold | 7.1 (wall, 23 runs of 16 to 23 s) | |
-| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | 20.3 (wall, 43 runs of 24 to 40 s) | |
-| S3 pair, 3 corners | 2.4 (wall) | |
+| converter, tt / ss_cold / ff_hot | 20.0 / 27.3 / 17.8 | controller replay 2.9 / 4.2 / 2.9, block runs for the model 5.3 / 7.9 / 5.3 |
+| wake, tt / ss_cold / ff_hot | 29.3 / 13.8 / 27.0 | 5 us after READY at tt and ff_hot, 16 clocks at ss_cold |
+| wake_powerdown, tt / ss_cold / ff_hot | 12.5 / 9.6 / 11.5 | 16 clocks after READY |
+| model, tt / ss_cold / ff_hot | 5.4 / 8.1 / 4.6 | block runs (the model itself runs in seconds) |
+| quiescent, tt | 5.6 | controller replay 1.3 |
+| powerdown, ff_hot | 2.8 | |
+| comparator, 3 corners and 20 samples at ss_cold | 8.0 (wall, 23 runs of 17 to 32 s) | |
+| nonoverlap, 3 corners and 20 samples at ss_cold and ff_hot | 22.1 (wall, 43 runs of 25 to 38 s) | |
+| S3 pair, 3 corners | 2.6 (wall) | |
 | flow (timing of the routed core) and logic | under 0.1 each | the flow itself runs in `make routed`, before signoff |
 
 The rest went to the planted faults' reruns, the OpenROAD flow, the layout, DRC, LVS, extraction and the unit tests.
