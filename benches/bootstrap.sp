@@ -15,14 +15,14 @@ vboostb boostb 0 0
 
 * phase buffer at S3's size and the rest of its load in a segment
 * Its ONB also swings the top switch's divider and kicks the K nodes of two more drivers, so they are here too.
-xbuffer vin 0 p boostb onb on onbl bon phase_buffer wonb=6u
+xbuffer vin 0 p boostb onb on onbl bon phase_buffer_s3
 xtopdrive vin 0 p on onb gtop supply_drive cdw=11.8u
 xtopswitch vin gtop vin vin sg13_lv_pmos w=26u l=0.13u ng=4
 xkick1 onb 0 cap_cmim w=3u l=3u
 xkick2 onb 0 cap_cmim w=3u l=3u
 
 * driver and switch, as mid_p of cell_s3
-xdut vin 0 p onb onbl bon boostb ref g bootstrap cbw=8.8u wg=2u wt=0.6u
+xdut vin 0 p onb onbl bon boostb ref g bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u lkd=0.2u
 xswitch plate g ref 0 sg13_lv_nmos w=11u l=0.13u ng=2
 xwgate g 0 cparasitic c=2f
 

@@ -1,9 +1,12 @@
 """Block benches at the crossings of process, temperature, supply and passives, outside signoff.
 
-    python3 benches/crossings.py [--bench NAME...] [--crossing NAME...] [-j 2]
+    python3 benches/crossings.py [--bench NAME...] [--crossing NAME...] [--schematic] [-j 2]
 
 Each run gets a folder under build/crossings with a header written from the kit's model libraries, the way signoff
-writes one for a locked corner. The table goes to build/crossings/table.md."""
+writes one for a locked corner. The blocks that signoff/stackcap.toml gives a layout (cell_s3, nonoverlap,
+phase_buffer_s3) are simulated from their extracted layouts, as in signoff's own runs: `make layout` draws them and
+the script extracts them with `signoff extract`. --schematic takes every block from its schematic instead.
+The table goes to build/crossings/table.md (build/crossings/schematic/table.md with --schematic)."""
 
 import argparse
 import json
@@ -51,6 +54,9 @@ BENCHES = {
     "bootstrap": dict(deck="benches/bootstrap.sp", post=("bootstrap.raw", STRESS_BOOTSTRAP),
                       rows=[("gate_on_over_vin", 0.5, None), ("gate_stress_ratio", None, 1.0), ("n_node_min", -0.3, None)],
                       shown=["gate_on_v", "idriver_ua"]),
+    "s3_pair": dict(deck="benches/s3_pair.sp", post=None,
+                    rows=[("rout_ohm", None, 450.0), ("gate_on_over_vin", 0.5, None)],
+                    shown=["midn_on_over_vin", "midp_on_over_vin", "bot_on_over_vin", "vout_mean"]),
     "segment": dict(deck="benches/segment.sp", post=("segment.raw", STRESS_SEGMENT),
                     rows=[("iout_ua", 100.0, None), ("gate_stress_ratio", None, 1.0), ("n_node_min", -0.3, None)],
                     shown=["vout_mean", "v1_over_vin", "v2_over_vin", "iin_ua", "logic_stress_ratio"]),
@@ -79,23 +85,46 @@ def header(crossing):
     ]
 
 
-def cells():
-    """The kit's standard cells and every leaf block of the project, as signoff's cell netlist holds them."""
+def drawn():
+    """The blocks that signoff/stackcap.toml gives a layout, each extracted with signoff's own extraction."""
+    configuration = tomllib.loads((ROOT / "signoff/stackcap.toml").read_text())
+    cells = [cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")]
+    for cell in configuration.get("cell", []):
+        if cell.get("layout") and not (ROOT / cell["layout"]).is_file():
+            sys.exit(f"error: {cell['layout']} is missing; run `make layout` first")
+    extraction = subprocess.run(["signoff", "extract", "signoff/stackcap.toml", *cells], cwd=ROOT,
+                                capture_output=True, text=True)
+    if extraction.returncode:
+        sys.exit(f"error: signoff extract failed: {(extraction.stdout + extraction.stderr).strip()[-400:]}")
+    return {cell: (ROOT / f"build/extracted/{cell}.spice").read_text() for cell in cells}
+
+
+def cells(extracted):
+    """The kit's standard cells and every leaf block of the project, as signoff's cell netlist holds them, with the
+    drawn blocks taken from their extracted netlists."""
     library = tomllib.loads((ROOT / "signoff/stackcap.toml").read_text())["library"]
     texts = [STDCELLS.read_text()]
-    texts += [(ROOT / library["schematic"].format(cell=cell)).read_text() for cell in library["cells"]]
+    texts += [extracted.get(cell) or (ROOT / library["schematic"].format(cell=cell)).read_text()
+              for cell in library["cells"]]
     return "\n".join(texts) + "\n"
 
 
-def run(bench, crossing):
+def flat_nodes(body, extracted):
+    """An extracted cell is flat, so a driver's node xs3a.xbmidn.top in a deck's .ic is the net xs3a.xbmidn_top."""
+    if "cell_s3" not in extracted:
+        return body
+    return re.sub(r"(\.xs3[ab])\.(xb\w+)\.(\w+)\)", r"\1.\2_\3)", body)
+
+
+def run(bench, crossing, extracted, out):
     setting = BENCHES[bench]
-    folder = OUT / crossing / bench
+    folder = out / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    (folder / "cells.spice").write_text(cells())
+    (folder / "cells.spice").write_text(cells(extracted))
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in OSDI))
-    body = (ROOT / setting["deck"]).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body = flat_nodes((ROOT / setting["deck"]).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT)), extracted)
     (folder / "run.sp").write_text("\n".join([*header(crossing), ".include cells.spice", body]))
 
     started = time.monotonic()
@@ -157,23 +186,26 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", nargs="+", default=list(BENCHES), choices=list(BENCHES))
     parser.add_argument("--crossing", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--schematic", action="store_true", help="every block from its schematic")
     parser.add_argument("-j", type=int, default=1, help="runs at once, one thread each")
     options = parser.parse_args()
 
+    extracted = {} if options.schematic else drawn()
+    out = OUT / "schematic" if options.schematic else OUT
     jobs = [(bench, crossing) for bench in options.bench for crossing in options.crossing]
     with ThreadPoolExecutor(max_workers=max(1, options.j)) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, extracted, out), jobs))
 
     # Results of earlier runs stay in the table unless this run repeated them.
-    OUT.mkdir(parents=True, exist_ok=True)
-    kept = json.loads((OUT / "results.json").read_text()) if (OUT / "results.json").is_file() else []
+    out.mkdir(parents=True, exist_ok=True)
+    kept = json.loads((out / "results.json").read_text()) if (out / "results.json").is_file() else []
     done = {(result["bench"], result["crossing"]): result for result in kept}
     done.update({(result["bench"], result["crossing"]): result for result in results})
     order = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
     every = [done[key] for key in order if key in done]
-    (OUT / "results.json").write_text(json.dumps(every, indent=1))
+    (out / "results.json").write_text(json.dumps(every, indent=1))
     text = table(every)
-    (OUT / "table.md").write_text(text)
+    (out / "table.md").write_text(text)
     print(text)
     for result in results:
         print(f"{result['bench']} {result['crossing']}: CPU {result['cpu_s'] / 60:.2f} min, "

@@ -36,7 +36,7 @@ iload vout 0 100u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vin) v(vout) v(v2) v(p1) v(p2)
+save v(vin) v(vout) v(v2) v(p1) v(p2) v(xs3a.gmidn) v(xs3a.n) v(xs3a.gmidp) v(xs3a.gbot)
 * uic, because at ss_cold the operating point fails and the transient op that replaces it drops the .ic levels
 tran 50p 3u 0 0.5n uic
 
@@ -47,5 +47,23 @@ meas tran vout_start avg v(vout) from=1.3u to=1.5u
 let rout_ohm = (0.625*vin_mean - vout_mean)/100e-6
 let drift_mv = (vout_mean - vout_start)*1e3
 print rout_ohm vout_mean vin_mean drift_mv
+
+* cell a's three bootstrap drivers: gate above its reference, averaged over the time its phase is high
+* mid_n rides on N from phase 1; mid_p on VOUT and the bottom switch on V2 from phase 2.
+let on1 = v(p1) gt vin_mean/2
+let on2 = v(p2) gt vin_mean/2
+let lift_midn = (v(xs3a.gmidn) - v(xs3a.n))*on1
+let lift_midp = (v(xs3a.gmidp) - v(vout))*on2
+let lift_bot = (v(xs3a.gbot) - v(v2))*on2
+meas tran share1 avg on1 from=1.5u to=3u
+meas tran share2 avg on2 from=1.5u to=3u
+meas tran midn_sum avg lift_midn from=1.5u to=3u
+meas tran midp_sum avg lift_midp from=1.5u to=3u
+meas tran bot_sum avg lift_bot from=1.5u to=3u
+let midn_on_over_vin = midn_sum/share1/vin_mean
+let midp_on_over_vin = midp_sum/share2/vin_mean
+let bot_on_over_vin = bot_sum/share2/vin_mean
+let gate_on_over_vin = min(vecmin(midn_on_over_vin), min(vecmin(midp_on_over_vin), vecmin(bot_on_over_vin)))
+print midn_on_over_vin midp_on_over_vin bot_on_over_vin gate_on_over_vin
 .endc
 .end

@@ -1,7 +1,7 @@
 * bootstrap gate driver for a floating sg13_lv_nmos power switch
 * G rides at REF plus the charge of the capacitor while the phase is on, and follows the bottom plate down to VSS
 * at turn-off. Unboosted (BOOSTB high), the bottom plate stays at VSS and G reaches about 0.85 VIN.
-.subckt bootstrap VIN VSS P ONB ONBL BON BOOSTB REF G cbw=8u wg=1u wt=0.5u ckw=6u wr=0.6u
+.subckt bootstrap VIN VSS P ONB ONBL BON BOOSTB REF G cbw=8u wg=1u wt=0.5u ckw=6u wr=0.6u lkd=0.5u
 
 * bootstrap capacitor, about 5.7 times the gate and top-plate load for 0.85 VIN of drive
 xcb top bottom cap_cmim w={cbw} l={cbw}
@@ -20,10 +20,11 @@ xmtop G K top top sg13_lv_pmos w={wt} l=0.13u
 
 * K: kicked by ONB, held at the bottom plate while P is high and at the top plate while G is low
 * ONB kicks K up to the top plate at the first edge of turn-off, so the top-plate switch is open before the gate
-* moves. The hold from P is weak, since it starts one edge before ONB opens the gate from the bottom plate.
+* moves. The hold from P starts one edge before ONB opens the gate from the bottom plate, and is weak (0.5 um) in
+* S1 and S2.
 xck ONB K cap_cmim w={ckw} l={ckw} ; 6u for S3, whose drawn K adds about 8 fF; 3u lost K to Mk_up at turn-on there
 xmkcascode K VIN k_mid VSS sg13_lv_nmos w=0.3u l=0.13u
-xmkdown k_mid P bottom VSS sg13_lv_nmos w=0.3u l=0.5u
+xmkdown k_mid P bottom VSS sg13_lv_nmos w=0.3u l={lkd} ; 0.2u in S3, where it helps the kick past Mkup (cell_s3)
 xmkup K G top top sg13_lv_pmos w=0.3u l=0.13u
 * K lifted from VIN while the phase is off, to a level at which Mgate pulls the gate down and Mkup then takes K
 * to the top plate, so power-down has that one DC state. Without it, K low with the gate at the top plate was a

@@ -33,7 +33,11 @@ xdtop VIN VSS P1 ON1 ONB1 gtop supply_drive cdw=11.8u
 
 * bootstrap drivers, 300 fF against about 55 fF of gate, top plate and their drawn wiring
 * Lift devices at 0.45 um keep S3's first boost within VIN + 50 mV at ff_hot; 0.3 um took the pair over 450 ohm at ss_cold.
-xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u
-xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u
-xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u
+* K's pull to the bottom plate from P (Mkdown) at 0.2 um: at turn-on it pulls K down beside ONB's kick, against
+* Mkup, which holds K at the top plate until the gate rises. At 0.5 um the drawn K lost that race with fast MOS at
+* 85 C and MIM at its low end, and the gate stayed on the bottom plate; at 0.2 um it still wins with 10 fF more on
+* each K. P has fallen before turn-off, so it leaves the upward kick alone.
+xbmidn VIN VSS P1 ONB1 ONBL1 BON1 BOOSTB N gmidn bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u lkd=0.2u
+xbmidp VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB VOUT gmidp bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u lkd=0.2u
+xbbot VIN VSS P2 ONB2 ONBL2 BON2 BOOSTB V2 gbot bootstrap cbw=14u wg=2u wt=0.6u wr=0.45u lkd=0.2u
 .ends cell_s3

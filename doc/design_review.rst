@@ -387,3 +387,13 @@ built so far), and the test or run that covers it. "Open" means the case is on `
      - serious
      - K lifted on ONB while off; flying capacitors emptied while unboosted.
      - wake_powerdown bench, every corner
+   * - 42
+     - Fast MOS at 85 C with low-end MIM: the drawn S3 drivers lost K to Mkup at turn-on; S3 pair 2276 ohm.
+     - serious
+     - S3's Mkdown 0.2 um long, not 0.5.
+     - crossings bench, extracted blocks
+   * - 43
+     - Documents promised VOUT within one precharge step after a no-load wake; on transistors it keeps rising.
+     - minor
+     - README, datasheet and pending narrowed.
+     - none (documents)

@@ -144,7 +144,7 @@ proc bootstrap {b phase onb onbl bon ref gate switch drain source} {
         [list ${b}_mknudge 0.3 0.5 1 ${b}_k $onb VIN] \
         [list ${b}_mkcascode 0.3 0.13 1 ${b}_k VIN ${b}_k_mid] \
         [list ${b}_mgate 2 0.13 1 $gate =${b}_k ${b}_bottom] \
-        [list ${b}_mkdown 0.3 0.5 1 ${b}_k_mid $phase ${b}_bottom] \
+        [list ${b}_mkdown 0.3 0.2 1 ${b}_k_mid $phase ${b}_bottom] \
         [list ${b}_mref 0.45 0.13 1 ${b}_bottom $gate ${b}_ref_mid] \
         [list $switch 5.5 0.13 2 $drain $gate $source] \
         [list ${b}_mbon 0.45 0.13 1 ${b}_ref_mid $bon $ref] \

@@ -14,8 +14,9 @@ the fourth or fifth fire in a row adds one and every second fire after it anothe
 then S1 and S2, both unboosted, while S3 is held in one phase and a current-limited PMOS precharges VOUT under the
 comparator's control. S3 starts once VOUT is above VREF (or after 127 clocks of precharge), its first four toggles
 unboosted, and READY rises once the segment count has settled and either S3 has fired or 32 decisions in a row have
-found VOUT above VREF. At no load the second holds, so READY rises there too, with VOUT up to one precharge step
-above VREF ([datasheet](doc/datasheet.md#wake)).
+found VOUT above VREF. At no load the second holds, so READY rises there too, but it does not mean that VOUT is in
+band there: after a wake with no load VOUT can rise above VREF by more than one precharge step with no fire, until a
+load draws it below VREF ([datasheet](doc/datasheet.md#wake)).
 
 The controller has two power domains. Its core sits on a rail of its own behind a thick-oxide header switch, which
 is on while EN or the core's clock_on is high. In power-down only the header's gate drive, a two-flop reset
@@ -100,7 +101,7 @@ resistors, best capacitors) and ff_hot (1.32 V, 85 C).
 | Controller power in regulation, synthesized netlist (own row at tt) | at most 5 uW | 9.3 uW | **11.6 uW** | 15.1 uW | transistors |
 | Controller power with no load, synthesized netlist (own row) | at most 3 uW at tt | | 1.84 uW | | transistors |
 | Output mean with no load (own row) | 0.57 to 0.63 V at tt | | 0.622 V | | transistors |
-| No-load quiescent current | at most 10 uA at tt | | 4.01 uA | | transistors |
+| No-load quiescent current, from a regulated start | at most 10 uA at tt | | 4.01 uA | | transistors |
 | No-load input current | | 3.49 uA | 3.99 uA | 8.28 uA | model |
 | Output mean with no load, after a wake with no load (own row) | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | model |
 | Lowest output over a step from 20 to 200 uA into 1 nF (own row) | at least 0.57 V | 0.575 V | 0.585 V | 0.585 V | model |
@@ -154,7 +155,7 @@ that state every bootstrap driver is off with K at VIN, and the flying capacitor
 | Efficiency window of 2.5 us against 5.2 us, same run | 65.153% against 65.144%, same output mean and ripple | converter bench at tt with STACKCAP_WINDOW=5e-6 STACKCAP_STOP=5.9e-6, sim, before the last change of the kick capacitors in S1 and S2 |
 | Ripple at 1.28 V, tt (review case R4) | 19.1 mV, one segment on 53% of clocks, mean 0.598 V | converter bench with `--at vdd=1.28`, sim, same cells as the line above; the bench's 2.5 us window missed its second fire by 50 ns, so the figures were taken over 0.825 to 3.275 us of its waveform |
 | Wake into 10 nF at ss_cold | 9.01 us to within 3%, READY at 10.63 us, VOUT peak 0.602 V, largest gate voltage 1.10 VIN, lowest n+ node -0.283 V. Against 1.64 us at 1 nF, the wake grows by about 0.82 us per nF, the time the precharge (about 0.7 mA at ss_cold) takes to lift the load capacitor to 0.6 V | wake bench with STACKCAP_CLOAD=10e-9 STACKCAP_STOP=20e-6, sim, before the last change of the kick capacitors in S1 and S2 |
-| Crossings of every block | every block works at every crossing; gate stress above VIN as at the corners | doc/crossings.md, benches/crossings.py |
+| Crossings of every block | every block works at every crossing, the drawn blocks extracted (one segment 113 to 244 uA where 100 is needed, the drawn S3 pair 294 to 361 ohm); gate stress above VIN as at the corners | doc/crossings.md, `python3 benches/crossings.py -j 6` on the committed cells, transistors with the three drawn blocks extracted |
 | Converter at 20 uA at tt | efficiency 51.7% with the controller (3.08 uW, synthesized netlist, replay in the light-load state like the run) included, against 53.4% from the model at the same 30 kohm load in the same bench (53.3% at 20 uA constant current); VOUT mean 0.605 V, ripple 11.1 mV, one segment firing on 7.3% of clocks over 1.38 to 4.13 us; 13.4 CPU-minutes. Before the light-load state: 47.8% against 46.7% (commit 5801cc9) | `make converter_20u`, transistors with the three drawn blocks extracted, commit c2b781e |
 | Wake with no load at tt | READY 2.98 us after EN (the model: 2.99 us); the precharge ended at 1.18 us, VOUT peaked at 0.648 V and its 16-clock mean ended at 0.637 V (the model: 0.657 V), so the wake-time row reads no figure; largest gate voltage 1.0625 VIN, of the logic 1.153 VIN; the run stops 16 clocks after READY; 8.0 CPU-minutes | `make wake_noload`, transistors with the three drawn blocks extracted, code of commit 21ca0b0; the model's figures from the CI run of 21ca0b0 |
 
@@ -222,7 +223,7 @@ routed replay open.
 | `make logic` | the controller's testbench around the real-number model, and the reset test, in Icarus Verilog |
 | `make model` | builds the real-number model's scenario bench into build/model |
 | `python3 benches/model_sim.py regulate load_current=20e-6` | one model scenario (regulate, step, wake, quiescent or sweep), parameters and settings as name=value |
-| `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI |
+| `python3 benches/crossings.py -j 2` | the block benches at the crossings, outside CI, with the drawn blocks extracted (after `make layout`); `--schematic` for schematics only |
 | `python3 benches/controller_budget.py` | the controller's power on transistors for two fixed patterns at tt |
 | `python3 doc/plot_datasheet.py build/signoff/stackcap doc` | the datasheet's efficiency and load-step plots from a `signoff run` (or a `signoff sim --out` folder) |
 | `python3 doc/plot_converter.py RUN.raw OUT.png` | VOUT, the phases and READY from a converter or wake run's waveform, titled with its corner and the blocks it simulated from their extraction |
@@ -244,7 +245,7 @@ one single-threaded ngspice run.
 | VREF | input | 0.6 V reference, sampled by the comparator |
 | CLK | input | 20 MHz, VIN levels |
 | EN | input | high runs, low is power-down; must be low while VIN ramps |
-| READY | output | high once the converter regulates after EN, at any load from 0 to 200 uA; at light load VOUT may then sit up to one precharge step above VREF |
+| READY | output | high once the converter regulates after EN, at any load from 0 to 200 uA; at light load VOUT may then sit up to one precharge step above VREF, and after a wake with no load it can rise further with no fire until a load draws it below VREF, so there READY does not mean that VOUT is in band |
 
 ## Layout of the repository
 

@@ -72,10 +72,12 @@ capacitance by about 0.8 us per nF at ss_cold, the time the precharge takes to l
 READY rises on a 16-decision boundary once the segment count has held for two windows of 4 decisions (or after 64
 decisions if the count keeps moving, and the windows of 16 decisions in regulation then settle it), and once the
 loop has shown that VOUT is at VREF: either S3 has fired after the precharge, or 32 decisions in a row have found
-VOUT above VREF. The second case is the one at no load, where nothing draws VOUT down after the precharge. READY
+VOUT above VREF. The second case is the one at no load, where there is no load to draw VOUT down after the precharge. READY
 therefore means that VOUT is at least VREF less the ripple and that the controller regulates. It does not mean that
-VOUT is within 3% of 0.6 V: with little or no load VOUT can sit up to one precharge step above VREF until the load
-draws it down (30 mV in the model at every corner). READY rises within 3 us of EN at every load from none to 200 uA
+VOUT is within 3% of 0.6 V: with little load VOUT can sit up to one precharge step above VREF until the load draws
+it down (30 mV in the model at every corner), and after a wake with no load VOUT can rise above VREF by more than
+one precharge step with no fire, on the transistors, until a load draws it below VREF. At no load, READY does not
+mean that VOUT is in band. READY rises within 3 us of EN at every load from none to 200 uA
 in the controller's testbench around the model.
 
 ### Regulation
@@ -108,7 +110,9 @@ example at 1.32 V with the model's typical parameters.
 These are block replays of the synthesized controller on the kit's transistors at tt, one segment, made by the model
 bench (`signoff sim` on the code of commit c2b781e). At 20 MHz the light-load state takes the controller's own share
 from about 6.4 uW to 1.8 uW plus its fires. With no load the quiescent bench reads 1.83 uW for the controller and
-4.01 uA in all at tt (transistors, the same commit), against 4.0 uW and 5.82 uA before. The comparator and the clock path still take about 3 uW at 20 MHz, since dividing
+4.01 uA in all at tt (transistors, the same commit, from a regulated start), against 4.0 uW and 5.82 uA before.
+After a wake with no load the macro draws more than that for microseconds after READY, falling slowly; how long it
+takes to come down to the regulated start's figure has not been run here. The comparator and the clock path still take about 3 uW at 20 MHz, since dividing
 them would let a step to 200 uA pull 1 nF down by 10 mV for every clock skipped.
 
 ### Power-down
@@ -147,7 +151,7 @@ their limit and are listed under known limitations.
 | READY after EN | the same |  | 2.98 us | 2.98 us | 3.08 us | Transistors |
 | Wake to within 3%, 16-clock mean / READY after EN | the same, from the operating point with EN low (a long power-down) | at most 5 us | 1.60 / 2.08 us | 1.30 / 2.88 us | 1.97 / 2.88 us | Transistors |
 | Power-down input current | CLK running, no load | at most 2 uA at ff_hot |  |  | 1.96 uA | Transistors |
-| No-load quiescent current | EN high, no load | at most 10 uA at tt |  | 4.01 uA |  | Transistors |
+| No-load quiescent current | EN high, no load, from a regulated start (more after a no-load wake, see Light load) | at most 10 uA at tt |  | 4.01 uA |  | Transistors |
 | Output mean with no load | regulated start | 0.57 to 0.63 V |  | 0.622 V |  | Transistors |
 | Output mean with no load | after a wake with no load | 0.57 to 0.63 V | **0.634 V** | **0.657 V** | **0.635 V** | Model |
 | READY after EN with no load | 1 nF |  |  | 2.98 us |  | Transistors, `make wake_noload` on the code of 21ca0b0 |
@@ -171,7 +175,8 @@ their limit and are listed under known limitations.
 ### Load regulation
 
 Output mean against a constant-current load, from the model (CI run of 1324a7b). Below about 50 uA the output sits
-above VREF by part of a packet, and with no load by up to one precharge step (table above).
+above VREF by part of a packet, and with no load by up to one precharge step in the model (table above). On the
+transistors, after a wake with no load, VOUT can rise further with no fire until a load draws it below VREF (Wake).
 
 | Load | 2 uA | 5 uA | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|---|---|
@@ -245,7 +250,7 @@ The following stand on signoff/pending with their best figures and attempts.
 | Largest gate voltage over VIN, wake | 1.071 to 1.095, from either start | the same turn-off |
 | Largest VDS over VIN, wake from the operating point with EN low | 53 mV at ss_cold against 50 | S1's first toggle, where ON lifts the reset node of the top switch's drive while ONB kicks its gate down |
 | Controller power at 200 uA and tt | 11.6 uW against a 5 uW budget | clocked logic that sees every clock, since the light-load state is not entered at full load; the routed core draws more still (README, Controller power) |
-| Output mean with no load, after a wake | up to 0.657 V in the model | the last precharge step, a whole clock of 1.1 mA at tt, and nothing that draws VOUT down |
+| Output mean with no load, after a wake | up to 0.657 V in the model | the last precharge step, a whole clock of 1.1 mA at tt, and no load to draw VOUT down; on the transistors VOUT also keeps rising after the last fire, by a current in the macro whose source is not traced, so READY does not mean that VOUT is in band there |
 | Efficiency at 20 uA, tt | 53.2% against the 55% stretch goal | the comparator and clock path at 20 MHz and each toggle's parasitic charge |
 
 The controller's power at 200 uA and tt (11.0 uW, its synthesized netlist replayed on transistors) is twice its 5 uW

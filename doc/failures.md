@@ -615,3 +615,29 @@ voltage is 1.093 VIN, at Mgate of S1's mid_n driver, from the turn-off lag that 
 ff_hot (the same bench) the lowest n+ nodes are -0.298 and -0.253 V, the gate voltages 1.085 and 1.076 VIN, and VDS
 reaches 50.54 and 30.07 mV above VIN; the 50.54 mV at ss_cold, 0.54 mV past the own row, comes from the reset node of
 S1's top-switch drive at S1's first toggle and is listed on signoff/pending.
+
+## The drawn S3 drivers lost K at turn-on with fast MOS and MIM at its low end
+
+A report had one segment with the drawn cell_s3 deliver -1.75 uA at ff, 85 C, 1.32 V with MIM at cap bcs (the
+schematic cell: 369 uA): S3's gates were not lifted. The crossings script took its blocks from the schematics only, so
+it never met the drawn cell there. With the drawn blocks extracted (crossings script, now its default), one segment
+gave 40.6 uA at that crossing against 100 needed, and the S3 pair bench 2276 ohm with the gates 0.02 to 0.25 VIN above
+their references; the other four crossings held.
+
+The waveform of S3's mid_p driver showed the cause. ONB kicked K from 1.32 V to 0.51 V, and within a nanosecond
+Mkup, whose gate is the still low gate node, pulled K back to 0.74 V. Mgate stayed on, so the top-plate switch and
+Mgate together joined the bootstrap capacitor's plates through the gate node, and the gate rose with the bottom
+plate instead of above it. The drawn K wiring (about 10 fF, and 8 fF on the cascode's inner node) and MIM at its low
+end make the kick smallest, and fast MOS at 85 C makes Mkup strongest.
+
+Three forms were tried on the extracted cell in the S3 pair bench, each also judged by its largest gate voltage
+(which the gate_oxide row records). Mkup at 0.3 um long lifted the gates at every crossing and took the pair to 408
+ohm at ss_cold, but K then lagged the falling top plate at turn-off, and the largest gate voltage at tt rose from
+1.089 to 1.150 VIN (1.126 at 0.2 um). An 8 um kick capacitor worked too (352 ohm at the crossing), with 1.160 VIN
+at tt and more load on ONB. Mkdown, the path from P through the cascode to the bottom plate, acts only while P is
+high, so it pulls K down beside the kick and is already off at turn-off. From 0.5 to 0.2 um long it lifts the gates
+at every crossing, at 1.082 VIN at tt; at 0.13 um the pair read 446.4 ohm at ss_cold, at 0.2 and 0.3 um 435.7 and
+435.5, and 0.2 um kept the gates 0.70 VIN up at the crossing with 10 fF added to each K, where 0.3 um fell to 0.59.
+S3's Mkdown is now 0.2 um long in the schematic and the layout; S1 and S2 keep 0.5 um. stackcap_s3 passes (DRC, LVS,
+the pair at 320.4 / 434.8 / 287.4 ohm at tt / ss_cold / ff_hot), and the crossings table in doc/crossings.md is the
+script's run on this cell.

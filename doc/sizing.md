@@ -73,7 +73,11 @@ ON, then ONBL, with BON (the boost enable) after ONBL. At turn-off ONB kicks the
 capacitor, which opens the top-plate switch and closes a switch from the gate to the bottom plate, so the power
 switch opens at once. ONBL then pulls the bottom plate to VSS and the gate follows it, never below it. At turn-on ONB
 kicks K down, the top-plate switch lifts the gate, and BON puts the bottom plate onto the reference once the gate is
-up. While the phase is off, a small NMOS gated by ONB lifts K from VIN, so that the driver's only DC state is off,
+up. K is kicked against the PMOS that holds it at the top plate while the gate is low (Mkup), helped by a path from
+P to the bottom plate (Mkdown, 0.3 um wide). Mkdown is 0.5 um long in S1 and S2 and 0.2 um in S3, where the drawn K
+wiring leaves the kick smallest: at 0.5 um the drawn S3 drivers lost K to Mkup with fast MOS at 85 C and MIM at its
+low end. At 0.2 um the gates still rose 0.70 VIN above their references at that crossing with 10 fF added to each
+K (s3_pair bench on the extracted cell with 0.2 um set in its netlist, one run outside CI). P has fallen before turn-off, so Mkdown plays no part in the upward kick. While the phase is off, a small NMOS gated by ONB lifts K from VIN, so that the driver's only DC state is off,
 with the gate at its bottom plate and K at its top plate; ONB turns it off as it kicks K down. Rail switches are
 driven through a capacitor from ONB or ON with a reset stack that holds the gate at its rail while the switch is
 off. A weak NMOS (0.3/2 um) across each flying capacitor, gated by the stage's BOOSTB, empties it while the stage is
